@@ -1,0 +1,55 @@
+// Start-up offset calibration: fifteen 5-bit successive-approximation searches run
+// in parallel while cal holds every comparator's inputs on the reference. Reset
+// leaves each trim at mid-scale (10000). After two settling cycles one bit a cycle is
+// decided from bit 4 down, kept when the comparator still reads 1 (threshold below
+// the reference). cal falls and cal_done rises on the eighth edge after reset
+// release, and the trims hold until the next reset.
+module boaflash_ctrl (
+  input  logic        clk,
+  input  logic        rst_n,
+  input  logic [14:0] cmp,
+  output logic [74:0] trim,
+  output logic        cal,
+  output logic        cal_done
+);
+
+  localparam logic [3:0] FIRST_DECISION = 4'd3;
+  localparam logic [3:0] LAST_DECISION  = 4'd7;
+
+  logic [3:0] cycle;
+  logic [4:0] probe;
+
+  // Cycle count, stops at the end
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n)
+      cycle <= '0;
+    else if (!cal_done)
+      cycle <= cycle + 4'd1;
+
+  // Bit under test
+  always_comb
+    if (cycle >= FIRST_DECISION && cycle <= LAST_DECISION)
+      probe = 5'b10000 >> (cycle - FIRST_DECISION);
+    else
+      probe = '0;
+
+  // Decide the bit under test, set the next one
+  for (genvar n = 0; n < 15; n++) begin : g_search
+    always_ff @(posedge clk or negedge rst_n)
+      if (!rst_n)
+        trim[5*n +: 5] <= 5'b10000;
+      else if (probe != '0)
+        trim[5*n +: 5] <= (trim[5*n +: 5] & ~probe) | (probe & {5{cmp[n]}}) | (probe >> 1);
+  end
+
+  // End of calibration
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) begin
+      cal      <= 1'b1;
+      cal_done <= 1'b0;
+    end else if (cycle == LAST_DECISION) begin
+      cal      <= 1'b0;
+      cal_done <= 1'b1;
+    end
+
+endmodule

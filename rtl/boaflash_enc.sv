@@ -1,0 +1,23 @@
+// Thermometer to binary by counting ones, so a bubble costs at most one code
+module boaflash_enc (
+  input  logic        clk,
+  input  logic        rst_n,
+  input  logic [14:0] cmp,
+  output logic [3:0]  code
+);
+
+  logic [3:0] ones;
+
+  always_comb begin
+    ones = '0;
+    for (int n = 0; n < 15; n++)
+      ones = ones + {3'b000, cmp[n]};
+  end
+
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n)
+      code <= '0;
+    else
+      code <= ones;
+
+endmodule

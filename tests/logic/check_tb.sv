@@ -1,0 +1,160 @@
+// Controller and encoder against behavioural comparators with planted offsets
+`timescale 1ns / 1ps
+
+module check_tb;
+
+  localparam realtime HALF_PERIOD = 500ns;
+  localparam int      SYNC_EDGES  = 2;
+  localparam int      DONE_EDGE   = SYNC_EDGES + 8;
+
+  bit          clk;
+  logic        rst_n;
+  logic [14:0] cmp;
+  logic [74:0] trim;
+  logic        cal;
+  logic        cal_done;
+  logic [3:0]  code;
+
+  int failures = 0;
+
+  // Comparator offsets in trim LSB, threshold referred
+  real offset [15];
+
+  // Normal-mode inputs above the reference, in LSB
+  real level [15];
+
+  boaflash_logic dut (.*);
+
+  always #(HALF_PERIOD) clk = ~clk;
+
+  // Comparators decide on the falling edge and hold until the next one
+  always @(negedge clk)
+    for (int n = 0; n < 15; n++) begin
+      real threshold;
+      threshold = offset[n] + real'(trim[5*n +: 5]) - 15.5 - (cal ? 0.5 : 0.0);
+      cmp[n] <= (cal ? 0.0 : level[n]) > threshold;
+    end
+
+  task automatic fail(string what);
+    failures++;
+    $display("FAIL at %0t: %s", $realtime, what);
+  endtask
+
+  // Code the search must find, from the rounding rule
+  function automatic int expected_code(real os);
+    int c = int'($ceil(15.0 - os));
+    return c < 0 ? 0 : c > 31 ? 31 : c;
+  endfunction
+
+  task automatic check_reset_state(string when);
+    if (cal !== 1'b1 || cal_done !== 1'b0)
+      fail($sformatf("%s: cal %b cal_done %b", when, cal, cal_done));
+    if (trim !== {15{5'b10000}})
+      fail($sformatf("%s: trims not at mid-scale", when));
+    if (code !== 4'd0)
+      fail($sformatf("%s: code %0d", when, code));
+  endtask
+
+  // Release reset between edges and follow the schedule edge by edge
+  task automatic calibrate();
+    logic [74:0] previous;
+    #137ns rst_n = 1'b1;
+    for (int edge_count = 1; edge_count <= DONE_EDGE + 4; edge_count++) begin
+      previous = trim;
+      @(posedge clk) #1ns;
+      if (cal !== (edge_count < DONE_EDGE) || cal_done !== (edge_count >= DONE_EDGE))
+        fail($sformatf("edge %0d after release: cal %b cal_done %b", edge_count, cal, cal_done));
+      if (edge_count <= SYNC_EDGES + 3 && trim !== previous)
+        fail($sformatf("edge %0d after release: trims moved before the first decision", edge_count));
+      if (edge_count > DONE_EDGE && trim !== previous)
+        fail($sformatf("edge %0d after release: trims moved after calibration", edge_count));
+    end
+  endtask
+
+  task automatic check_trims();
+    for (int n = 0; n < 15; n++) begin
+      int  found = int'(trim[5*n +: 5]);
+      real residual = offset[n] + real'(found) - 15.5;
+      if (found != expected_code(offset[n]))
+        fail($sformatf("comparator %0d, offset %0.2f LSB: code %0d, expected %0d",
+                       n + 1, offset[n], found, expected_code(offset[n])));
+      if (offset[n] > -16.0 && offset[n] < 16.0 && (residual < -0.5 || residual >= 0.5))
+        fail($sformatf("comparator %0d, offset %0.2f LSB: residual %0.2f LSB",
+                       n + 1, offset[n], residual));
+    end
+  endtask
+
+  // Normal mode: the input sits between transitions k and k+1
+  task automatic check_codes();
+    logic [74:0] held = trim;
+    for (int k = 0; k <= 15; k++) begin
+      for (int n = 0; n < 15; n++) begin
+        real threshold = offset[n] + real'(trim[5*n +: 5]) - 15.5;
+        level[n] = n < k ? threshold + 3.0 : threshold - 3.0;
+      end
+      @(negedge clk);
+      @(posedge clk) #1ns;
+      if (cmp !== 15'((1 << k) - 1))
+        fail($sformatf("input for code %0d: comparators read %b", k, cmp));
+      if (code !== 4'(k))
+        fail($sformatf("input for code %0d: code %0d", k, code));
+    end
+    if (trim !== held)
+      fail("trims moved in normal mode");
+  endtask
+
+  // Bubbles: one comparator off the thermometer
+  task automatic check_bubbles();
+    for (int k = 2; k <= 13; k += 3)
+      for (int flip = 0; flip < 15; flip += 4) begin
+        logic [14:0] pattern = 15'((1 << k) - 1) ^ 15'(1 << flip);
+        for (int n = 0; n < 15; n++) begin
+          real threshold = offset[n] + real'(trim[5*n +: 5]) - 15.5;
+          level[n] = pattern[n] ? threshold + 3.0 : threshold - 3.0;
+        end
+        @(negedge clk);
+        @(posedge clk) #1ns;
+        if (code !== 4'($countones(pattern)) || int'(code) > k + 1 || int'(code) < k - 1)
+          fail($sformatf("pattern %b: code %0d", pattern, code));
+      end
+  endtask
+
+  task automatic run(string name);
+    rst_n = 1'b0;
+    #1ns check_reset_state({name, ", reset asserted"});
+    repeat (3) @(posedge clk);
+    #1ns check_reset_state({name, ", reset held"});
+    @(negedge clk);
+    calibrate();
+    check_trims();
+    check_codes();
+    check_bubbles();
+    @(negedge clk) #200ns;
+  endtask
+
+  initial begin
+    $timeformat(-9, 0, " ns", 0);
+    for (int n = 0; n < 15; n++)
+      level[n] = 0.0;
+
+    // Hold the first reset through a clock edge before checking it, because every
+    // flop starts at 0 in a two-state simulator and no reset edge is seen then.
+    rst_n = 1'b1;
+    #10ns rst_n = 1'b0;
+    @(posedge clk);
+
+    // Signs, range ends, rounding boundaries and outside the range
+    offset = '{5.0, -5.0, 15.3, -15.3, 15.5, -15.4, 20.0, -20.0,
+               0.0, 0.49, -0.51, 1.25, -7.75, 10.6, -12.2};
+    run("first offset set");
+
+    // Offsets mirrored, reset asserted in mid-operation
+    for (int n = 0; n < 15; n++)
+      offset[n] = -offset[n] + 0.3;
+    run("second offset set");
+
+    $display("failures = %0d", failures);
+    $finish(0);
+  end
+
+endmodule

@@ -1,0 +1,90 @@
+// Reset test: no output of the logic may stay unknown after reset
+`timescale 1ns / 1ps
+
+module reset_tb;
+
+  localparam int OUTPUTS = 81;
+  localparam realtime HALF_PERIOD = 500ns;
+
+  logic        clk;
+  logic        rst_n;
+  logic [14:0] cmp;
+  logic [74:0] trim;
+  logic        cal;
+  logic        cal_done;
+  logic [3:0]  code;
+
+  logic [OUTPUTS-1:0] seen_unknown;
+  bit                 running;
+
+  boaflash_logic dut (.*);
+
+  function automatic logic [OUTPUTS-1:0] outputs();
+    return {cal, cal_done, code, trim};
+  endfunction
+
+  function automatic string name(int i);
+    if (i == 80) return "cal";
+    if (i == 79) return "cal_done";
+    if (i >= 75) return $sformatf("code[%0d]", i - 75);
+    return $sformatf("trim[%0d]", i);
+  endfunction
+
+  task automatic check(string when);
+    logic [OUTPUTS-1:0] value = outputs();
+    for (int i = 0; i < OUTPUTS; i++)
+      if ($isunknown(value[i]) && !seen_unknown[i]) begin
+        seen_unknown[i] = 1'b1;
+        $display("%s unknown %s at %0t", name(i), when, $realtime);
+      end
+  endtask
+
+  // Clock, unknown until started
+  initial begin
+    clk = 1'bx;
+    wait (running);
+    clk = 1'b0;
+    forever #(HALF_PERIOD) clk = ~clk;
+  end
+
+  always @(negedge clk)
+    if (rst_n === 1'b1)
+      cmp <= 15'($urandom);
+
+  initial begin
+    $timeformat(-9, 0, " ns", 0);
+    seen_unknown = '0;
+    rst_n = 1'bx;
+    cmp   = 'x;
+    #100ns;
+
+    // Reset with clock and inputs unknown
+    rst_n = 1'b0;
+    #10ns check("in reset, clock stopped");
+
+    // Reset with the clock running
+    running = 1'b1;
+    repeat (4) @(posedge clk) #10ns check("in reset, clock running");
+
+    // Release between edges, then random comparator decisions
+    #123ns rst_n = 1'b1;
+    repeat (40) begin
+      @(posedge clk) #10ns check("after release");
+      @(negedge clk) #10ns check("after release");
+    end
+
+    // Second reset in mid-cycle with the inputs unknown again
+    #200ns;
+    rst_n = 1'b0;
+    cmp   = 'x;
+    #10ns check("in second reset");
+    repeat (3) @(posedge clk) #10ns check("in second reset");
+    #321ns rst_n = 1'b1;
+    @(negedge clk) cmp = 15'($urandom);
+    repeat (20) @(posedge clk) #10ns check("after second release");
+
+    $display("reset_unknowns = %0d", $countones(seen_unknown));
+    $finish(0);
+  end
+
+endmodule
