@@ -16,6 +16,7 @@ module reset_tb;
 
   logic [OUTPUTS-1:0] seen_unknown;
   bit                 running;
+  integer             seed = 1;
 
   boaflash_logic dut (.*);
 
@@ -49,7 +50,7 @@ module reset_tb;
 
   always @(negedge clk)
     if (rst_n === 1'b1)
-      cmp <= 15'($urandom);
+      cmp <= 15'($random(seed));
 
   initial begin
     $timeformat(-9, 0, " ns", 0);
@@ -80,7 +81,7 @@ module reset_tb;
     #10ns check("in second reset");
     repeat (3) @(posedge clk) #10ns check("in second reset");
     #321ns rst_n = 1'b1;
-    @(negedge clk) cmp = 15'($urandom);
+    @(negedge clk) cmp = 15'($random(seed));
     repeat (20) @(posedge clk) #10ns check("after second release");
 
     $display("reset_unknowns = %0d", $countones(seen_unknown));
