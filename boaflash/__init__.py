@@ -1,0 +1,1 @@
+"""boaflash measurement code: the detector's law, its photocurrent staircase and the transition finder."""

@@ -1,0 +1,29 @@
+"""The companding law: transition n falls at 16 Vref / (16 - n) at the ladder input."""
+
+import numpy as np
+
+VREF = 0.090
+SEGMENTS = 16
+TRANSITIONS = range(1, SEGMENTS)
+
+
+def transition_v(n):
+    return SEGMENTS * VREF / (SEGMENTS - np.asarray(n, dtype=float))
+
+
+def position_v(x):
+    """Ladder-input voltage at a position x in codes, where code c spans x = c to c + 1."""
+    return SEGMENTS * VREF / (SEGMENTS - np.asarray(x, dtype=float))
+
+
+def local_step_v(n):
+    """Width of the code above transition n; transition 15 takes code 14's width."""
+    n = min(int(n), SEGMENTS - 2)
+    return float(transition_v(n + 1) - transition_v(n))
+
+
+def law_code(v):
+    """Number of transitions at or below each voltage."""
+    v = np.asarray(v, dtype=float)
+    edges = transition_v(np.arange(1, SEGMENTS))
+    return np.searchsorted(edges, v, side="right")
