@@ -6,9 +6,32 @@ CHECK    := build/logic/check/check_tb
 RESET    := build/logic/reset.vvp
 NETLIST  := build/logic/boaflash_logic.json
 
-.PHONY: all cosim logic-check logic-reset logic-synth clean
+.PHONY: all cosim includes logic-check logic-reset logic-synth pytest test detector clean
 
-all: cosim $(CHECK) $(RESET) $(NETLIST)
+all: cosim includes $(CHECK) $(RESET) $(NETLIST)
+
+# Bench includes, committed and compared with these copies by signoff's rebuilt check
+includes: build/benches/detector_staircase.inc build/benches/offset_staircase.inc
+
+build/benches/detector_staircase.inc: boaflash/staircase.py boaflash/law.py
+	mkdir -p $(@D)
+	python3 -m boaflash.staircase $@
+
+build/benches/offset_staircase.inc: boaflash/offset.py
+	mkdir -p $(@D)
+	python3 -m boaflash.offset --include $@
+
+# Tests: the package's own, the logic bench, then the whole sign-off
+pytest:
+	python3 -m pytest -q tests
+
+test: all pytest logic-check
+	signoff run signoff/boaflash.toml
+
+# Main job: the detector at typical, with the samples' codes and the transitions
+detector: all
+	signoff sim signoff/boaflash.toml detector --corner tt --samples 0
+	@sed -n '1,16p' build/signoff/boaflash.sim.detector/spec/detector/tt/post.log
 
 # Logic for d_cosim
 #
