@@ -31,7 +31,7 @@ test: all pytest logic-check
 # Main job: the detector at typical, with the samples' codes and the transitions
 detector: all
 	signoff sim signoff/boaflash.toml detector --corner tt --samples 0
-	@sed -n '1,16p' build/signoff/boaflash.sim.detector/spec/detector/tt/post.log
+	@cat build/signoff/boaflash.sim.detector/spec/detector/tt/post.log
 
 # Logic for d_cosim
 #

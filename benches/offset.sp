@@ -48,7 +48,9 @@ ccode1 code1 0 10f
 ccode2 code2 0 10f
 ccode3 code3 0 10f
 
-.tran 2n {tstop} 0 20n
+* KLU takes the same time points as the default solver at about 20 % less CPU
+.options klu
+.tran 2n {tstop} 0 50n
 
 .control
 save v(vcal) v(vref) v(out1) v(out2) v(out3) v(out4) v(out5) v(out6) v(out7) v(out8) v(out9) v(out10) v(out11) v(out12) v(out13) v(out14) v(out15)

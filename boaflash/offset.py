@@ -42,7 +42,7 @@ def stop_time():
 
 
 def include_text(vref=0.09):
-    levels = [(coarse_times(), COARSE), (np.array([RELEASE - PERIOD / 2]), np.zeros(1)), (fine_times(), FINE)]
+    levels = [(coarse_times(), COARSE), (np.array([RELEASE]), np.zeros(1)), (fine_times(), FINE)]
     points = [f"0 {vref + COARSE[0]:.6g}"]
     for times, deltas in levels:
         for time, delta in zip(times, deltas):

@@ -15,13 +15,15 @@ from . import law
 SAMPLES_PER_CODE = 8
 PERIOD = 1e-6
 RAMP = 10e-6
-WAIT = 10e-6
-START_CYCLES = 16
+WAIT = 20e-6
+START_CYCLES = 12
 STEP_DELAY = 100e-9
 STEP_EDGE = 20e-9
 
-# clock: rising edges at RAMP + k PERIOD, falling edges half a period later
-CLOCK_START = RAMP
+# clock: rising edges at CLOCK_START + k PERIOD, falling edges half a period later
+# The clock starts two cycles before reset release: the latches only idle in reset, and
+# every cycle of the wait would cost about 170 time points.
+CLOCK_START = RAMP + WAIT - 2 * PERIOD
 RELEASE = RAMP + WAIT + PERIOD / 2
 FIRST_SAMPLE = RAMP + WAIT + START_CYCLES * PERIOD + PERIOD / 2
 

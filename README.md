@@ -1,0 +1,98 @@
+# boaflash
+
+boaflash is the photocurrent level detector that sets the LED drive of a wrist-worn pulse
+oximeter, built on transistors in SKY130. A 144 kOhm TIA turns the photocurrent of each LED pulse
+into a voltage, a 16-segment res_high_po ladder divides it, and fifteen comparators compare tap
+(16-n)/16 against one 90 mV reference. The number of comparators that are high is a 4-bit code that
+is linear in 1/I over 0.67 to 10 uA at 1 MS/s, so the LED DAC can rescale its setting by (16-n).
+Transition n falls at 16 Vref/(16-n) at the ladder input, from 96 mV to 1.44 V. Each comparator
+trims its own offset at start-up by a 5-bit successive-approximation search with a half-unit cell,
+so the search rounds to the nearest code.
+
+```
+                      vref (90 mV)        clk         rst_n
+                          |                |             |
+ iin ---+---[TIA 144k]----+- tia_out --[ladder 16 x 20k]-+- tap1..tap15
+        |        |        |                              |
+   photodiode  [bias]-- vbp vbpc vbn vbt                 v
+     10 pF       |                    +--------------------------------+
+               iref (10 uA)           | 15 slices, one dummy each end: |
+                                      | input switch, PMOS preamp,     |
+                                      | trim DAC, StrongARM + SR latch |
+                                      +--------------------------------+
+                                          | out1..out15      ^ trim0..trim74, cal
+                                          v                  |
+                                      +--------------------------------+
+                                      | boaflash_logic: calibration    |--> code[3:0], cal_done
+                                      | controller, ones-count encoder |
+                                      +--------------------------------+
+```
+
+## Blocks
+
+| block | file | what it is |
+|---|---|---|
+| tia | cells/tia.sp | Two-stage Miller op-amp, PMOS pair, weak-inversion PMOS load on the output, Rf 144 kOhm res_high_po, Cf 1 pF MIM |
+| bias | cells/bias.sp | Low-voltage cascode mirror from the 10 uA master current to the gate lines vbp, vbpc, vbn and vbt |
+| ladder | cells/ladder.sp | Sixteen 20 kOhm res_high_po segments |
+| preamp | cells/preamp.sp | PMOS pair with cascoded 5 uA tail, NMOS diode loads with bleeders |
+| trimdac | cells/trimdac.sp | Five binary-weighted PMOS cells of 22 nA units and the half-unit cell, steered into the preamp loads |
+| latch | cells/latch.sp | StrongARM with NMOS inputs, inverters and a NOR SR latch |
+| slice | cells/slice.sp | One comparator: input switch, preamp, trim DAC, latch |
+| core | cells/core.sp | Ladder, 15 slices between two dummies, clock driver, estimated wire loads |
+| top | cells/boaflash.sp | TIA, bias and core |
+| logic | rtl/*.sv | boaflash_ctrl (15 parallel searches), boaflash_enc (ones count, registered), boaflash_logic |
+
+After power-up, reset must stay asserted for at least 20 us after the supply and the master current
+are valid, because the trim bias line vbt takes up to 13.5 us to settle (bias_start, schematic,
+ss_cold). Calibration then takes 10 clock cycles from reset release to cal_done.
+
+## Results
+
+Every figure below is from the schematic (no block is drawn yet) and was made by
+`signoff sim signoff/boaflash.toml BENCH --corner CORNER --samples 0`, one bench at one corner,
+without mismatch unless the row says so. The locked rows are in signoff/boaflash.limits.toml and
+the project's own rows in signoff/boaflash.toml.
+
+| row | limit | tt | ss_cold | ff_hot | bench |
+|---|---|---|---|---|---|
+| function_typical, function (codes off the law) | at most 1 | 0 | 0 | 0 | detector |
+| transition_error (steps, schematic; the row needs the extracted core) | at most 0.5 | 0.133 | 0.134 | 0.133 | detector |
+| calibration_cycles | at most 32 | 10 | 10 | 10 | detector |
+| power (mW) | at most 0.9 at tt | 0.309 | 0.280 | 0.346 | detector |
+| residual_offset (mV) | at most 2 | 0.3 | 0.3 | 0.3 | offset |
+| untrimmed_offset (mV, reported) | none | 0.40 | 0.40 | 0.37 | offset |
+| tia_phase_margin (deg) | at least 50 | 62.4 | 63.9 | 56.7 | tia_loop |
+| tia_settling (mV) | at most 3 | 0.000 | 0.000 | 0.002 | tia_step |
+| tia_swing (V, at 1.7 V) | at least 1.55 | 1.681 | 1.683 | 1.677 | tia_dc |
+| tia_offset (nA, reported) | none | 0.04 | -1.66 | 2.75 | tia_dc |
+| tia_noise (mV rms, stretch) | at most 0.5 | 0.193 | 0.188 | 0.195 | tia_noise |
+| trim_sign_low, trim_sign_high (codes) | 7 to 13 | 9 | 9 | 7 | trim_sign |
+| preamp_saturation (mV) | at least 150 | 235 | 262 | 181 | preamp_op |
+| bias_settle (us) | at most 20 | 12.6 | 13.5 | 11.8 | bias_start |
+| trim_bias_at_release (mV) | at most 0.1 | 5.0e-5 | 1.0e-4 | 4.2e-5 | detector |
+| logic_reset (unknown outputs) | 0 | 0 | | | logic |
+
+The model, the logic's bench around it, the OpenROAD flow, the drawn core and the planted faults
+are not built yet. signoff/pending lists them with every row that is not met, and CI prints it.
+
+The detector takes about 7.5 CPU minutes at one corner (20160 to 20400 time points at ss_cold and
+ff_hot). The whole CI run is timed at its end.
+
+## Tools
+
+The project needs `signoff`, the sign-off command installed on this machine, and runs its whole
+check in CI. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that
+failed stands in signoff/pending. It also needs ngspice with d_cosim and vlnggen, Verilator, Icarus
+Verilog, Yosys with read_slang, the SKY130 PDK under $PDK_ROOT, and Python 3 with numpy and pytest.
+
+## Commands
+
+Each command installs what it uses first.
+
+| command | what it does |
+|---|---|
+| `bash .ci/run` | the tests: pytest, the logic's own bench, then `signoff run signoff/boaflash.toml` whole (`make test`) |
+| `bash .ci/run detector` | the main job: the detector at tt, printing the 15 transitions against the law and every sample's code |
+
+`make detector` and `make test` do the same on a machine that is already set up.
