@@ -21,8 +21,8 @@ vvref vref_source 0 0.09
 rvref vref_source vref 1k
 cvref vref 0 100p
 
-* clock through 1 kOhm, 5 ns edges; rising edges at tclk + k tper
-vclk clk_source 0 pulse(0 {vdd} {tclk} 5n 5n {tper/2-5n} {tper})
+* clock through 1 kOhm, 1 ns edges; rising edges at tclk + k tper
+vclk clk_source 0 pulse(0 {vdd} {tclk} 1n 1n {tper/2-1n} {tper})
 rclk clk_source clk 1k
 
 * reset released between two rising edges, after the bias has settled
@@ -65,6 +65,10 @@ ccaldone cal_done 0 10f
 .meas tran vbt_step_mv param='abs(vbt_release - vbt_final)*1e3'
 
 .control
+* ngspice lowers trtol from 7 to 1 for the whole circuit once it holds an XSPICE device. Set it
+* back to 7, which halves the time points and leaves the transitions as they were at 1.
+set xtrtol=7
+
 * TIA transresistance and offset at this corner, from two photocurrents
 op
 let out_low = v(tia_out)

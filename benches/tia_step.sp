@@ -20,7 +20,7 @@ vhi hi_s vss {vdd}
 rhi hi_s hi 1k
 vlo lo_s vss 0
 rlo lo_s lo 1k
-vclk clk_s vss pulse(0 {vdd} 0 5n 5n 495n 1u)
+vclk clk_s vss pulse(0 {vdd} 0 1n 1n 499n 1u)
 rclk clk_s clk 1k
 xcore out vref vref lo lo clk vbp vbpc vbn vbt vdd vss
 + lo lo lo lo hi lo lo lo lo hi lo lo lo lo hi lo lo lo lo hi lo lo lo lo hi

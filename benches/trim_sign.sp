@@ -17,8 +17,8 @@ vvref vref_source 0 0.09
 rvref vref_source vref 1k
 cvref vref 0 100p
 
-* clock through 1 kOhm, 5 ns edges; rising edges at tclk + k tper
-vclk clk_source 0 pulse(0 {vdd} {tclk} 5n 5n {tper/2-5n} {tper})
+* clock through 1 kOhm, 1 ns edges; rising edges at tclk + k tper
+vclk clk_source 0 pulse(0 {vdd} {tclk} 1n 1n {tper/2-1n} {tper})
 rclk clk_source clk 1k
 
 * ladder input parked at the bottom of the range

@@ -49,35 +49,37 @@ ss_cold). Calibration then takes 10 clock cycles from reset release to cal_done.
 
 ## Results
 
-Every figure below is from the schematic (no block is drawn yet) and was made by
-`signoff sim signoff/boaflash.toml BENCH --corner CORNER --samples 0`, one bench at one corner,
-without mismatch unless the row says so. The locked rows are in signoff/boaflash.limits.toml and
-the project's own rows in signoff/boaflash.toml.
+Every figure below is from the schematic (no block is drawn yet) and was made by the CI run,
+`bash .ci/run` on a clean clone, which runs `signoff run signoff/boaflash.toml`. Rows marked
+"mismatch" give the worst over the run's seeded mismatch samples at each corner (two for the
+detector, three for offset and tia_dc); the other rows are nominal. The locked rows are in
+signoff/boaflash.limits.toml and the project's own rows in signoff/boaflash.toml.
 
 | row | limit | tt | ss_cold | ff_hot | bench |
 |---|---|---|---|---|---|
-| function_typical, function (codes off the law) | at most 1 | 0 | 0 | 0 | detector |
-| transition_error (steps, schematic; the row needs the extracted core) | at most 0.5 | 0.133 | 0.134 | 0.133 | detector |
+| function_typical, function (codes off the law) | at most 1 | 1 | 1 | 1 | detector |
+| transition_error (steps, mismatch; the row needs the extracted core) | at most 0.5 | 0.181 | 0.168 | 0.181 | detector |
 | calibration_cycles | at most 32 | 10 | 10 | 10 | detector |
-| power (mW) | at most 0.9 at tt | 0.309 | 0.280 | 0.346 | detector |
-| residual_offset (mV) | at most 2 | 0.3 | 0.3 | 0.3 | offset |
-| untrimmed_offset (mV, reported) | none | 0.40 | 0.40 | 0.37 | offset |
-| tia_phase_margin (deg) | at least 50 | 62.4 | 63.9 | 56.7 | tia_loop |
+| power (mW) | at most 0.9 at tt | 0.309 | | | detector |
+| residual_offset (mV, mismatch) | at most 2 | 0.7 | 0.6 | 0.8 | offset |
+| untrimmed_offset (mV, mismatch, reported) | none | 6.0 | 6.0 | 7.0 | offset |
+| tia_phase_margin (deg) | at least 50 | 62.4 | 63.9 | 56.8 | tia_loop |
 | tia_settling (mV) | at most 3 | 0.000 | 0.000 | 0.002 | tia_step |
 | tia_swing (V, at 1.7 V) | at least 1.55 | 1.681 | 1.683 | 1.677 | tia_dc |
-| tia_offset (nA, reported) | none | 0.04 | -1.66 | 2.75 | tia_dc |
+| tia_offset (nA, mismatch, largest, reported) | none | 9.7 | 6.7 | 13.9 | tia_dc |
 | tia_noise (mV rms, stretch) | at most 0.5 | 0.193 | 0.188 | 0.195 | tia_noise |
 | trim_sign_low, trim_sign_high (codes) | 7 to 13 | 9 | 9 | 7 | trim_sign |
 | preamp_saturation (mV) | at least 150 | 235 | 262 | 181 | preamp_op |
 | bias_settle (us) | at most 20 | 12.6 | 13.5 | 11.8 | bias_start |
-| trim_bias_at_release (mV) | at most 0.1 | 5.0e-5 | 1.0e-4 | 4.2e-5 | detector |
+| trim_bias_at_release (mV) | at most 0.1 | 7.7e-5 | 1.8e-4 | 2.4e-4 | detector |
 | logic_reset (unknown outputs) | 0 | 0 | | | logic |
 
 The model, the logic's bench around it, the OpenROAD flow, the drawn core and the planted faults
 are not built yet. signoff/pending lists them with every row that is not met, and CI prints it.
 
-The detector takes about 7.5 CPU minutes at one corner (20160 to 20400 time points at ss_cold and
-ff_hot). The whole CI run is timed at its end.
+The detector makes 19,800 to 20,600 time points a run (all nine CI runs). Alone on the machine it
+takes CPU_TT CPU minutes at tt (`make detector`); in CI, with eight runs sharing the eight cores, each
+detector run takes 10 to 11.5 minutes of wall time. The whole CI run takes CI_MIN minutes on 8 cores.
 
 ## Tools
 
