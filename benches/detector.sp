@@ -65,10 +65,6 @@ ccaldone cal_done 0 10f
 .meas tran vbt_step_mv param='abs(vbt_release - vbt_final)*1e3'
 
 .control
-* ngspice lowers trtol from 7 to 1 for the whole circuit once it holds an XSPICE device. Set it
-* back to 7, which halves the time points and leaves the transitions as they were at 1.
-set xtrtol=7
-
 * TIA transresistance and offset at this corner, from two photocurrents
 op
 let out_low = v(tia_out)

@@ -26,11 +26,12 @@ xh half sh outn outp vdd vss trimdac_steer
 .ends trimdac
 
 * one steering cell: on = 1 sends src to on_side
+* The off switch takes on from the logic and the on switch its local complement, so both are open
+* for one inverter delay when on rises and src lifts briefly. The trim has half a clock period to
+* settle after it.
 .subckt trimdac_steer on src off_side on_side vdd vss
 xm_n1 onb on vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xm_p1 onb on vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-xm_n2 onbuf onb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xm_p2 onbuf onb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xm_son on_side onb src vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xm_soff off_side onbuf src vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xm_soff off_side on src vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 .ends trimdac_steer

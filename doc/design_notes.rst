@@ -68,22 +68,23 @@ Detector CPU time
 
    On the machine of the CI run the same detector then took 12.9 CPU minutes at tt (777 s alone,
    20170 points), and the 60 us run 205 s instead of 100 s. ngspice's own statistics for that run
-   put 150 s of it in device evaluation, at 4.4 Newton iterations a point. Two changes helped.
-   With 1 ns bench clock edges instead of 5 ns the 60 us run needed 23970 iterations for 6408
-   points instead of 29151 for 6665, and the whole detector took 490 s (19712 points). ngspice
-   also lowers trtol from 7 to 1 for the whole circuit once it holds an XSPICE device, so a larger
-   trtol in .options had never taken effect. The detector now sets ``xtrtol`` back to 7, and
-   takes 308 s (5.1 CPU minutes, 10476 points, with other runs beside it on the machine). The
-   transitions' brackets are the same as at trtol 1 to 0.02 mV. Device bypass was tried as well
-   and dropped: it cut the run to 449 s but left vbt 0.22 mV off its final value at reset
-   release, against 7e-5 mV without it. Bypass reuses a device's last currents while its voltages
-   move by less than the tolerances, and the line's slow settling is made of such moves. All of these runs are of the schematic at tt.
+   put 150 s of it in device evaluation, at 4.4 Newton iterations a point. With 1 ns bench clock
+   edges instead of 5 ns the 60 us run needed 23970 iterations for 6408 points instead of 29151
+   for 6665, and the whole detector took 490 s (19712 points). Each trim DAC steering cell then
+   lost its second inverter, which only buffered the off switch's gate, so the core has 204
+   fewer MOSFETs, and the detector takes 369 s (6.1 CPU minutes, 19693 points, with three other
+   runs on the machine). The transitions' brackets are the same to 0.01 mV through both changes.
 
-Trim benches keep trtol at 1
-   With ``xtrtol`` at 7 the offset bench at tt (three mismatch samples) moved one comparator's
-   trim code by one and trim_sign's code difference fell from 9 to 8. The decisions near a code
-   boundary depend on the integration of the latch's regeneration, so offset and trim_sign keep
-   ngspice's trtol of 1.
+   Two other changes were tried and dropped. ngspice lowers trtol from 7 to 1 for the whole circuit
+   once it holds an XSPICE device, which is why a larger trtol in .options had never taken effect,
+   and ``set xtrtol=7`` overrides that. It halved the time points (308 s at tt with the same
+   transitions), but in the CI run at ss_cold, mismatch sample 1, comparator 3 came out 0.75 step
+   low and one sample's code one low at 125.9 mV. The same run at trtol 1 gives 0.168 step. The
+   offset bench at tt also moved one comparator's code by one, and trim_sign's code difference fell
+   from 9 to 8. Every bench keeps trtol at 1. Device bypass (``.options bypass=1``) cut the run to
+   449 s but left vbt 0.22 mV off its final value at reset release, against 7e-5 mV without it.
+   Bypass reuses a device's last currents while its voltages move by less than the tolerances,
+   and the line's slow settling is made of such moves. All of these runs are of the schematic.
 
 Control-section vectors
    A vector made with ``let`` after one ``op`` is not visible after the next ``op`` in the same
