@@ -58,11 +58,11 @@ signoff/boaflash.limits.toml and the project's own rows in signoff/boaflash.toml
 | row | limit | tt | ss_cold | ff_hot | bench |
 |---|---|---|---|---|---|
 | function_typical, function (codes off the law) | at most 1 | 1 | 1 | 1 | detector |
-| transition_error (steps, mismatch; the row needs the extracted core) | at most 0.5 | 0.181 | 0.168 | 0.181 | detector |
+| transition_error (steps, mismatch; the row needs the extracted core) | at most 0.5 | 0.174 | 0.168 | 0.170 | detector |
 | calibration_cycles | at most 32 | 10 | 10 | 10 | detector |
 | power (mW) | at most 0.9 at tt | 0.309 | | | detector |
-| residual_offset (mV, mismatch) | at most 2 | 0.7 | 0.6 | 0.8 | offset |
-| untrimmed_offset (mV, mismatch, reported) | none | 6.0 | 6.0 | 7.0 | offset |
+| residual_offset (mV, mismatch) | at most 2 | 0.7 | 0.6 | 0.7 | offset |
+| untrimmed_offset (mV, mismatch, reported) | none | 8.0 | 7.0 | 8.0 | offset |
 | tia_phase_margin (deg) | at least 50 | 62.4 | 63.9 | 56.8 | tia_loop |
 | tia_settling (mV) | at most 3 | 0.000 | 0.000 | 0.002 | tia_step |
 | tia_swing (V, at 1.7 V) | at least 1.55 | 1.681 | 1.683 | 1.677 | tia_dc |
@@ -71,15 +71,17 @@ signoff/boaflash.limits.toml and the project's own rows in signoff/boaflash.toml
 | trim_sign_low, trim_sign_high (codes) | 7 to 13 | 9 | 9 | 7 | trim_sign |
 | preamp_saturation (mV) | at least 150 | 235 | 262 | 181 | preamp_op |
 | bias_settle (us) | at most 20 | 12.6 | 13.5 | 11.8 | bias_start |
-| trim_bias_at_release (mV) | at most 0.1 | 7.7e-5 | 1.8e-4 | 2.4e-4 | detector |
+| trim_bias_at_release (mV) | at most 0.1 | 7.4e-5 | 1.8e-4 | 2.4e-4 | detector |
 | logic_reset (unknown outputs) | 0 | 0 | | | logic |
 
 The model, the logic's bench around it, the OpenROAD flow, the drawn core and the planted faults
 are not built yet. signoff/pending lists them with every row that is not met, and CI prints it.
 
-The detector makes 19,800 to 20,600 time points a run (all nine CI runs). Alone on the machine it
-takes CPU_TT CPU minutes at tt (`make detector`); in CI, with eight runs sharing the eight cores, each
-detector run takes 10 to 11.5 minutes of wall time. The whole CI run takes CI_MIN minutes on 8 cores.
+The detector makes 19,693 to 20,422 time points a run over the nine runs of the CI run. At tt it
+took 369 s (6.1 CPU minutes) with `signoff sim signoff/boaflash.toml detector --corner tt
+--samples 0` and three other simulations on the machine. In the CI run, where eight simulations
+share the eight cores, each detector run took 6.7 to 8.6 minutes of wall time, and the whole CI run
+took 18 minutes from the build to the verdict, not counting the installs before it.
 
 ## Tools
 
