@@ -20,8 +20,7 @@ vhi hi_s vss {vdd}
 rhi hi_s hi 1k
 vlo lo_s vss 0
 rlo lo_s lo 1k
-* Clock held high, so the latches stay in precharge: a latch that flips within a DC sweep
-* sends every point after it through gmin stepping.
+* Clock held high, so the latches stay in precharge and none flips during the ramp.
 vclk clk_s vss {vdd}
 rclk clk_s clk 1k
 xcore out vref vref lo lo clk vbp vbpc vbn vbt vdd vss

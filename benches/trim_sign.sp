@@ -49,7 +49,7 @@ ccode1 code1 0 10f
 ccode2 code2 0 10f
 ccode3 code3 0 10f
 
-* KLU takes the same time points as the default solver at about 20 % less CPU
+* KLU takes the same time points as the default solver at 10 to 20 % less CPU
 .options klu
 .tran 2n {tstop} 0 50n
 

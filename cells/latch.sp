@@ -1,4 +1,4 @@
-* latch: StrongARM comparator with a NAND SR latch
+* latch: StrongARM comparator with a NOR SR latch
 .subckt latch inp inn clkl out vdd vss
 
 * tail
