@@ -12,14 +12,14 @@ WAVES = "detector_waves.txt"
 RECORD = "detector_record.csv"
 
 
-def sample(waves, vdd):
+def sample(waves, vdd, times=None, node="tia_out"):
     """The ladder input at each falling edge, and the code that the logic registers for it.
 
     The code for a sample is registered on the next rising edge, so it is read just before the
     following falling edge.
     """
-    times = staircase.sample_times()
-    vin = wave.at(waves, "tia_out", times)
+    times = staircase.sample_times() if times is None else times
+    vin = wave.at(waves, node, times)
     code_times = times + 0.9 * staircase.PERIOD
     bits = [wave.at(waves, f"code{k}", code_times) > vdd / 2 for k in range(4)]
     code = sum(bit.astype(int) << k for k, bit in enumerate(bits))
