@@ -5,13 +5,15 @@ COSIM_SO := build/cosim/boaflash_cosim.so
 CHECK    := build/logic/check/check_tb
 RESET    := build/logic/reset.vvp
 NETLIST  := build/logic/boaflash_logic.json
+CORE_CELLS := cells/core.sp cells/ladder.sp cells/slice.sp cells/preamp.sp cells/trimdac.sp cells/latch.sp
 
-.PHONY: all cosim includes logic-check logic-reset logic-synth pytest test detector clean
+.PHONY: all cosim includes logic-check logic-reset logic-synth pytest test detector clean layout
 
-all: cosim includes $(CHECK) $(RESET) $(NETLIST)
+all: cosim includes $(CHECK) $(RESET) $(NETLIST) layout
 
 # Bench includes, committed and compared with these copies by signoff's rebuilt check
-includes: build/benches/detector_staircase.inc build/benches/offset_staircase.inc
+includes: build/benches/detector_staircase.inc build/benches/offset_staircase.inc \
+	build/benches/core_ramp_staircase.inc
 
 build/benches/detector_staircase.inc: boaflash/staircase.py boaflash/law.py
 	mkdir -p $(@D)
@@ -21,12 +23,20 @@ build/benches/offset_staircase.inc: boaflash/offset.py
 	mkdir -p $(@D)
 	python3 -m boaflash.offset --include $@
 
-# Tests: the package's own, the logic bench, then the whole sign-off
+build/benches/core_ramp_staircase.inc: boaflash/core_ramp.py boaflash/staircase.py boaflash/law.py
+	mkdir -p $(@D)
+	python3 -m boaflash.core_ramp --include $@
+
+# Tests: the package's own, the logic bench, then the whole sign-off of the core and the detector
 pytest:
 	python3 -m pytest -q tests
 
+# Both configurations run even when the first fails, and either failing fails the target.
 test: all pytest logic-check
-	signoff run signoff/boaflash.toml
+	@status=0; \
+	signoff run signoff/core.toml || status=1; \
+	signoff run signoff/boaflash.toml || status=1; \
+	exit $$status
 
 # Main job: the detector at typical, with the samples' codes and the transitions
 detector: all
@@ -85,3 +95,48 @@ $(NETLIST): $(RTL)
 
 clean:
 	rm -rf build
+
+# Records outside CI: the corners' crossings, and twenty mismatch samples a corner.
+# Each keeps going past a missed row, writes its tables, and then fails with the simulation.
+JOBS ?= 3
+CROSSINGS_OUT ?= build/signoff/crossings
+MISMATCH_OUT ?= build/signoff/mismatch
+MISMATCH_SAMPLES ?= 20
+CROSSING_BENCHES := tia_loop tia_step tia_dc tia_noise bias_start preamp_op trim_sign
+CROSSINGS := ff_hot_1v7,ss_hot,ff_cold,ss_cold_rc_low,ff_hot_rc_high,sf,fs,fs_hot
+OFFSET_CROSSINGS := ss_hot,sf,fs,fs_hot
+
+.PHONY: crossings mismatch
+
+crossings: all
+	signoff sim crossings/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) --samples 0 \
+		-j $(JOBS) --out $(CROSSINGS_OUT)/blocks; blocks=$$?; \
+	signoff sim crossings/crossings.toml offset --corner $(OFFSET_CROSSINGS) --samples 0 \
+		-j $(JOBS) --out $(CROSSINGS_OUT)/offset; offset=$$?; \
+	python3 -m boaflash.values corners $(CROSSINGS_OUT)/blocks/spec/values.csv \
+		$(CROSSINGS_OUT)/offset/spec/values.csv > $(CROSSINGS_OUT)/table.txt \
+		&& cat $(CROSSINGS_OUT)/table.txt && test $$blocks -eq 0 && test $$offset -eq 0
+
+mismatch: all
+	signoff sim signoff/boaflash.toml offset tia_dc --samples $(MISMATCH_SAMPLES) -j $(JOBS) \
+		--out $(MISMATCH_OUT); status=$$?; \
+	{ python3 -m boaflash.values spread $(MISMATCH_OUT)/spec/values.csv \
+		&& python3 -m boaflash.values comparators $(MISMATCH_OUT)/spec/values.csv; } \
+		> $(MISMATCH_OUT)/tables.txt && cat $(MISMATCH_OUT)/tables.txt && test $$status -eq 0
+
+# Comparator core layout, and the netlist that the benches simulate
+#
+# signoff's extraction (Magic, capacitance only) writes every finger as a device and every pair
+# of nets as a capacitor. The benches simulate it reduced by boaflash.reduce. The extraction
+# itself runs with the configurations' own netlist unset, since that is what it makes.
+layout: build/layout/core.gds build/layout/core_reduced.spice
+
+build/layout/core.gds: layout/core.py
+	mkdir -p $(@D)
+	python3 layout/core.py $@
+
+build/layout/core_reduced.spice: build/layout/core.gds boaflash/reduce.py $(CORE_CELLS)
+	signoff extract signoff/core.toml core -D core_netlist= --out build/layout/extract \
+		> build/layout/extract.log 2>&1 \
+		|| { cat build/layout/extract.log; exit 1; }
+	python3 -m boaflash.reduce build/extracted/core.spice $@

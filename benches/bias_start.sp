@@ -57,5 +57,6 @@ let ip_na_per_um = 1e9 * ip / 10
 let in_na_per_um = -1e9 * in / 2.5
 let bias_supply_ua = 1e6 * ib + 10
 print iu_na ip_na_per_um in_na_per_um bias_supply_ua
+rusage time
 .endc
 .end

@@ -92,6 +92,7 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=7
 wrdata detector_waves.txt v(tia_out) v(code0) v(code1) v(code2) v(code3) v(cal_done)
+rusage time
 quit
 .endc
 .end

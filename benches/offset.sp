@@ -61,6 +61,7 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=7
 wrdata offset_waves.txt v(vcal) v(vref) v(out1) v(out2) v(out3) v(out4) v(out5) v(out6) v(out7) v(out8) v(out9) v(out10) v(out11) v(out12) v(out13) v(out14) v(out15)
+rusage time
 quit
 .endc
 .end

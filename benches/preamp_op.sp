@@ -28,39 +28,77 @@ xcore in vref vref hi hi clk vbp vbpc vbn vbt vdd vss
 set num_threads=1
 op
 
-* source-drain voltage of each pair device
-let vsd_min = 10
-let drain_min = 10
-let drain_max = 0
-foreach n 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
-  let src = v(xcore.xs{$n}.xpre.src)
-  let dp = v(xcore.xs{$n}.pp)
-  let dn = v(xcore.xs{$n}.pn)
-  if src - dp < vsd_min
-    let vsd_min = src - dp
-  end
-  if src - dn < vsd_min
-    let vsd_min = src - dn
-  end
-  if dp < drain_min
-    let drain_min = dp
-  end
-  if dn < drain_min
-    let drain_min = dn
-  end
-  if dp > drain_max
-    let drain_max = dp
-  end
-  if dn > drain_max
-    let drain_max = dn
-  end
-end
+* pair sources and drains, written out so that the names map onto the extraction
+let source = vector(30)
+let drain = vector(30)
+let source[0] = v(xcore.xs1.xpre.src)
+let drain[0] = v(xcore.xs1.pp)
+let source[1] = v(xcore.xs1.xpre.src)
+let drain[1] = v(xcore.xs1.pn)
+let source[2] = v(xcore.xs2.xpre.src)
+let drain[2] = v(xcore.xs2.pp)
+let source[3] = v(xcore.xs2.xpre.src)
+let drain[3] = v(xcore.xs2.pn)
+let source[4] = v(xcore.xs3.xpre.src)
+let drain[4] = v(xcore.xs3.pp)
+let source[5] = v(xcore.xs3.xpre.src)
+let drain[5] = v(xcore.xs3.pn)
+let source[6] = v(xcore.xs4.xpre.src)
+let drain[6] = v(xcore.xs4.pp)
+let source[7] = v(xcore.xs4.xpre.src)
+let drain[7] = v(xcore.xs4.pn)
+let source[8] = v(xcore.xs5.xpre.src)
+let drain[8] = v(xcore.xs5.pp)
+let source[9] = v(xcore.xs5.xpre.src)
+let drain[9] = v(xcore.xs5.pn)
+let source[10] = v(xcore.xs6.xpre.src)
+let drain[10] = v(xcore.xs6.pp)
+let source[11] = v(xcore.xs6.xpre.src)
+let drain[11] = v(xcore.xs6.pn)
+let source[12] = v(xcore.xs7.xpre.src)
+let drain[12] = v(xcore.xs7.pp)
+let source[13] = v(xcore.xs7.xpre.src)
+let drain[13] = v(xcore.xs7.pn)
+let source[14] = v(xcore.xs8.xpre.src)
+let drain[14] = v(xcore.xs8.pp)
+let source[15] = v(xcore.xs8.xpre.src)
+let drain[15] = v(xcore.xs8.pn)
+let source[16] = v(xcore.xs9.xpre.src)
+let drain[16] = v(xcore.xs9.pp)
+let source[17] = v(xcore.xs9.xpre.src)
+let drain[17] = v(xcore.xs9.pn)
+let source[18] = v(xcore.xs10.xpre.src)
+let drain[18] = v(xcore.xs10.pp)
+let source[19] = v(xcore.xs10.xpre.src)
+let drain[19] = v(xcore.xs10.pn)
+let source[20] = v(xcore.xs11.xpre.src)
+let drain[20] = v(xcore.xs11.pp)
+let source[21] = v(xcore.xs11.xpre.src)
+let drain[21] = v(xcore.xs11.pn)
+let source[22] = v(xcore.xs12.xpre.src)
+let drain[22] = v(xcore.xs12.pp)
+let source[23] = v(xcore.xs12.xpre.src)
+let drain[23] = v(xcore.xs12.pn)
+let source[24] = v(xcore.xs13.xpre.src)
+let drain[24] = v(xcore.xs13.pp)
+let source[25] = v(xcore.xs13.xpre.src)
+let drain[25] = v(xcore.xs13.pn)
+let source[26] = v(xcore.xs14.xpre.src)
+let drain[26] = v(xcore.xs14.pp)
+let source[27] = v(xcore.xs14.xpre.src)
+let drain[27] = v(xcore.xs14.pn)
+let source[28] = v(xcore.xs15.xpre.src)
+let drain[28] = v(xcore.xs15.pp)
+let source[29] = v(xcore.xs15.xpre.src)
+let drain[29] = v(xcore.xs15.pn)
 
-let pair_vsd_min_mv = 1000 * vsd_min
-let drain_min_v = drain_min
-let drain_max_v = drain_max
+* source-drain voltage of each pair device
+let pair_vsd_min_mv = 1000 * vecmin(source - drain)
+let drain_min_v = vecmin(drain)
+let drain_max_v = vecmax(drain)
 let pair_source_v = v(xcore.xs1.xpre.src)
 let tail_vsd_mv = 1000 * (v(vdd) - v(xcore.xs1.xpre.src))
 print pair_vsd_min_mv drain_min_v drain_max_v pair_source_v tail_vsd_mv
+rusage time
 .endc
 .end

@@ -58,5 +58,6 @@ print offset_na
 meas tran vin_top find v(in) at=500u > /dev/null
 let sum_error_mv = 1000 * vin_top
 print sum_error_mv
+rusage time
 .endc
 .end

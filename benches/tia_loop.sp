@@ -72,5 +72,6 @@ meas ac loop_gain_high_db find loop_db at=1k
 
 let phase_margin_deg = min(ac2.phase_margin_low_deg, phase_margin_high_deg)
 print phase_margin_deg
+rusage time
 .endc
 .end

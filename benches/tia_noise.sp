@@ -33,5 +33,6 @@ setplot noise2
 let out_noise_mv = 1000 * onoise_total
 let rf_noise_mv = 1000 * sqrt(onoise_total_r.xtia.xfb.xrf.rbody^2 + onoise_total_r.xtia.xfb.xrf.rhead^2)
 print out_noise_mv rf_noise_mv
+rusage time
 .endc
 .end
