@@ -2,7 +2,7 @@ Design notes
 ============
 
 Each design failure met while building boaflash, with its cause and its fix. Figures name the run
-that made them. All of them come from the schematic.
+that made them and say whether they come from the schematic or the extracted core.
 
 Circuits
 --------
@@ -19,6 +19,16 @@ Trim bias line settles after a short reset wait
    powers up from zero and waits exactly that long. Row ``bias_settle`` holds vbt's settling time
    under the wait, and row ``trim_bias_at_release`` holds vbt at release within 0.1 mV of its final
    value (5e-5 mV in the detector at tt after the change).
+
+Preamp pair out of saturation with slow loads and a hot pair
+   The crossings run (``make crossings``, schematic, nominal) found ``preamp_saturation`` missed at
+   ss, 1.7 V, 70 C (140 mV) and at fs, 1.7 V, 70 C (93 mV, under the 4kT/q of 118 mV that a pair in
+   weak inversion needs). The pair's drains follow the NMOS diode loads, which sit at 0.80 to
+   0.90 V when the NMOS is slow, while its source is one source-gate voltage above the 90 mV
+   inputs and falls when the PMOS is fast or hot. The three corners never combine the two. The
+   diode loads went from W 1 to W 1.5 (L 8), which lowers the drains by 55 to 70 mV, and
+   preamp_op (schematic) then gives at least 167 mV at every corner and crossing, 188 mV on the
+   extracted core at ss, 1.7 V, 70 C. That case is now row ``preamp_saturation_slow_hot``.
 
 Latch hysteresis from the SR latch
    The NOR SR latch was first driven straight from the StrongARM's outputs. Its state, which is the
@@ -38,8 +48,92 @@ Preamp memory after overdrive
    and 0.90 V over the same overdrive at every corner, and the pair keeps 181 mV of Vsd at ff_hot
    (preamp_op, row ``preamp_saturation``). The estimated gain falls from about 6.5 to about 4.
 
+Layout
+------
+
+Wire-load capacitors against LVS
+   The core's schematic carried estimated wire loads as ideal capacitors until it was drawn.
+   signoff's LVS refuses ideal elements in a schematic, so they were taken out when the layout
+   came in. Every bench now simulates the extraction in their place.
+
+clkl shorted to vss through a dummy slice
+   The clock strap from the driver at the left end first ran over dummy slice 0, whose clkl pin is
+   tied to vss, and LVS found clkl on vss. clkl now crosses the dummy on met4 and drops onto its
+   strap in slice 1's lane.
+
+Tail fed only through its n-well
+   The preamp's tail and cascode reached vdd at one end only through their n-well, which LVS
+   reports as an open source. The n-taps at both ends are joined in met1.
+
+Strap coupling into bias and reference lines
+   The first strap order put clkl about 1 um from vbp (27 fF of coupling) and cal beside vref
+   (33 fF). The StrongARM's two clock contacts are now joined on met4 inside the slice, so one
+   clkl strap runs between a vss and a vdd strap, and cal between vss and vdd too. The extraction
+   gives 0.8 fF from clkl to vbp and under 1 fF from cal to vref.
+
+Spare trim places as devices
+   The trim array has 36 places for 33 units. The three spares were first drawn as shorted
+   transistors, 51 devices in the core that every bench simulated for nothing. Their gates are
+   now left off.
+
+Via landings across strap pitch
+   Landings grown to the minimum metal area grew across the strap direction and came within
+   0.3 um of the next strap. met3 and met4 landings grow along the straps.
+
+Ladder length and LVS
+   The layout fault was planned as one ladder segment drawn long, on the reading that LVS does not
+   compare resistor bodies. signoff's LVS does compare a res_high_po's length: a bar drawn 6 um
+   (10 %) long failed it (``xr9 ... W=1 L=60.5 in the schematic and W=1 L=66.55 in the layout``).
+   It passes only what lies within its 1 % size tolerance, and 1 % on the bottom bar moves
+   transition 15 by 0.018 step. Row ``ladder_tap_error`` therefore holds the extracted ladder to
+   the plan's 0.01 step budget rather than 0.02, and the planted fault draws that bar 0.6 um long
+   (0.018 step at every corner, caught).
+
+Extracted core's CPU time
+   As extracted, the core held 2077 MOSFETs (every finger a device, 68 of them shorted pair
+   dummies) and 6475 capacitors, against the schematic's 1247 MOSFETs. The detector at ss_cold
+   took 821 CPU seconds against 348 on the schematic, and the offset bench 629 against 264, each
+   with two or three other simulations on the machine. boaflash.reduce merges parallel fingers
+   into one device with nf (the kit's mismatch scales with the whole area, so the spread is the
+   same), drops the shorted dummies, and grounds couplings under 0.1 fF on both sides (78 fF of
+   8750 fF), leaving 1264 MOSFETs and 3009 capacitors. The same runs then take 499 and 405 s. A
+   recovery run at ss_cold showed where the rest goes: 111 s of analysis with the merged devices
+   alone, 159 s with all 6475 capacitors, against 115 s on the schematic.
+
+Schematic tail against its bias reference
+   The preamp's tail is drawn as two 5 um fingers, as the vbp reference in the bias block is, but
+   the schematic writes it as one 10 um device, and the kit's current per um differs between the
+   two. The extraction therefore carries a little more tail current than the schematic, and the
+   drains sit about 40 mV higher (preamp_op at tt: 0.760 V extracted, 0.719 V schematic, lowest
+   drain). The extraction is what the rows judge.
+
 Benches and tools
 -----------------
+
+Probes inside a loop
+   preamp_op read every slice's pair source and drains in a ``foreach`` loop with names built from
+   the loop variable. signoff maps schematic names onto the extraction's flat names only where
+   they are written out, so on the extracted core every probe failed. The deck now writes the 30
+   probes out.
+
+CPU time from ngspice
+   ngspice 45 here prints no CPU time for ``rusage cputime``, and ``totalcputime`` gives the
+   elapsed time. ``rusage time`` prints the analysis time, which matched the CPU time within 3 s,
+   and the core's decks use it.
+
+TIA output impedance for the core's benches
+   core_ramp and recovery drive the ladder through a network fitted to the TIA's closed-loop output
+   impedance (AC runs of the TIA schematic at 0.67, 2 and 10 uA). Between about 200 kHz and 1 MHz
+   that impedance has a negative real part, which no passive network follows. The fit (30 Ohm,
+   then 87 uH in parallel with 2 kOhm, and 1.1 pF) follows the 10 uA curve within a factor of 1.5
+   from 1 kHz to 1 GHz at every corner and lies up to 2.1 times above the 0.67 uA curve, which errs
+   toward more kickback.
+
+Ladder row limit
+   A first limit of 0.05 step on ``ladder_tap_error`` would have missed a fault: one segment 10 %
+   long in the middle of the ladder reads only 0.042 to 0.050 step (schematic copies of the
+   ladder), because a middle segment moves the middle taps least in local steps.
+
 
 Offset bench, last untrimmed sample
    The offset bench returned vcal to the reference 0.4 us before its last untrimmed sample, so

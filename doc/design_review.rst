@@ -82,3 +82,75 @@ now covers it.
      - bias_start holds vbt's settling under the 20 us wait (row ``bias_settle``); the detector
        powers up from zero, waits 20 us, calibrates, holds vbt at release within 0.1 mV of its
        final value (row ``trim_bias_at_release``) and is held to the law
+
+Review at the first landing
+---------------------------
+
+The first landing (the whole detector on transistors, schematic) was read cell by cell and bench by
+bench, its CI run was repeated on a clean clone, and the detector's waveforms at tt were plotted.
+The plan of the drawn core was then read for faults between its parts. R5 to R7 come from that
+reading.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R1
+     - CI took 36 minutes on a clean clone (272 CPU minutes); each detector run took 14 to 16 minutes
+       with eight simulations sharing the cores, against its own 20-minute limit, and extraction
+       adds devices and capacitors, so runs would time out.
+     - high
+     - The extracted detector, offset bench and core_ramp were timed at ss_cold before the layout
+       key landed (499, 405 and 528 CPU seconds with three other simulations running). The
+       largest cost was the extraction itself, 2.4 times the schematic's: boaflash.reduce merges
+       parallel fingers and grounds couplings under 0.1 fF, which took the detector from 821 to
+       499 s. Each bench's ``minutes`` allows for eight simulations sharing the cores (about 2.5
+       times a run alone): detector and core_ramp 50, offset 40, recovery 15, ladder_taps 5.
+     - README: CPU minutes per bench and the CI time of the final run
+   * - R2
+     - Two or three mismatch draws a corner (45 comparators) cannot show the tail of the residual
+       offset against 2 mV.
+     - medium
+     - ``make mismatch``: the offset bench and tia_dc with 20 fixed-seed samples at each corner,
+       outside CI.
+     - doc/mismatch.rst, every sample and miss
+   * - R3
+     - Every threshold was taken from below, one eighth of a step after the last sample; a preamp
+       that remembers overdrive passes every CI row and fails in use.
+     - medium
+     - core_ramp walks the law down at eight samples a code, so CI takes each transition from both
+       sides; recovery decides a quarter step from the law right after 0 V and right after the top
+       of the range, at transitions 1, 8 and 15.
+     - rows ``transition_error_core`` and ``recovery_errors`` (core configuration)
+   * - R4
+     - ``code`` reads 15 for several cycles before ``cal_done`` rises; an LED loop reading it would
+       act on it.
+     - low
+     - ``code`` is to hold its reset value until ``cal_done``; the logic change comes with the
+       logic bench.
+     - open: signoff/pending ``code-before-cal``
+   * - R5
+     - A bias cell listed without a layout in the core's configuration of kind analog fails its
+       rows for ever.
+     - high
+     - core is the only cell of signoff/core.toml; core_ramp, recovery and ladder_taps include the
+       bias schematic and the logic themselves.
+     - ``signoff run signoff/core.toml`` in CI
+   * - R6
+     - Dummy slices drawn as copies of the live slice, with the straps running through them, are
+       wired unlike core.sp and fail LVS.
+     - high
+     - The shared lines run over the live slices only, and the dummies' pins are tied locally as
+       core.sp ties them (inputs, clock and trims to vss, vbp, vbpc and vbt to vdd, output open).
+     - the core's LVS (1316 devices and 102 ports match)
+   * - R7
+     - A layout fault caught only by a long ramp reruns that ramp at every corner.
+     - medium
+     - The fault (the bottom ladder bar drawn 0.6 um long, inside LVS's 1 % tolerance) is caught by
+       ``ladder_tap_error``, an operating point of the extracted core that takes seconds.
+     - fault ``long_bottom_bar`` (core configuration)

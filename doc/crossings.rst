@@ -1,0 +1,398 @@
+Corner crossings
+================
+
+boaflash is signed off at three corners that move everything the same way: tt, ss_cold (ss, 1.7 V,
+0 C, resistors and capacitors high) and ff_hot (ff, 1.9 V, 70 C, resistors and capacitors low).
+Several of the design's margins are set by two things that move apart, though. The preamp pair's
+source follows the PMOS threshold while its drains follow the NMOS diode loads, the TIA's swing at
+10 uA is set by the supply against the feedback resistor, and the TIA loop's phase margin is set by
+the op-amp's speed against Rf and Cf. None of these is at its worst at a corner that moves
+everything together, so we run each block's short benches once more at the crossings of the
+specification's ranges (1.7 to 1.9 V, 0 to 70 C) that the three corners leave out.
+
+Crossings
+---------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 10 10 12 12 38
+
+   * - crossing
+     - process
+     - supply
+     - temperature
+     - res, cap
+     - what it loads
+   * - ff_hot_1v7
+     - ff
+     - 1.7 V
+     - 70 C
+     - low
+     - fast and hot at low supply: TIA swing and loop gain, preamp pair headroom
+   * - ss_hot
+     - ss
+     - 1.7 V
+     - 70 C
+     - high
+     - slow loads with a hot pair, TIA swing with Rf at its highest
+   * - ff_cold
+     - ff
+     - 1.9 V
+     - 0 C
+     - low
+     - fast and cold: the largest currents and the smallest trim step
+   * - ss_cold_rc_low
+     - ss
+     - 1.7 V
+     - 0 C
+     - low
+     - slow op-amp with Rf and Cf low: the TIA's phase margin
+   * - ff_hot_rc_high
+     - ff
+     - 1.9 V
+     - 70 C
+     - high
+     - fast op-amp with Rf and Cf high, TIA noise
+   * - sf
+     - sf
+     - 1.8 V
+     - 27 C
+     - typical
+     - NMOS against PMOS: preamp loads and latch inputs
+   * - fs
+     - fs
+     - 1.8 V
+     - 27 C
+     - typical
+     - PMOS against NMOS: preamp pair and loads
+   * - fs_hot
+     - fs
+     - 1.7 V
+     - 70 C
+     - typical
+     - the preamp pair's least headroom, added after fs and ss_hot came close
+
+In this kit's combined models sf has the faster NMOS and the slower PMOS, and fs the reverse. A
+single device with W = 4 um, L = 1 um and 0.9 V on its gate at 27 C carries 58.4 uA (NMOS) and
+39 nA (PMOS) at sf, 40.8 uA and 184 nA at fs, against 49.2 uA and 85 nA at tt. So fs pairs the
+preamp's fast, low-threshold PMOS pair with slow NMOS loads.
+
+The crossings are the corners of crossings/crossings.toml, which includes the sign-off
+configuration and adds them, together with nominal forms of the rows that are held with mismatch
+in sign-off (``residual_offset_nominal``, ``untrimmed_offset_nominal`` and ``tia_offset_nominal``).
+It lies outside signoff/, so CI does not run it. Every run is nominal (no mismatch). It simulates
+the core's extraction where the sign-off configuration gives the core a layout, and otherwise the
+schematic with its estimated wire loads. ``make crossings`` runs them:
+
+.. code-block:: sh
+
+   signoff sim crossings/crossings.toml tia_loop tia_step tia_dc tia_noise bias_start preamp_op \
+       trim_sign --corner ff_hot_1v7,ss_hot,ff_cold,ss_cold_rc_low,ff_hot_rc_high,sf,fs,fs_hot \
+       --samples 0 -j 3 --out build/signoff/crossings/blocks
+   signoff sim crossings/crossings.toml offset --corner ss_hot,sf,fs,fs_hot --samples 0 -j 3 \
+       --out build/signoff/crossings/offset
+   python3 -m boaflash.values corners build/signoff/crossings/blocks/spec/values.csv \
+       build/signoff/crossings/offset/spec/values.csv
+
+The last line sets each row's figure out by crossing. The offset bench takes about 5 CPU minutes a
+run, so it runs only at the four crossings most likely to move a threshold: ss_hot, sf, fs and
+fs_hot. Note that ``tia_swing`` is defined at 1.7 V, so tia_dc runs at 1.7 V at every crossing, and
+once more at the crossing's own supply for ``tia_offset_nominal``.
+
+Results
+-------
+
+Every figure below is nominal and comes from the schematic, with the estimated wire loads of the
+core before it was drawn. The benches ran with ``make crossings JOBS=1``, one simulation at a time.
+fs_hot was added after the first run, and its benches were run alone with the same two commands
+restricted to ``--corner fs_hot``. The offset runs come from the second command alone, run again on
+the same schematic. Misses are in bold.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 10 8 8 8 8 8 8 8 8
+
+   * - row (unit)
+     - limit
+     - ff_hot_1v7
+     - ss_hot
+     - ff_cold
+     - ss_cold_rc_low
+     - ff_hot_rc_high
+     - sf
+     - fs
+     - fs_hot
+   * - tia_phase_margin (deg)
+     - at least 50
+     - 56.2
+     - 61.0
+     - 59.3
+     - 57.4
+     - 66.0
+     - 63.1
+     - 61.7
+     - 60.0
+   * - tia_settling (mV)
+     - at most 3
+     - 0.002
+     - 0.585
+     - 0.000
+     - 0.000
+     - 0.004
+     - 0.001
+     - 0.000
+     - 0.005
+   * - tia_swing (V, at 1.7 V)
+     - at least 1.55
+     - 1.677
+     - 1.682
+     - 1.678
+     - 1.676
+     - 1.684
+     - 1.682
+     - 1.680
+     - 1.679
+   * - tia_noise (mV rms, stretch)
+     - at most 0.5
+     - 0.196
+     - 0.224
+     - 0.163
+     - 0.161
+     - 0.225
+     - 0.192
+     - 0.195
+     - 0.216
+   * - tia_offset_nominal (nA, reported)
+     - none
+     - 2.75
+     - -1.09
+     - 1.80
+     - 0.90
+     - -0.31
+     - 0.34
+     - 0.03
+     - 0.59
+   * - bias_settle (us)
+     - at most 20
+     - 12.0
+     - 12.9
+     - 12.2
+     - 13.5
+     - 11.8
+     - 12.6
+     - 12.7
+     - 12.5
+   * - preamp_saturation (mV)
+     - at least 150
+     - 183
+     - **140**
+     - 300
+     - 262
+     - 181
+     - 309
+     - 161
+     - **93**
+   * - trim_sign_low, trim_sign_high (codes)
+     - 7 to 13
+     - 7
+     - 8
+     - 9
+     - 9
+     - 7
+     - 8
+     - 9
+     - 8
+   * - residual_offset_nominal (mV)
+     - at most 2
+     -
+     - 0.4
+     -
+     -
+     -
+     - 0.5
+     - 0.2
+     - 0.2
+   * - untrimmed_offset_nominal (mV, reported)
+     - none
+     -
+     - 1.0
+     -
+     -
+     -
+     - 1.0
+     - 1.0
+     - 1.0
+
+Other figures that the benches print beside their rows:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 8 8 8 8 8 8 8 8
+
+   * - figure
+     - ff_hot_1v7
+     - ss_hot
+     - ff_cold
+     - ss_cold_rc_low
+     - ff_hot_rc_high
+     - sf
+     - fs
+     - fs_hot
+   * - TIA loop gain at 1 kHz, 0.67 uA (dB)
+     - 49.5
+     - 55.8
+     - 53.4
+     - 53.7
+     - 55.6
+     - 55.6
+     - 55.1
+     - 52.5
+   * - TIA loop gain at 1 kHz, 10 uA (dB)
+     - 63.7
+     - 29.5
+     - 66.7
+     - 66.6
+     - 61.7
+     - 65.8
+     - 64.8
+     - 61.6
+   * - TIA summing node at 10 uA, 1.7 V (mV)
+     - -0.55
+     - -1.52
+     - -0.43
+     - -0.47
+     - -8.29
+     - -0.51
+     - -0.69
+     - -0.83
+   * - TIA recovery from LED off to 10 uA, 2 us (mV)
+     - 0.003
+     - 1.131
+     - 0.000
+     - 0.000
+     - 0.005
+     - 0.001
+     - 0.000
+     - 0.006
+   * - preamp pair source (V)
+     - 1.014
+     - 1.037
+     - 1.139
+     - 1.161
+     - 1.015
+     - 1.142
+     - 1.062
+     - 0.986
+   * - preamp drains, least to greatest (V)
+     - 0.727 to 0.831
+     - 0.797 to 0.897
+     - 0.748 to 0.839
+     - 0.810 to 0.898
+     - 0.729 to 0.833
+     - 0.735 to 0.833
+     - 0.808 to 0.900
+     - 0.805 to 0.893
+   * - trim unit current (nA)
+     - 22.8
+     - 21.4
+     - 23.1
+     - 21.0
+     - 23.2
+     - 21.5
+     - 22.8
+     - 22.7
+
+The TIA, the bias and the trim hold every row at every crossing. The lowest phase margin is
+56.2 degrees at ff_hot_1v7, and vbt settles within 13.5 us, inside the 20 us reset wait.
+
+Preamp pair headroom at slow loads and a hot pair
+-------------------------------------------------
+
+With the diode loads at W/L = 1/8, ``preamp_saturation`` is missed at ss_hot (140 mV) and at fs_hot
+(93 mV). The pair's drains are set by those NMOS diode loads at 1.35 uA, which sit at 0.80 to 0.90 V
+when the NMOS is slow. Its source sits one source-gate voltage above the 90 mV inputs, and that
+falls when the PMOS is fast or hot: 0.986 V at fs_hot against 1.161 V at ss_cold_rc_low. The
+sign-off corners never combine the two, because ss_cold raises the source together with the drains
+and ff_hot lowers both. At fs_hot the 93 mV is under the 4kT/q (118 mV at 70 C) that a pair in weak
+inversion needs, so the pair leaves saturation. preamp_op run alone at three more corners shows that
+the PMOS must be both fast and hot: sf at 1.7 V and 70 C gives 236 mV, and fs at 1.7 V and 0 C gives
+209 mV. The supply makes no difference, because the tail takes it up (fs at 1.9 V and 70 C gives
+92 mV).
+
+The nominal calibration still works at both crossings: the trim sign test finds 8 codes between
++5 and -5 mV, and the offset bench leaves 0.4 mV (ss_hot) and 0.2 mV (fs_hot) after trim. The row
+stands for the preamp's memory after overdrive (a starved diode load, as described in the design
+notes), which the offset bench does not provoke. With mismatch the trim holds too: five
+fixed-seed samples of the offset bench at fs_hot (``signoff sim`` with fs_hot added to the sign-off
+configuration, ``offset --corner fs_hot --samples 5``, schematic) give 4.0 to 8.0 mV before trim
+and 0.6 to 0.8 mV after it, against 0.5 to 0.7 mV at tt (see the mismatch record).
+
+The diode loads were then widened from 1 to 1.5 um, which lowers the drains by 70 to 85 mV.
+preamp_op on the schematic then holds the row at every crossing and corner (``signoff sim
+crossings/crossings.toml preamp_op --schematic --samples 0`` at the eight crossings and tt, ss_cold
+and ff_hot):
+
+============ ====== ======== ======== ========== ======== ====== ====== =====
+figure (mV)  tt     ss_cold  ff_hot   ff_hot_1v7 ss_hot   sf     fs     fs_hot
+============ ====== ======== ======== ========== ======== ====== ====== =====
+pair Vsd     306    336      251      252        223      378    235    167
+============ ====== ======== ======== ========== ======== ====== ====== =====
+
+ff_cold gives 362 mV, ss_cold_rc_low 336 mV and ff_hot_rc_high 251 mV. Every other figure in the
+tables above was taken before this change, with the loads at 1 um.
+
+ss_hot is the ss_cold corner at 70 C, so an own row in signoff/boaflash.toml keeps that case:
+
+.. code-block:: toml
+
+   [[spec]]
+   name = "preamp_saturation_slow_hot"
+   figure = "preamp_op.pair_vsd_min_mv"
+   min = 150
+   unit = "mV"
+   corners = ["ss_cold"]
+   at = {temp = 70}
+   reason = "slow NMOS loads raise the preamp's drains while a hot pair lowers its source; ss_cold at 70 C holds that crossing"
+   about = "schematic; least source-drain voltage of a preamp input device over the fifteen slices at ss, 1.7 V, 70 C (crossings)"
+
+With this row added, ``signoff sim signoff/boaflash.toml preamp_op --samples 0`` runs preamp_op at
+ss_cold and 70 C as well and prints 140.0 mV there, the figure of ss_hot.
+
+fs is not a corner of the sign-off configuration, and neither ``corners`` nor ``at`` can reach it,
+so fs_hot stays a crossing of ``make crossings``, which holds it outside CI, and stands in
+signoff/pending for as long as it misses.
+
+TIA near its swing at 10 uA
+---------------------------
+
+At ss_hot the feedback resistor is at its highest (about 166 kOhm), so 10 uA puts the TIA output at
+1.658 V on a 1.7 V supply (operating point of the tia_loop deck at 10 uA, schematic). The PMOS
+output load then has 42 mV across it and leaves saturation, and the loop gain at 1 kHz falls to
+29.5 dB, against 61.6 to 66.7 dB at the other crossings. The summing node moves by 1.5 mV, the step
+of the ``tia_settling`` row ends 0.585 mV from its final value, and the recovery from LED off ends
+1.13 mV away, all inside the 3 mV of the specification. ff transistors with high passives at 1.7 V
+and 70 C (tia_dc of ff_hot_rc_high, whose ``tia_swing`` run is at 1.7 V) move the summing node by
+8.3 mV at 10 uA, because the output clips at about 1.68 V there. In both cases the ladder input is
+far above transition 15 (1.44 V), so the code is 15 as it should be. The case costs nothing today,
+but a change that lowers the TIA's swing would show here first.
+
+CPU time
+--------
+
+One run of each bench, single-threaded, with five to seven other simulations on the eight cores.
+
+=========== ======================
+bench       CPU seconds per run
+=========== ======================
+preamp_op   6
+tia_dc      21
+tia_loop    29
+tia_noise   30
+bias_start  70
+tia_step    80
+trim_sign   84
+offset      252
+=========== ======================
+
+The short benches take about 6 CPU minutes a crossing, so the eight crossings take about
+46 CPU minutes and the four offset runs another 17.

@@ -1,0 +1,188 @@
+Mismatch
+========
+
+Each comparator's threshold moves with the mismatch of its preamp pair, loads, bleeders and latch,
+and the start-up trim takes it back to within about half a trim step of the reference. What is left
+is the residual offset, which the specification holds to 2 mV at every corner. The TIA's own offset
+is not trimmed. It moves every transition by the same photocurrent, and the specification asks for
+it to be reported as photocurrent. CI holds the residual with three mismatch samples a corner, which
+is 45 comparators and too few to show the tail of the distribution. ``make mismatch`` therefore
+runs the offset bench and tia_dc with 20 fixed-seed samples at each of the three corners:
+
+.. code-block:: sh
+
+   signoff sim signoff/boaflash.toml offset tia_dc --samples 20 -j 3 --out build/signoff/mismatch
+   python3 -m boaflash.values spread build/signoff/mismatch/spec/values.csv
+   python3 -m boaflash.values comparators build/signoff/mismatch/spec/values.csv
+
+Sample k is drawn with seed k at every corner, so samples 1 to 3 are those of the CI run, and they
+give its figures again (residual 0.7, 0.6 and 0.7 mV at tt, ss_cold and ff_hot). Every figure below
+comes from the schematic, with the estimated wire loads of the core before it was drawn. Once the
+core's layout key is in the sign-off configuration, the same target simulates its extraction. The
+run recorded here is the first command with ``-j 2``, followed by the two table commands.
+
+Results
+-------
+
+Each sample's figure is the worst over its fifteen comparators. Worst is the sample of largest
+magnitude, and sigma is taken over the 20 samples.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 14 10 16 10 10 12
+
+   * - figure (unit)
+     - limit
+     - corner
+     - worst (sample)
+     - mean
+     - sigma
+     - range
+   * - residual_mv (mV)
+     - at most 2
+     - tt
+     - 0.7 (3)
+     - 0.63
+     - 0.057
+     - 0.5 to 0.7
+   * -
+     -
+     - ss_cold
+     - 0.8 (16)
+     - 0.61
+     - 0.076
+     - 0.5 to 0.8
+   * -
+     -
+     - ff_hot
+     - 0.8 (5)
+     - 0.70
+     - 0.083
+     - 0.5 to 0.8
+   * - untrimmed_mv (mV)
+     - reported
+     - tt
+     - 10.0 (7)
+     - 5.15
+     - 1.90
+     - 2.0 to 10.0
+   * -
+     -
+     - ss_cold
+     - 9.0 (7)
+     - 5.00
+     - 1.65
+     - 2.0 to 9.0
+   * -
+     -
+     - ff_hot
+     - 10.0 (7)
+     - 5.40
+     - 1.76
+     - 3.0 to 10.0
+   * - offset_na (nA)
+     - reported
+     - tt
+     - 17.1 (12)
+     - 0.56
+     - 9.98
+     - -16.5 to 17.1
+   * -
+     -
+     - ss_cold
+     - -16.4 (9)
+     - -1.32
+     - 8.93
+     - -16.4 to 13.5
+   * -
+     -
+     - ff_hot
+     - 22.2 (12)
+     - 3.50
+     - 11.3
+     - -15.6 to 22.2
+
+No sample misses a limit. The largest residual is 0.8 mV, at ss_cold (sample 16, comparator 9,
+-0.75 mV) and at ff_hot (sample 5, comparator 8, +0.75 mV), against the 2 mV of the specification.
+
+The same runs give each comparator's signed threshold, 300 a corner, from the offset bench's own
+table of thresholds before and after trim:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 12 30 12 12
+
+   * - threshold
+     - corner
+     - worst (sample, comparator)
+     - mean (mV)
+     - sigma (mV)
+   * - untrimmed
+     - tt
+     - -9.5 mV (7, 10)
+     - 0.44
+     - 2.24
+   * -
+     - ss_cold
+     - -8.5 mV (7, 10)
+     - 0.47
+     - 2.14
+   * -
+     - ff_hot
+     - -9.5 mV (7, 10)
+     - 0.46
+     - 2.32
+   * - trimmed
+     - tt
+     - 0.65 mV (3, 11)
+     - 0.03
+     - 0.34
+   * -
+     - ss_cold
+     - -0.75 mV (16, 9)
+     - 0.05
+     - 0.31
+   * -
+     - ff_hot
+     - 0.75 mV (5, 8)
+     - 0.05
+     - 0.37
+
+The untrimmed sigma of 2.1 to 2.3 mV is a little above the 1.8 mV of the plan's budget. The worst
+comparator (9.5 mV at tt and ff_hot, 8.5 mV at ss_cold) stays well inside the trim range, whose
+smallest span is 14.1 mV at ss_cold. The
+trimmed sigma of 0.31 to 0.37 mV is close to what a rounding search leaves on a 0.9 to 1.1 mV
+step (its step over the square root of 12 is 0.26 to 0.33 mV), so the trim DAC's step error and
+the preamp's memory add little. Note that the thresholds are brackets, read on a 1 mV staircase
+before trim and a 0.1 mV staircase after it, and that the figures of the first table add half a
+bracket to the largest midpoint.
+
+TIA offset as photocurrent
+--------------------------
+
+offset_na is the intercept of the TIA output against photocurrent between 0.67 and 1.34 uA,
+divided by the fitted slope, so it is already the photocurrent that the offset stands for. It
+takes both signs, as the intercept method intends, with a sigma of 9 to 11 nA. A photocurrent
+offset moves every transition by the same current, so it weighs most at the bottom of the range,
+where a local step is narrowest. Code 1 spans 1.44 V / (210 Rf) of photocurrent: 47.6 nA at
+144 kOhm, 42.3 nA at ss_cold's 162 kOhm and 54.4 nA at ff_hot's 126 kOhm.
+
+=======  ==============  ================  ========================  ===================
+corner   largest offset  share of 0.67 uA  share of code 1's width   at the ladder input
+=======  ==============  ================  ========================  ===================
+tt       17.1 nA         2.6 %             0.36 step                 2.5 mV
+ss_cold  -16.4 nA        2.5 %             0.39 step                 -2.7 mV
+ff_hot   22.2 nA         3.3 %             0.41 step                 2.8 mV
+=======  ==============  ================  ========================  ===================
+
+The transition error of the specification is taken at the ladder input, so it does not see this
+offset. Referred to photocurrent, though, the TIA's largest offset is worth 0.36 to 0.41 of the
+first step, more than the 0.8 mV of comparator residual (0.12 step at transition 1). The
+datasheet must give the photocurrent offset beside the transition error.
+
+CPU time
+--------
+
+The 60 offset runs took 263 s each on average (201 to 366 s, 15472 to 16349 time points), and the
+63 tia_dc runs 23 s each, single-threaded, with other simulations sharing the eight cores. The whole
+target took 286 CPU minutes and 2 h 24 min on two cores, so about 1 h 40 min on three.
