@@ -11,10 +11,11 @@ xm_inp outn inp src src sky130_fd_pr__pfet_01v8 w=40 l=1.5 ad=11.6 as=11.6 pd=80
 xm_inn outp inn src src sky130_fd_pr__pfet_01v8 w=40 l=1.5 ad=11.6 as=11.6 pd=80.58 ps=80.58
 
 * diode loads at 1.35 uA
-* W 1.5 rather than 1 keeps the drains low enough for the pair when a fast PMOS runs hot with
-* slow NMOS loads (fs at 70 C gave the pair 93 mV of Vsd at W 1).
-xm_dp outp outp vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=8 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xm_dn outn outn vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=8 ad=0.435 as=0.435 pd=3.58 ps=3.58
+* W 2 rather than 1 keeps the drains low enough for the pair when a fast PMOS runs hot with
+* slow NMOS loads: fs at 1.7 V and 70 C left the pair 93 mV of Vsd at W 1, and 132 mV on the
+* extracted core at W 1.5.
+xm_dp outp outp vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xm_dn outn outn vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * bleeders, 1.5 uA each
 * They take about half of the 2.85 uA that reaches each load (branch plus half the trim

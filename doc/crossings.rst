@@ -80,9 +80,8 @@ preamp's fast, low-threshold PMOS pair with slow NMOS loads.
 The crossings are the corners of crossings/crossings.toml, which includes the sign-off
 configuration and adds them, together with nominal forms of the rows that are held with mismatch
 in sign-off (``residual_offset_nominal``, ``untrimmed_offset_nominal`` and ``tia_offset_nominal``).
-It lies outside signoff/, so CI does not run it. Every run is nominal (no mismatch). It simulates
-the core's extraction where the sign-off configuration gives the core a layout, and otherwise the
-schematic with its estimated wire loads. ``make crossings`` runs them:
+It lies outside signoff/, so CI does not run it. Every run is nominal (no mismatch), and the core
+is its reduced extraction, as in sign-off. ``make crossings`` runs them:
 
 .. code-block:: sh
 
@@ -102,11 +101,10 @@ once more at the crossing's own supply for ``tia_offset_nominal``.
 Results
 -------
 
-Every figure below is nominal and comes from the schematic, with the estimated wire loads of the
-core before it was drawn. The benches ran with ``make crossings JOBS=1``, one simulation at a time.
-fs_hot was added after the first run, and its benches were run alone with the same two commands
-restricted to ``--corner fs_hot``. The offset runs come from the second command alone, run again on
-the same schematic. Misses are in bold.
+Every figure below is nominal and comes from ``make crossings JOBS=3`` on the design as it lands:
+the TIA and the bias are schematics, and the core is its extraction (reduced by boaflash.reduce),
+with the diode loads of the preamp at W 2. signoff labels the rows "schematic" because the TIA and
+bias are. Every row is met at every crossing.
 
 .. list-table::
    :header-rows: 1
@@ -124,23 +122,23 @@ the same schematic. Misses are in bold.
      - fs_hot
    * - tia_phase_margin (deg)
      - at least 50
-     - 56.2
-     - 61.0
+     - 56.0
+     - 60.9
      - 59.3
      - 57.4
-     - 66.0
+     - 65.8
      - 63.1
-     - 61.7
-     - 60.0
+     - 61.6
+     - 59.7
    * - tia_settling (mV)
      - at most 3
      - 0.002
-     - 0.585
+     - 0.598
      - 0.000
-     - 0.000
-     - 0.004
      - 0.001
+     - 0.004
      - 0.000
+     - 0.001
      - 0.005
    * - tia_swing (V, at 1.7 V)
      - at least 1.55
@@ -174,44 +172,54 @@ the same schematic. Misses are in bold.
      - 0.59
    * - bias_settle (us)
      - at most 20
-     - 12.0
-     - 12.9
-     - 12.2
-     - 13.5
-     - 11.8
-     - 12.6
+     - 12.4
+     - 13.4
      - 12.7
-     - 12.5
+     - 14.0
+     - 12.2
+     - 13.1
+     - 13.1
+     - 12.9
    * - preamp_saturation (mV)
      - at least 150
-     - 183
-     - **140**
-     - 300
-     - 262
-     - 181
-     - 309
-     - 161
-     - **93**
+     - 260
+     - 239
+     - 366
+     - 346
+     - 259
+     - 385
+     - 245
+     - 180
+   * - preamp_op at 70 C (mV)
+     - at least 150
+     - 260
+     - 239
+     - 259
+     - 239
+     - 259
+     - 319
+     - 179
+     - 180
    * - trim_sign_low, trim_sign_high (codes)
      - 7 to 13
-     - 7
      - 8
-     - 9
-     - 9
-     - 7
      - 8
-     - 9
+     - 10
+     - 10
+     - 8
+     - 10
+     - 10
      - 8
    * - residual_offset_nominal (mV)
      - at most 2
      -
-     - 0.4
+     - 0.10
      -
      -
      -
-     - 0.5
-     - 0.2
-     - 0.2
+     - 0.10
+     - 0.10
+     - 0.20
    * - untrimmed_offset_nominal (mV, reported)
      - none
      -
@@ -222,6 +230,9 @@ the same schematic. Misses are in bold.
      - 1.0
      - 1.0
      - 1.0
+
+The row ``preamp_saturation_slow_hot`` belongs to ss_cold at 70 C; in this configuration it runs at
+70 C at every crossing, which gives the line "preamp_op at 70 C".
 
 Other figures that the benches print beside their rows:
 
@@ -266,32 +277,32 @@ Other figures that the benches print beside their rows:
      - -0.69
      - -0.83
    * - TIA recovery from LED off to 10 uA, 2 us (mV)
-     - 0.003
-     - 1.131
-     - 0.000
-     - 0.000
-     - 0.005
+     - 0.002
+     - 1.195
      - 0.001
+     - 0.001
+     - 0.005
      - 0.000
+     - 0.001
      - 0.006
    * - preamp pair source (V)
-     - 1.014
-     - 1.037
-     - 1.139
-     - 1.161
-     - 1.015
-     - 1.142
-     - 1.062
-     - 0.986
+     - 1.008
+     - 1.031
+     - 1.133
+     - 1.155
+     - 1.009
+     - 1.137
+     - 1.056
+     - 0.979
    * - preamp drains, least to greatest (V)
-     - 0.727 to 0.831
-     - 0.797 to 0.897
-     - 0.748 to 0.839
-     - 0.810 to 0.898
-     - 0.729 to 0.833
-     - 0.735 to 0.833
-     - 0.808 to 0.900
-     - 0.805 to 0.893
+     - 0.685 to 0.748
+     - 0.732 to 0.792
+     - 0.714 to 0.768
+     - 0.757 to 0.809
+     - 0.686 to 0.750
+     - 0.694 to 0.752
+     - 0.756 to 0.811
+     - 0.740 to 0.800
    * - trim unit current (nA)
      - 22.8
      - 21.4
@@ -302,65 +313,31 @@ Other figures that the benches print beside their rows:
      - 22.8
      - 22.7
 
-The TIA, the bias and the trim hold every row at every crossing. The lowest phase margin is
-56.2 degrees at ff_hot_1v7, and vbt settles within 13.5 us, inside the 20 us reset wait.
+The lowest phase margin is 56.0 degrees at ff_hot_1v7, and vbt settles within 14.0 us, inside the
+20 us reset wait.
 
 Preamp pair headroom at slow loads and a hot pair
 -------------------------------------------------
 
-With the diode loads at W/L = 1/8, ``preamp_saturation`` is missed at ss_hot (140 mV) and at fs_hot
-(93 mV). The pair's drains are set by those NMOS diode loads at 1.35 uA, which sit at 0.80 to 0.90 V
-when the NMOS is slow. Its source sits one source-gate voltage above the 90 mV inputs, and that
-falls when the PMOS is fast or hot: 0.986 V at fs_hot against 1.161 V at ss_cold_rc_low. The
-sign-off corners never combine the two, because ss_cold raises the source together with the drains
-and ff_hot lowers both. At fs_hot the 93 mV is under the 4kT/q (118 mV at 70 C) that a pair in weak
-inversion needs, so the pair leaves saturation. preamp_op run alone at three more corners shows that
-the PMOS must be both fast and hot: sf at 1.7 V and 70 C gives 236 mV, and fs at 1.7 V and 0 C gives
-209 mV. The supply makes no difference, because the tail takes it up (fs at 1.9 V and 70 C gives
-92 mV).
+The first run of the crossings (schematic, core with its estimated wire loads, diode loads at
+W/L = 1/8) missed ``preamp_saturation`` at ss_hot (140 mV) and at fs_hot (93 mV). The pair's drains
+are set by the NMOS diode loads, which sat at 0.80 to 0.90 V when the NMOS is slow. Its source sits
+one source-gate voltage above the 90 mV inputs, and that falls when the PMOS is fast or hot (0.986 V
+at fs_hot against 1.161 V at ss_cold_rc_low). The sign-off corners never combine the two, because
+ss_cold raises the source together with the drains and ff_hot lowers both. At fs_hot the 93 mV is
+under the 4kT/q (118 mV at 70 C) that a pair in weak inversion needs. preamp_op at three more
+corners showed that the PMOS must be both fast and hot: sf at 1.7 V and 70 C gave 236 mV, and fs at
+1.7 V and 0 C 209 mV, and the supply made no difference (fs at 1.9 V and 70 C gave 92 mV). The
+nominal calibration still worked there (trim sign 8 codes, residual 0.4 mV at ss_hot and 0.2 mV at
+fs_hot), as did five mismatch samples of the offset bench at fs_hot (0.6 to 0.8 mV after trim).
 
-The nominal calibration still works at both crossings: the trim sign test finds 8 codes between
-+5 and -5 mV, and the offset bench leaves 0.4 mV (ss_hot) and 0.2 mV (fs_hot) after trim. The row
-stands for the preamp's memory after overdrive (a starved diode load, as described in the design
-notes), which the offset bench does not provoke. With mismatch the trim holds too: five
-fixed-seed samples of the offset bench at fs_hot (``signoff sim`` with fs_hot added to the sign-off
-configuration, ``offset --corner fs_hot --samples 5``, schematic) give 4.0 to 8.0 mV before trim
-and 0.6 to 0.8 mV after it, against 0.5 to 0.7 mV at tt (see the mismatch record).
-
-The diode loads were then widened from 1 to 1.5 um, which lowers the drains by 70 to 85 mV.
-preamp_op on the schematic then holds the row at every crossing and corner (``signoff sim
-crossings/crossings.toml preamp_op --schematic --samples 0`` at the eight crossings and tt, ss_cold
-and ff_hot):
-
-============ ====== ======== ======== ========== ======== ====== ====== =====
-figure (mV)  tt     ss_cold  ff_hot   ff_hot_1v7 ss_hot   sf     fs     fs_hot
-============ ====== ======== ======== ========== ======== ====== ====== =====
-pair Vsd     306    336      251      252        223      378    235    167
-============ ====== ======== ======== ========== ======== ====== ====== =====
-
-ff_cold gives 362 mV, ss_cold_rc_low 336 mV and ff_hot_rc_high 251 mV. Every other figure in the
-tables above was taken before this change, with the loads at 1 um.
-
-ss_hot is the ss_cold corner at 70 C, so an own row in signoff/boaflash.toml keeps that case:
-
-.. code-block:: toml
-
-   [[spec]]
-   name = "preamp_saturation_slow_hot"
-   figure = "preamp_op.pair_vsd_min_mv"
-   min = 150
-   unit = "mV"
-   corners = ["ss_cold"]
-   at = {temp = 70}
-   reason = "slow NMOS loads raise the preamp's drains while a hot pair lowers its source; ss_cold at 70 C holds that crossing"
-   about = "schematic; least source-drain voltage of a preamp input device over the fifteen slices at ss, 1.7 V, 70 C (crossings)"
-
-With this row added, ``signoff sim signoff/boaflash.toml preamp_op --samples 0`` runs preamp_op at
-ss_cold and 70 C as well and prints 140.0 mV there, the figure of ss_hot.
-
-fs is not a corner of the sign-off configuration, and neither ``corners`` nor ``at`` can reach it,
-so fs_hot stays a crossing of ``make crossings``, which holds it outside CI, and stands in
-signoff/pending for as long as it misses.
+The diode loads went to W 1.5 first. That held the row on the schematic (167 mV at fs_hot) but not
+on the extracted core (132 mV, ``make crossings``), whose tail carries a little more current than
+the schematic's (design notes). At W 2 the extracted core keeps 180 mV at fs_hot and 239 mV at
+ss_hot, as the table above shows. ss_hot is the ss_cold corner at 70 C, so an own row in
+signoff/boaflash.toml, ``preamp_saturation_slow_hot`` (``corners = ["ss_cold"]``,
+``at = {temp = 70}``), keeps that case in CI. fs is not a corner of the sign-off configuration, and
+neither ``corners`` nor ``at`` can reach it, so fs_hot stays a crossing of ``make crossings``.
 
 TIA near its swing at 10 uA
 ---------------------------
@@ -369,8 +346,8 @@ At ss_hot the feedback resistor is at its highest (about 166 kOhm), so 10 uA put
 1.658 V on a 1.7 V supply (operating point of the tia_loop deck at 10 uA, schematic). The PMOS
 output load then has 42 mV across it and leaves saturation, and the loop gain at 1 kHz falls to
 29.5 dB, against 61.6 to 66.7 dB at the other crossings. The summing node moves by 1.5 mV, the step
-of the ``tia_settling`` row ends 0.585 mV from its final value, and the recovery from LED off ends
-1.13 mV away, all inside the 3 mV of the specification. ff transistors with high passives at 1.7 V
+of the ``tia_settling`` row ends 0.598 mV from its final value, and the recovery from LED off ends
+1.195 mV away, all inside the 3 mV of the specification. ff transistors with high passives at 1.7 V
 and 70 C (tia_dc of ff_hot_rc_high, whose ``tia_swing`` run is at 1.7 V) move the summing node by
 8.3 mV at 10 uA, because the output clips at about 1.68 V there. In both cases the ladder input is
 far above transition 15 (1.44 V), so the code is 15 as it should be. The case costs nothing today,
@@ -379,7 +356,9 @@ but a change that lowers the TIA's swing would show here first.
 CPU time
 --------
 
-One run of each bench, single-threaded, with five to seven other simulations on the eight cores.
+One run of each bench, single-threaded, with five to seven other simulations on the eight cores,
+in the first run (schematic core). The extracted core takes about 1.5 times as long in the benches
+that hold it (see the README).
 
 =========== ======================
 bench       CPU seconds per run

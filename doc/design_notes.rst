@@ -26,9 +26,15 @@ Preamp pair out of saturation with slow loads and a hot pair
    weak inversion needs). The pair's drains follow the NMOS diode loads, which sit at 0.80 to
    0.90 V when the NMOS is slow, while its source is one source-gate voltage above the 90 mV
    inputs and falls when the PMOS is fast or hot. The three corners never combine the two. The
-   diode loads went from W 1 to W 1.5 (L 8), which lowers the drains by 55 to 70 mV, and
-   preamp_op (schematic) then gives at least 167 mV at every corner and crossing, 188 mV on the
-   extracted core at ss, 1.7 V, 70 C. That case is now row ``preamp_saturation_slow_hot``.
+   diode loads first went from W 1 to W 1.5 (L 8), which gave 167 mV at fs, 1.7 V, 70 C on the
+   schematic but only 132 mV on the extracted core, whose tail carries a little more current (see
+   below). They are now W 2, which lowers the drains by about 80 mV against W 1 and leaves the
+   pair 180 mV at fs, 1.7 V, 70 C and 239 mV at ss, 1.7 V, 70 C on the extracted core (preamp_op).
+   The preamp's gain falls by about the square root of 2 against W 1. With W 2 the trim sign test
+   still finds 8 to 10 codes between +5 and -5 mV, the nominal residual is 0.1 mV at every corner
+   and recovery makes no wrong decision (extracted core, tt, ss_cold and ff_hot). The ss case is
+   now row ``preamp_saturation_slow_hot``; fs stays a crossing of ``make crossings``, because no
+   row can reach an fs corner.
 
 Latch hysteresis from the SR latch
    The NOR SR latch was first driven straight from the StrongARM's outputs. Its state, which is the
@@ -90,8 +96,8 @@ Ladder length and LVS
    (0.018 step at every corner, caught).
 
 Extracted core's CPU time
-   As extracted, the core held 2077 MOSFETs (every finger a device, 68 of them shorted pair
-   dummies) and 6475 capacitors, against the schematic's 1247 MOSFETs. The detector at ss_cold
+   As extracted (with the W 1.5 loads of the time), the core held 2077 MOSFETs (every finger a
+   device, 68 of them shorted pair dummies) and 6475 capacitors, against the schematic's 1247 MOSFETs. The detector at ss_cold
    took 821 CPU seconds against 348 on the schematic, and the offset bench 629 against 264, each
    with two or three other simulations on the machine. boaflash.reduce merges parallel fingers
    into one device with nf (the kit's mismatch scales with the whole area, so the spread is the
@@ -104,8 +110,8 @@ Schematic tail against its bias reference
    The preamp's tail is drawn as two 5 um fingers, as the vbp reference in the bias block is, but
    the schematic writes it as one 10 um device, and the kit's current per um differs between the
    two. The extraction therefore carries a little more tail current than the schematic, and the
-   drains sit about 40 mV higher (preamp_op at tt: 0.760 V extracted, 0.719 V schematic, lowest
-   drain). The extraction is what the rows judge.
+   drains sit about 40 mV higher (preamp_op at tt with W 1.5 loads: 0.760 V extracted, 0.719 V
+   schematic, lowest drain). The extraction is what the rows judge.
 
 Benches and tools
 -----------------

@@ -540,18 +540,18 @@ def preamp(d, x0, y0, riser_x, lane_x):
     """
     out = {}
     xin = x0 + 0.79
-    # loads (diodes, W 1.5 L 8) and bleeders (L 2), one chain each with the sources in the middle
-    ll = mos(d, xin, y0 + 1.0, "n", 1.5, 8.0, ["pp", "vss", "pn"], ["pp", "pn"], heads=["b", "b"],
+    # loads (diodes, W 2 L 8) and bleeders (L 2), one chain each with the sources in the middle
+    ll = mos(d, xin, y0 + 1.0, "n", 2.0, 8.0, ["pp", "vss", "pn"], ["pp", "pn"], heads=["b", "b"],
              head_dx=[-3.55, 3.55])
     xb = ll["sd"][1] - 2.435 - 0.145
-    bl = mos(d, xb, y0 + 3.4, "n", 1.5, 2.0, ["pp", "vss", "pn"], ["vbn", "vbn"], heads=["b", "b"])
-    d.box("nsdm", xin - 0.125, y0 + 0.875, ll["x2"] + 0.125, y0 + 2.625)
-    d.box("nsdm", xb - 0.125, y0 + 3.275, bl["x2"] + 0.125, y0 + 5.025)
+    bl = mos(d, xb, y0 + 3.9, "n", 1.5, 2.0, ["pp", "vss", "pn"], ["vbn", "vbn"], heads=["b", "b"])
+    d.box("nsdm", xin - 0.125, y0 + 0.875, ll["x2"] + 0.125, y0 + 3.125)
+    d.box("nsdm", xb - 0.125, y0 + 3.775, bl["x2"] + 0.125, y0 + 5.525)
     for (hx, hy), sx, net in zip(ll["heads"], (ll["sd"][0], ll["sd"][2]), ("pp", "pn")):
         d.box("li", sx - 0.085, hy - 0.085, sx + 0.085, y0 + 1.3, net)
         d.box("li", min(sx, hx) - 0.085, hy - 0.085, max(sx, hx) + 0.085, hy + 0.085, net)
     xv = ll["sd"][1]
-    d.box("li", xv - 0.085, y0 + 0.1, xv + 0.085, y0 + 3.8, "vss")
+    d.box("li", xv - 0.085, y0 + 0.1, xv + 0.085, y0 + 4.3, "vss")
     for hx, hy in bl["heads"]:
         cut(d, "mcon", hx, hy, "vbn", horizontal=True)
     hy = bl["heads"][0][1]
@@ -560,7 +560,7 @@ def preamp(d, x0, y0, riser_x, lane_x):
     cut(d, "via1", xm, hy, "vbn")
     out["vbn"] = (xm, hy)
     # input pair
-    pb = pair_block(d, xin + 0.18, y0 + 4.1)
+    pb = pair_block(d, xin + 0.18, y0 + 4.6)
     out["pair"] = pb
     # loads and bleeders up to the pair's lower pp and pn lines
     lines = pb["lines"]
@@ -568,7 +568,7 @@ def preamp(d, x0, y0, riser_x, lane_x):
     for xs, net, yl in ((ll["sd"][0], "pp", ypp), (ll["sd"][2], "pn", ypn)):
         cut(d, "mcon", xs, y0 + 1.5, net)
         stub(d, xs, y0 + 1.5, yl, net)
-    d.box("li", bl["sd"][2] - 0.085, y0 + 4.5, bl["sd"][2] + 0.085, y0 + 5.0, "pn")
+    d.box("li", bl["sd"][2] - 0.085, y0 + 5.0, bl["sd"][2] + 0.085, y0 + 5.5, "pn")
     for xs, net, yl in ((bl["sd"][0], "pp", ypp), (bl["sd"][2], "pn", ypn)):
         cut(d, "mcon", xs, yl, net)
         cut(d, "via1", xs, yl, net)

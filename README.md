@@ -39,13 +39,35 @@ so the search rounds to the nearest code.
 | trimdac | cells/trimdac.sp | Five binary-weighted PMOS cells of 22 nA units and the half-unit cell, steered into the preamp loads |
 | latch | cells/latch.sp | StrongARM with NMOS inputs, inverters and a NOR SR latch |
 | slice | cells/slice.sp | One comparator: input switch, preamp, trim DAC, latch |
-| core | cells/core.sp | Ladder, 15 slices between two dummies, clock driver, estimated wire loads |
+| core | cells/core.sp | Ladder, 15 slices between two dummies, clock driver |
+| core layout | layout/core.py | klayout.db script that draws the core: one slice placed 17 times at a 26.4 um pitch, the ladder as 18 bars in the lanes between slices, straps on met3 |
 | top | cells/boaflash.sp | TIA, bias and core |
 | logic | rtl/*.sv | boaflash_ctrl (15 parallel searches), boaflash_enc (ones count, registered), boaflash_logic |
 
 After power-up, reset must stay asserted for at least 20 us after the supply and the master current
-are valid, because the trim bias line vbt takes up to 13.5 us to settle (bias_start, schematic,
-ss_cold). Calibration then takes 10 clock cycles from reset release to cal_done.
+are valid, because the trim bias line vbt takes up to 14.0 us to settle (bias_start, bias schematic
+with the extracted core as its load, ss at 1.7 V and 0 C with low passives, `make crossings`).
+Calibration then takes 10 clock cycles from reset release to cal_done.
+
+## Layout
+
+![core layout](doc/core_layout.png)
+
+The core is 467.8 um by 116.8 um (54,600 um2). Each slice holds, from the bottom, the six trim
+steering cells, the trim DAC's 6 by 6 unit array with each bit's units spread about the centre,
+the two output capacitors over it, the preamp inside a p-tap guard ring (the input pair as two rows
+of 4 + 4 fingers, mirrored between rows, with shorted dummy fingers at the ends), and the latch row.
+The ladder's bars stand in the 2.4 um lanes at the slice boundaries, joined in a serpentine so that
+tap n lies across slice n. The shared lines run on met3 over the live slices only, and the dummy
+slices are tied locally as core.sp ties them. `make layout` writes build/layout/core.gds; GDS is
+never committed, and `layout/core_png.py` makes the picture.
+
+Every bench that holds the core simulates its extraction (Magic, capacitance only, through
+`signoff extract`), reduced by `boaflash.reduce`: parallel fingers merged into one device with nf,
+shorted dummies dropped, and couplings under 0.1 fF moved to ground on both sides. That leaves
+1,264 of 2,077 MOSFETs and 3,009 of 6,442 capacitors (8.7 pF of wiring in all), and halves the
+CPU time of the extraction as Magic writes it. The TIA and the bias are not drawn yet and stay
+schematics.
 
 ## Results
 
@@ -88,7 +110,8 @@ took 18 minutes from the build to the verdict, not counting the installs before 
 The project needs `signoff`, the sign-off command installed on this machine, and runs its whole
 check in CI. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that
 failed stands in signoff/pending. It also needs ngspice with d_cosim and vlnggen, Verilator, Icarus
-Verilog, Yosys with read_slang, the SKY130 PDK under $PDK_ROOT, and Python 3 with numpy and pytest.
+Verilog, Yosys with read_slang, Magic and Netgen (which signoff runs for DRC, LVS and extraction),
+KLayout, the SKY130 PDK under $PDK_ROOT, and Python 3 with numpy, pytest and the klayout module.
 
 ## Commands
 
@@ -96,7 +119,10 @@ Each command installs what it uses first.
 
 | command | what it does |
 |---|---|
-| `bash .ci/run` | the tests: pytest, the logic's own bench, then `signoff run signoff/boaflash.toml` whole (`make test`) |
+| `bash .ci/run` | the tests: pytest, the logic's own bench, then `signoff run` whole on signoff/core.toml and signoff/boaflash.toml (`make test`) |
 | `bash .ci/run detector` | the main job: the detector at tt, printing the 15 transitions against the law and every sample's code |
+| `make layout` | the core's GDS and the reduced extraction that the benches simulate |
+| `make crossings` | outside CI: each block's short benches at the crossings of the specification's ranges (doc/crossings.rst) |
+| `make mismatch` | outside CI: the offset bench and tia_dc with 20 fixed-seed mismatch samples a corner (doc/mismatch.rst) |
 
 `make detector` and `make test` do the same on a machine that is already set up.
