@@ -15,11 +15,10 @@ runs the offset bench and tia_dc with 20 fixed-seed samples at each of the three
    python3 -m boaflash.values spread build/signoff/mismatch/spec/values.csv
    python3 -m boaflash.values comparators build/signoff/mismatch/spec/values.csv
 
-Sample k is drawn with seed k at every corner, so samples 1 to 3 are those of the CI run, and they
-give its figures again (residual 0.7, 0.6 and 0.7 mV at tt, ss_cold and ff_hot). Every figure below
-comes from the schematic, with the estimated wire loads of the core before it was drawn. Once the
-core's layout key is in the sign-off configuration, the same target simulates its extraction. The
-run recorded here is the first command with ``-j 2``, followed by the two table commands.
+Sample k is drawn with seed k at every corner, so samples 1 to 3 are those of the CI run. The run
+recorded here is ``make mismatch JOBS=5`` on the design as it lands: the core is its reduced
+extraction (with the preamp's diode loads at W 2), and the TIA and bias are schematics. signoff's
+tables call the netlist "schematic" because the TIA and bias are.
 
 Results
 -------
@@ -41,45 +40,45 @@ magnitude, and sigma is taken over the 20 samples.
    * - residual_mv (mV)
      - at most 2
      - tt
-     - 0.7 (3)
-     - 0.63
-     - 0.057
-     - 0.5 to 0.7
-   * -
+     - 0.7 (8)
+     - 0.56
+     - 0.088
+     - 0.4 to 0.7
+   * - 
      -
      - ss_cold
-     - 0.8 (16)
-     - 0.61
-     - 0.076
-     - 0.5 to 0.8
-   * -
+     - 0.6 (6)
+     - 0.51
+     - 0.055
+     - 0.4 to 0.6
+   * - 
      -
      - ff_hot
-     - 0.8 (5)
-     - 0.70
-     - 0.083
-     - 0.5 to 0.8
+     - 0.7 (1)
+     - 0.62
+     - 0.067
+     - 0.5 to 0.7
    * - untrimmed_mv (mV)
      - reported
      - tt
-     - 10.0 (7)
-     - 5.15
-     - 1.90
-     - 2.0 to 10.0
-   * -
+     - 6.0 (14)
+     - 4.75
+     - 0.79
+     - 3.0 to 6.0
+   * - 
      -
      - ss_cold
-     - 9.0 (7)
-     - 5.00
-     - 1.65
-     - 2.0 to 9.0
-   * -
+     - 6.0 (14)
+     - 4.65
+     - 0.88
+     - 3.0 to 6.0
+   * - 
      -
      - ff_hot
-     - 10.0 (7)
-     - 5.40
-     - 1.76
-     - 3.0 to 10.0
+     - 7.0 (14)
+     - 4.90
+     - 0.97
+     - 3.0 to 7.0
    * - offset_na (nA)
      - reported
      - tt
@@ -87,14 +86,14 @@ magnitude, and sigma is taken over the 20 samples.
      - 0.56
      - 9.98
      - -16.5 to 17.1
-   * -
+   * - 
      -
      - ss_cold
      - -16.4 (9)
      - -1.32
      - 8.93
      - -16.4 to 13.5
-   * -
+   * - 
      -
      - ff_hot
      - 22.2 (12)
@@ -102,8 +101,8 @@ magnitude, and sigma is taken over the 20 samples.
      - 11.3
      - -15.6 to 22.2
 
-No sample misses a limit. The largest residual is 0.8 mV, at ss_cold (sample 16, comparator 9,
--0.75 mV) and at ff_hot (sample 5, comparator 8, +0.75 mV), against the 2 mV of the specification.
+No sample misses a limit. The largest residual is 0.7 mV, at tt (sample 8) and ff_hot (sample 1),
+against the 2 mV of the specification.
 
 The same runs give each comparator's signed threshold, 300 a corner, from the offset bench's own
 table of thresholds before and after trim:
@@ -119,43 +118,47 @@ table of thresholds before and after trim:
      - sigma (mV)
    * - untrimmed
      - tt
-     - -9.5 mV (7, 10)
-     - 0.44
-     - 2.24
-   * -
+     - -5.5 mV (14, 12)
+     - -0.49
+     - 2.04
+   * - 
      - ss_cold
-     - -8.5 mV (7, 10)
-     - 0.47
-     - 2.14
-   * -
+     - -5.5 mV (14, 12)
+     - -0.47
+     - 2.01
+   * - 
      - ff_hot
-     - -9.5 mV (7, 10)
-     - 0.46
-     - 2.32
+     - -6.5 mV (14, 12)
+     - -0.57
+     - 2.11
    * - trimmed
      - tt
-     - 0.65 mV (3, 11)
-     - 0.03
-     - 0.34
-   * -
+     - 0.65 mV (8, 2)
+     - 0.05
+     - 0.30
+   * - 
      - ss_cold
-     - -0.75 mV (16, 9)
-     - 0.05
-     - 0.31
-   * -
+     - 0.55 mV (6, 8)
+     - 0.04
+     - 0.27
+   * - 
      - ff_hot
-     - 0.75 mV (5, 8)
-     - 0.05
-     - 0.37
+     - 0.65 mV (1, 9)
+     - 0.06
+     - 0.32
 
-The untrimmed sigma of 2.1 to 2.3 mV is a little above the 1.8 mV of the plan's budget. The worst
-comparator (9.5 mV at tt and ff_hot, 8.5 mV at ss_cold) stays well inside the trim range, whose
-smallest span is 14.1 mV at ss_cold. The
-trimmed sigma of 0.31 to 0.37 mV is close to what a rounding search leaves on a 0.9 to 1.1 mV
-step (its step over the square root of 12 is 0.26 to 0.33 mV), so the trim DAC's step error and
-the preamp's memory add little. Note that the thresholds are brackets, read on a 1 mV staircase
-before trim and a 0.1 mV staircase after it, and that the figures of the first table add half a
-bracket to the largest midpoint.
+The untrimmed sigma of 2.0 to 2.1 mV is a little above the 1.8 mV of the plan's budget, and the
+worst comparator (6.5 mV at ff_hot) stays well inside the trim range, whose smallest span is
+14.1 mV at ss_cold. The trimmed sigma of 0.27 to 0.32 mV is close to what a rounding search leaves
+on a 0.9 to 1.1 mV step (its step over the square root of 12 is 0.26 to 0.33 mV), so the trim
+DAC's step error and the preamp's memory add little. Note that the thresholds are brackets, read on
+a 1 mV staircase before trim and a 0.1 mV staircase after it, and that the figures of the first
+table add half a bracket to the largest midpoint.
+
+The first run of this target (schematic core with estimated wire loads, diode loads at W 1) gave
+residuals of 0.7, 0.8 and 0.8 mV at worst and untrimmed comparators of up to 9.5 mV, with no miss
+either. Its draws are not the same as this run's: each device of the extraction is its own
+instance, and the mismatch is drawn per instance.
 
 TIA offset as photocurrent
 --------------------------
@@ -183,6 +186,6 @@ datasheet must give the photocurrent offset beside the transition error.
 CPU time
 --------
 
-The 60 offset runs took 263 s each on average (201 to 366 s, 15472 to 16349 time points), and the
-63 tia_dc runs 23 s each, single-threaded, with other simulations sharing the eight cores. The whole
-target took 286 CPU minutes and 2 h 24 min on two cores, so about 1 h 40 min on three.
+The 60 offset runs took 429 s of analysis time each on average (at most 503 s, 15699 to 16397 time
+points), and the 63 tia_dc runs 27 s each, single-threaded, with five simulations sharing the eight
+cores. The whole target took about 456 CPU minutes and 2 h 20 min on five cores.
