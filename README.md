@@ -71,39 +71,73 @@ schematics.
 
 ## Results
 
-Every figure below is from the schematic (no block is drawn yet) and was made by the CI run,
-`bash .ci/run` on a clean clone, which runs `signoff run signoff/boaflash.toml`. Rows marked
-"mismatch" give the worst over the run's seeded mismatch samples at each corner (two for the
-detector, three for offset and tia_dc); the other rows are nominal. The locked rows are in
-signoff/boaflash.limits.toml and the project's own rows in signoff/boaflash.toml.
+Every figure below was made by one CI run, `bash .ci/run` on a clean clone with an empty HOME,
+which runs `signoff run signoff/core.toml` (SIGNOFF PASS) and `signoff run signoff/boaflash.toml`
+(SIGNOFF OPEN, with only the items of signoff/pending open). The netlist column says what was
+simulated: the TIA and the bias are schematics, and every bench that holds the core simulates its
+reduced extraction. Rows marked "mismatch" give the worst over the run's seeded mismatch samples at
+each corner (two for the detector, three for offset and tia_dc); the other rows are nominal. The
+locked rows are in signoff/boaflash.limits.toml and signoff/core.limits.toml, and the project's own
+rows in signoff/boaflash.toml and signoff/core.toml.
 
-| row | limit | tt | ss_cold | ff_hot | bench |
-|---|---|---|---|---|---|
-| function_typical, function (codes off the law) | at most 1 | 1 | 1 | 1 | detector |
-| transition_error (steps, mismatch; the row needs the extracted core) | at most 0.5 | 0.174 | 0.168 | 0.170 | detector |
-| calibration_cycles | at most 32 | 10 | 10 | 10 | detector |
-| power (mW) | at most 0.9 at tt | 0.309 | | | detector |
-| residual_offset (mV, mismatch) | at most 2 | 0.7 | 0.6 | 0.7 | offset |
-| untrimmed_offset (mV, mismatch, reported) | none | 8.0 | 7.0 | 8.0 | offset |
-| tia_phase_margin (deg) | at least 50 | 62.4 | 63.9 | 56.8 | tia_loop |
-| tia_settling (mV) | at most 3 | 0.000 | 0.000 | 0.002 | tia_step |
-| tia_swing (V, at 1.7 V) | at least 1.55 | 1.681 | 1.683 | 1.677 | tia_dc |
-| tia_offset (nA, mismatch, largest, reported) | none | 9.7 | 6.7 | 13.9 | tia_dc |
-| tia_noise (mV rms, stretch) | at most 0.5 | 0.193 | 0.188 | 0.195 | tia_noise |
-| trim_sign_low, trim_sign_high (codes) | 7 to 13 | 9 | 9 | 7 | trim_sign |
-| preamp_saturation (mV) | at least 150 | 235 | 262 | 181 | preamp_op |
-| bias_settle (us) | at most 20 | 12.6 | 13.5 | 11.8 | bias_start |
-| trim_bias_at_release (mV) | at most 0.1 | 7.4e-5 | 1.8e-4 | 2.4e-4 | detector |
-| logic_reset (unknown outputs) | 0 | 0 | | | logic |
+| row | limit | tt | ss_cold | ff_hot | netlist | bench |
+|---|---|---|---|---|---|---|
+| function_typical, function (codes off the law) | at most 1 | 0 | 0 | 0 | TIA and bias schematic, core extracted | detector |
+| transition_error (steps, mismatch) | at most 0.5 | 0.181 | 0.167 | 0.183 | TIA and bias schematic, core extracted | detector |
+| transition_error_core (steps) | at most 0.5 | 0.133 | 0.133 | 0.133 | core extracted, bias schematic | core_ramp |
+| calibration_cycles | at most 32 | 10 | 10 | 10 | TIA and bias schematic, core extracted | detector |
+| power (mW) | at most 0.9 at tt | 0.328 | | | TIA and bias schematic, core extracted | detector |
+| residual_offset (mV, mismatch) | at most 2 | 0.6 | 0.5 | 0.7 | bias schematic, core extracted | offset |
+| untrimmed_offset (mV, mismatch, reported) | none | 5.0 | 5.0 | 5.0 | bias schematic, core extracted | offset |
+| tia_phase_margin (deg) | at least 50 | 62.4 | 63.9 | 56.7 | schematic, core extracted as load | tia_loop |
+| tia_settling (mV) | at most 3 | 0.001 | 0.001 | 0.002 | schematic, core extracted as load | tia_step |
+| tia_swing (V, at 1.7 V) | at least 1.55 | 1.681 | 1.683 | 1.677 | schematic | tia_dc |
+| tia_offset (nA, mismatch, largest, reported) | none | 9.7 | 6.7 | 13.9 | schematic | tia_dc |
+| tia_noise (mV rms, stretch) | at most 0.5 | 0.193 | 0.189 | 0.195 | schematic | tia_noise |
+| trim_sign_low, trim_sign_high (codes) | 7 to 13 | 10 | 10 | 8 | bias schematic, core extracted | trim_sign |
+| preamp_saturation (mV) | at least 150 | 315 | 346 | 259 | core extracted | preamp_op |
+| preamp_saturation_slow_hot (mV, ss at 1.7 V and 70 C) | at least 150 | | 239 | | core extracted | preamp_op |
+| bias_settle (us) | at most 20 | 13.1 | 14.0 | 12.2 | bias schematic, core extracted as load | bias_start |
+| trim_bias_at_release (mV) | at most 0.1 | 0.015 | 0.015 | 0.017 | TIA and bias schematic, core extracted | detector |
+| trim_bias_at_release_core (mV) | at most 0.1 | 4.0e-4 | 5.3e-4 | 1.1e-4 | core extracted, bias schematic | core_ramp |
+| recovery_errors (wrong decisions) | 0 | 0 | 0 | 0 | core extracted, bias schematic | recovery |
+| ladder_tap_error (steps) | at most 0.01 | 1e-5 | 1e-5 | 1e-5 | core extracted | ladder_taps |
+| logic_reset (unknown outputs) | 0 | 0 | | | RTL in Icarus | logic |
 
-The model, the logic's bench around it, the OpenROAD flow, the drawn core and the planted faults
-are not built yet. signoff/pending lists them with every row that is not met, and CI prints it.
+The same run passed the core's DRC (KLayout and Magic), LVS and extraction, and caught the planted
+layout fault long_bottom_bar on ladder_tap_error. The model, the logic's bench around it, the
+OpenROAD flow and the circuit and logic faults are not built yet; signoff/pending lists them with
+every row that is not met, and CI prints it.
 
-The detector makes 19,693 to 20,422 time points a run over the nine runs of the CI run. At tt it
-took 369 s (6.1 CPU minutes) with `signoff sim signoff/boaflash.toml detector --corner tt
---samples 0` and three other simulations on the machine. In the CI run, where eight simulations
-share the eight cores, each detector run took 6.7 to 8.6 minutes of wall time, and the whole CI run
-took 18 minutes from the build to the verdict, not counting the installs before it.
+### CPU time
+
+CPU-minutes per bench, from ngspice's `rusage` in each run's log, summed over the runs of the same
+CI run. With all eight cores busy, the detector and the offset bench took 20 to 40 % more CPU time
+at ss_cold than with few other jobs on the machine (499 s and 405 s with `signoff sim`), and
+core_ramp about the same (528 s).
+
+| bench | runs | CPU-minutes | per run |
+|---|---|---|---|
+| detector | 9 | 98.6 | 10.2 to 13.1 |
+| offset | 9 | 88.4 | 9.4 to 10.4 |
+| core_ramp | 3 | 27.0 | 8.5 to 9.4 |
+| trim_sign | 3 | 8.8 | 2.9 to 3.0 |
+| tia_dc | 12 | 8.6 | 0.6 to 0.8 |
+| tia_step | 3 | 7.6 | 2.4 to 2.7 |
+| recovery | 3 | 6.8 | 2.2 to 2.5 |
+| bias_start | 3 | 6.7 | 2.1 to 2.4 |
+| tia_loop | 3 | 3.8 | 0.8 to 1.7 |
+| tia_noise, preamp_op, ladder_taps | 13 | 1.6 | under 0.5 |
+| all | 61 | 258 | |
+
+The detector makes 20,720 to 21,162 time points a run and core_ramp 20,255 to 20,497. The whole
+CI run took 41.9 minutes of wall time (2,512 s, the installs included), with other simulations,
+Verilator builds and an OpenROAD run sharing the machine for part of it; the CI of the same commit
+on its own took 2,414 s. The core's configuration takes about 11 minutes (spec group 580 s, fault
+28 s), then the detector's configuration's spec group took 1,861 s. That is over the
+specification's 30-minute aim. The detector and offset runs, nearly three quarters of the CPU
+time, hold the locked samples at every corner and cannot be cut without cutting samples or
+resolution.
 
 ## Tools
 
