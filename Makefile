@@ -43,6 +43,17 @@ detector: all
 	signoff sim signoff/boaflash.toml detector --corner tt --samples 0
 	@cat build/signoff/boaflash.sim.detector/spec/detector/tt/post.log
 
+# Model bench at each corner: the block simulations, the model's transitions and the core's own
+# about them, with every table printed; led-loop reads the parameters written at tt.
+MODEL_CORNERS ?= tt,ss_cold,ff_hot
+
+.PHONY: model
+
+model: all model-tb
+	signoff sim signoff/boaflash.toml model --corner $(MODEL_CORNERS) --samples 0 -j $(JOBS); \
+	status=$$?; for corner in $$(echo $(MODEL_CORNERS) | tr , ' '); do \
+		cat build/signoff/boaflash.sim.model/spec/model/$$corner/command.log; done; exit $$status
+
 # Logic for d_cosim
 #
 # vlnggen names its library after the first argument that ends in .v, so the wrapper
@@ -62,6 +73,33 @@ $(COSIM_SO): rtl/boaflash_cosim.sv $(RTL)
 	test "$$(cut -d, -f2 build/cosim/boaflash_cosim_obj_dir/outputs.h | tr '\n' ' ')" \
 		= "/* Generated code: do not edit. */ out_word0 out_word1 out_word2 " \
 		|| { echo "vlnggen changed the output word order"; rm -f $@; exit 1; }
+
+# Real-number model, its transitions under the logic, and the logic's bench around it
+MODEL    := model/boaflash_model.sv
+MODEL_TB := build/model/model_tb
+LOGIC_TB := build/logic/bench/logic_tb
+
+.PHONY: model-tb logic
+
+model-tb: $(MODEL_TB)
+
+$(MODEL_TB): model/model_tb.sv $(MODEL) $(RTL)
+	mkdir -p $(@D)
+	verilator --binary --timing -j 1 --top-module model_tb --Mdir $(@D)/obj -o ../model_tb $^ \
+		> $(@D)/build.log 2>&1 || { cat $(@D)/build.log; exit 1; }
+
+$(LOGIC_TB): tests/logic/logic_tb.sv $(MODEL) $(RTL)
+	mkdir -p $(@D)
+	verilator --binary --timing -j 1 --top-module logic_tb --Mdir $(@D) -o logic_tb $^ \
+		> $(@D)/build.log 2>&1 || { cat $(@D)/build.log; exit 1; }
+
+# The logic command bench: the bench around the model, then the reset test. Both run and
+# print their figures even when one fails, and either failing to run fails the target.
+logic: $(LOGIC_TB) $(RESET)
+	@$(LOGIC_TB) +verilator+quiet > build/logic/bench.log; bench=$$?; cat build/logic/bench.log; \
+	vvp -n $(RESET) > build/logic/reset.log; reset=$$?; cat build/logic/reset.log; \
+	test $$bench -eq 0 && grep -q '^failures = [0-9]' build/logic/bench.log \
+		&& test $$reset -eq 0 && grep -q '^reset_unknowns = [0-9]' build/logic/reset.log
 
 # Self-checking bench of the controller and encoder
 $(CHECK): tests/logic/check_tb.sv $(RTL)
@@ -140,3 +178,69 @@ build/layout/core_reduced.spice: build/layout/core.gds boaflash/reduce.py $(CORE
 		> build/layout/extract.log 2>&1 \
 		|| { cat build/layout/extract.log; exit 1; }
 	python3 -m boaflash.reduce build/extracted/core.spice $@
+
+# The logic through the stock OpenROAD flow into build/flow, timed at the slow and fast corners
+.PHONY: flow
+
+flow:
+	python3 flow/run.py
+
+# LED loop on the model
+#
+# The loop runs on the parameters that the model bench wrote from its block simulations, by
+# default those of its run at tt under signoff/boaflash.toml (signoff sim or signoff run).
+LED_TB     := build/model/led_loop_tb
+LED_PARAMS ?= build/signoff/boaflash.sim.model/spec/model/tt/model_params.txt
+LED_OUT    ?= build/led_loop
+
+.PHONY: led-loop-tb led-loop
+
+led-loop-tb: $(LED_TB)
+
+$(LED_TB): model/led_loop_tb.sv $(MODEL) $(RTL)
+	mkdir -p $(@D)
+	verilator --binary --timing -j 1 --top-module led_loop_tb --Mdir $(@D)/led_obj -o ../led_loop_tb $^ \
+		> $(@D)/led_build.log 2>&1 || { cat $(@D)/led_build.log; exit 1; }
+
+led-loop: $(LED_TB)
+	test -f $(LED_PARAMS) || { echo "no model parameters at $(LED_PARAMS): run the model bench first"; exit 1; }
+	mkdir -p $(LED_OUT)
+	$(LED_TB) +verilator+quiet +params=$(LED_PARAMS) +out=$(LED_OUT)/led_loop.txt +trace=$(LED_OUT)/trace.csv
+	grep -v '^start ' $(LED_OUT)/led_loop.txt
+
+# Datasheet plots from the runs' own outputs: by default those of `make test` and `make led-loop`
+PLOT_RUN ?= build/signoff/boaflash
+PLOT_LED ?= $(LED_OUT)
+
+.PHONY: plots
+
+plots:
+	python3 -m pip install --quiet --disable-pip-version-check matplotlib==3.11.2
+	python3 -m boaflash.plots --detector $(PLOT_RUN) --tia $(PLOT_RUN) --led $(PLOT_LED) --out doc
+
+# The model's benches are built with everything else, for the model and logic benches under signoff
+all: $(MODEL_TB) $(LOGIC_TB) $(LED_TB)
+
+# Model sweeps: the model bench's block simulations with mismatch, and the model's linearity on
+# each draw's parameters (outside CI). The tables are written even when a simulation failed, and
+# the target then fails.
+LINEARITY_TB  := build/model/linearity_tb
+SWEEPS_OUT    ?= build/signoff/model_sweeps
+SWEEPS_SAMPLES ?= 20
+SWEEPS_CORNERS ?= tt,ss_cold,ff_hot
+SWEEPS_JOBS   ?= 5
+
+.PHONY: linearity-tb model-sweeps
+
+linearity-tb: $(LINEARITY_TB)
+
+$(LINEARITY_TB): model/linearity_tb.sv $(MODEL) $(RTL)
+	mkdir -p $(@D)
+	verilator --binary --timing -j 1 --top-module linearity_tb --Mdir $(@D)/linearity_obj -o ../linearity_tb $^ \
+		> $(@D)/linearity_build.log 2>&1 || { cat $(@D)/linearity_build.log; exit 1; }
+
+model-sweeps: all $(LINEARITY_TB)
+	signoff sim model/sweeps.toml model_blocks --corner $(SWEEPS_CORNERS) --samples $(SWEEPS_SAMPLES) \
+		-j $(SWEEPS_JOBS) --out $(SWEEPS_OUT); status=$$?; \
+	python3 -m boaflash.model_sweeps tables $(SWEEPS_OUT) --corners $(SWEEPS_CORNERS) \
+		--samples $(SWEEPS_SAMPLES) && test $$status -eq 0

@@ -53,6 +53,10 @@ let loop_deg = 180 + cph(loop) * 180 / pi
 meas ac unity_low_hz when loop_db=0 fall=1
 meas ac phase_margin_low_deg find loop_deg at=unity_low_hz
 meas ac loop_gain_low_db find loop_db at=1k
+set wr_singlescale
+set wr_vecnames
+option numdgt=7
+wrdata tia_loop_low.txt loop_db loop_deg
 
 alter ipd dc = 10u
 alter vprobe acmag = 1
@@ -69,6 +73,7 @@ let loop_deg = 180 + cph(loop) * 180 / pi
 meas ac unity_high_hz when loop_db=0 fall=1
 meas ac phase_margin_high_deg find loop_deg at=unity_high_hz
 meas ac loop_gain_high_db find loop_db at=1k
+wrdata tia_loop_high.txt loop_db loop_deg
 
 let phase_margin_deg = min(ac2.phase_margin_low_deg, phase_margin_high_deg)
 print phase_margin_deg

@@ -44,6 +44,12 @@ let settle_error_mv = 1000 * abs(out_step - out_step_final)
 let recovery_low_error_mv = 1000 * abs(out_low - out_low_final)
 let recovery_high_error_mv = 1000 * abs(out_high - out_high_final)
 print settle_error_mv recovery_low_error_mv recovery_high_error_mv
+
+* output for the datasheet's plot
+set wr_singlescale
+set wr_vecnames
+option numdgt=7
+wrdata tia_step_waves.txt v(out)
 rusage time
 .endc
 .end

@@ -202,3 +202,83 @@ vlnggen port width
    vlnggen passes at most 32 bits on one port of the wrapper and exits with 0 when the build fails.
    The wrapper's 81-bit output is carried as three 27-bit words, and the Makefile checks that the
    library exists and that the word order is the one the decks expect.
+
+Model bench
+-----------
+
+Operating points of the core need gmin stepping
+   With the kit's compatibility mode (``ngbehavior=hsa``, which its models need), every operating
+   point of the extracted core needed gmin stepping, even inside a ``.dc`` sweep, at about 4 s a
+   point at ss_cold. The model bench's trim conditions are therefore steps of one short transient:
+   ten conditions take about 9 s, and the values agree with operating points within 1 uV.
+
+TIA step rings
+   The TIA's closed-loop step from 0.67 to 10 uA overshoots by 3.7 % at tt (extracted core as
+   load), so no single exponential fits its tail. The model's time constant is taken where the
+   output has covered 1 - 1/e of the step: 187 ns at tt, 216 ns at ss_cold and 162 ns at ff_hot.
+
+Mismatch follows device order
+   ngspice draws mismatch in the order of the kit's devices in a deck. Decks that place the bias
+   and then the core get the same draws whatever else they hold, but a TIA placed ahead of the core
+   changes the core's draws. The model bench's three core decks keep bias then core, so the search
+   in the offset deck and in the ramp finds the same trim codes in a mismatch sample.
+
+Reading the trims on the edge
+   cal_done rises 9.5 periods after reset release, so a deck that reads the trims 10 periods after
+   release reads them on the edge. The model bench waits 12 periods before its trimmed staircase
+   and 11 before its first ramp sample.
+
+Logic and flow
+--------------
+
+Code before calibration
+   During calibration the encoder counted the comparators' decisions on the reference, so ``code``
+   read 15 for several cycles before ``cal_done`` rose (detector, tt), and an LED loop reading it
+   would have acted on it. The encoder now takes ``cal_done`` and holds ``code`` at 0 until it
+   rises. The logic bench checks the hold on every edge of calibration and after a reset mid-run.
+
+Verilator's ``$sscanf`` count
+   ``$sscanf`` returns -1 at the end of its input even after it has filled its fields, so its count
+   cannot detect a garbled line of the model's parameter file. The model splits each line into
+   words and checks the number itself.
+
+Verilator and ``always @(real)`` at time 0
+   Verilator runs an ``always @(iin)`` block once at time 0, before the model has read its
+   parameters. The model ignores changes of ``iin`` until its file is loaded.
+
+Warnings stop a Verilator ``--binary`` build
+   A bare ``while ($fgets(...))`` failed the build on a width warning. The test is written
+   ``!= 0``.
+
+Stale output of a failed model run
+   A parameter-file error stops a run at time 0, before the bench's own ``initial`` block, so an
+   old output file survived a failed run. model_tb opens its output at elaboration, so a failed run
+   leaves it empty.
+
+ABC's clock period in the stock flow
+   The flow passes the SDC's period to ABC as picoseconds, while sky130hd's Liberty counts in
+   nanoseconds, so ABC aimed at a 1 ns clock. config.mk gives ``ABC_CLOCK_PERIOD_IN_PS`` itself.
+
+Parasitics after ``extract_parasitics``
+   OpenSTA still saw 537 drivers without parasitics after ``extract_parasitics`` in the same
+   session. The flow script writes the SPEF and reads it back before timing.
+
+Reset input without an input delay
+   ``check_setup`` reported ``rst_n`` as an input with no input delay. It has an input delay of 0,
+   and a 50 ns maximum delay stands in for the recovery check.
+
+Planted faults
+--------------
+
+Miller capacitor a tenth of its size
+   The first circuit slip tried for the TIA was its Miller capacitor drawn 2.22 um long instead of
+   22.2 um. tia_loop on a patched copy gave 58.1, 61.8 and 58.4 deg at tt, ss_cold and ff_hot
+   (62.4, 63.9 and 56.7 with the drawn size), all over the 50 deg row: the loop crosses over near
+   2 MHz, set by Rf, Cf and the photodiode, far below the op-amp's own poles. It is not a fault
+   that any row catches, so it was not kept.
+
+Feedback resistor a tenth of its length
+   The second slip tried, Rf drawn 44.19 um long, made tia_dc's swing measure fail ("found
+   nothing") at every corner rather than print a low figure. The fault kept is the TIA's output
+   load typed 36 um wide instead of 360 um, which tia_dc measures: tia_swing 1.24, 1.39 and
+   1.08 V at tt, ss_cold and ff_hot (a patched copy, schematic), against 1.55 V.

@@ -88,8 +88,8 @@ Review at the first landing
 
 The first landing (the whole detector on transistors, schematic) was read cell by cell and bench by
 bench, its CI run was repeated on a clean clone, and the detector's waveforms at tt were plotted.
-The plan of the drawn core was then read for faults between its parts. R5 to R7 come from that
-reading.
+The plans of the drawn core and of the model were then read for faults between their parts. R5 to
+R9 come from that reading.
 
 .. list-table::
    :header-rows: 1
@@ -131,9 +131,10 @@ reading.
      - ``code`` reads 15 for several cycles before ``cal_done`` rises; an LED loop reading it would
        act on it.
      - low
-     - ``code`` is to hold its reset value until ``cal_done``; the logic change comes with the
-       logic bench.
-     - open: signoff/pending ``code-before-cal``
+     - The encoder takes ``cal_done`` and holds ``code`` at 0 until it rises; a reset mid-run
+       starts a new calibration.
+     - the logic bench (row ``logic_bench``) checks code on every edge of calibration and after a
+       reset mid-run
    * - R5
      - A bias cell listed without a layout in the core's configuration of kind analog fails its
        rows for ever.
@@ -154,3 +155,23 @@ reading.
      - The fault (the bottom ladder bar drawn 0.6 um long, inside LVS's 1 % tolerance) is caught by
        ``ladder_tap_error``, an operating point of the extracted core that takes seconds.
      - fault ``long_bottom_bar`` (core configuration)
+   * - R8
+     - Model and transistor transitions both found at eight samples a code cannot resolve 0.25
+       step: the bracket at transition 15 is a quarter step, so a perfect model fails an upper
+       bound, or a 0.4-step error passes a midpoint difference.
+     - high
+     - The model's transitions are found by bisection to 1e-5 step. The transistors' ramp puts
+       samples at -0.15, -0.04, +0.04 and +0.15 local step from each of the model's transitions,
+       so a perfect model reads 0.04 step, an upper bound.
+     - row ``model_agreement`` on the model bench (0.041 step at each corner)
+   * - R9
+     - Once the core is simulated from its extraction, a slip planted in a core cell's .sp changes
+       nothing simulated; and a slip that the block simulations carry into the model moves the
+       transistors too, so agreement cannot catch it.
+     - high
+     - Circuit slips are planted in the tia and bias schematics. The one that moves the model
+       (the vbt mirror's reference at twice its length) cuts the trim steps that the model takes
+       from the block simulations to about 60 %, and is caught by the model's own row
+       ``trim_range`` (9.6 mV at tt against 12).
+     - faults ``bias_long_trim_reference`` (trim_range) and ``tia_narrow_output_load``
+       (tia_swing)

@@ -2,6 +2,7 @@
 module boaflash_enc (
   input  logic        clk,
   input  logic        rst_n,
+  input  logic        cal_done,
   input  logic [14:0] cmp,
   output logic [3:0]  code
 );
@@ -14,10 +15,12 @@ module boaflash_enc (
       ones = ones + {3'b000, cmp[n]};
   end
 
+  // Hold the code at 0 until cal_done, because the comparators read the reference during
+  // calibration and an LED loop would act on their count.
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n)
       code <= '0;
-    else
+    else if (cal_done)
       code <= ones;
 
 endmodule

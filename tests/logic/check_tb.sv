@@ -64,6 +64,9 @@ module check_tb;
       @(posedge clk) #1ns;
       if (cal !== (edge_count < DONE_EDGE) || cal_done !== (edge_count >= DONE_EDGE))
         fail($sformatf("edge %0d after release: cal %b cal_done %b", edge_count, cal, cal_done));
+      if (edge_count <= DONE_EDGE && code !== 4'd0)
+        fail($sformatf("edge %0d after release: code %0d before cal_done",
+                       edge_count, code));
       if (edge_count <= SYNC_EDGES + 3 && trim !== previous)
         fail($sformatf("edge %0d after release: trims moved before the first decision", edge_count));
       if (edge_count > DONE_EDGE && trim !== previous)

@@ -1,0 +1,49 @@
+boaflash model tia: the TIA's DC points and step response for the model's parameters
+* The model bench runs this deck with the corner's header and netlist included after this line.
+* The photocurrent staircase is in model_tia.inc: 0, 1, 8 and 20 uA, then a 0.67 to 10 uA step.
+* The clock is held high, so the core loads the TIA as at a sample and no latch switches.
+
+.include model_tia.inc
+
+* supplies and master current
+vdd vdd 0 {vdd}
+vss vss 0 0
+iref vdd iref dc 10u
+xbias iref vbp vbpc vbn vbt vdd vss bias
+
+* photodiode: 10 pF at zero bias; its current (ipd) is in the include
+cpd in vss 10p
+xtia in out vbp vbpc vdd vss tia
+
+* comparator core as the load, inputs from the bench through 1 kOhm
+vref vref_s vss 90m
+rref vref_s vref 1k
+vhi hi_s vss {vdd}
+rhi hi_s hi 1k
+vlo lo_s vss 0
+rlo lo_s lo 1k
+vclk clk_s vss {vdd}
+rclk clk_s clk 1k
+xcore out vref vref lo lo clk vbp vbpc vbn vbt vdd vss
++ lo lo lo lo hi lo lo lo lo hi lo lo lo lo hi lo lo lo lo hi lo lo lo lo hi
++ lo lo lo lo hi lo lo lo lo hi lo lo lo lo hi lo lo lo lo hi lo lo lo lo hi
++ lo lo lo lo hi lo lo lo lo hi lo lo lo lo hi lo lo lo lo hi lo lo lo lo hi
++ c1 c2 c3 c4 c5 c6 c7 c8 c9 c10 c11 c12 c13 c14 c15 core
+
+.options klu
+.tran 2n {tstop} 0 {tmax}
+
+.control
+set num_threads=1
+save v(in) v(out)
+run
+let time_points = length(time)
+print time_points
+set wr_singlescale
+set wr_vecnames
+option numdgt=9
+wrdata model_tia_waves.txt v(in) v(out)
+rusage time
+quit
+.endc
+.end

@@ -1,0 +1,175 @@
+"""The datasheet's plots, from the folders that signoff's runs and the LED loop leave behind.
+
+    python3 -m boaflash.plots --detector build/signoff/boaflash --tia RUN --led build/led_loop --out doc
+"""
+
+import argparse
+import csv
+import sys
+from pathlib import Path
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+import numpy as np  # noqa: E402
+
+from . import law, record, wave  # noqa: E402
+
+CORNERS = ("tt", "ss_cold", "ff_hot")
+COLOURS = {"tt": "tab:blue", "ss_cold": "tab:green", "ff_hot": "tab:red"}
+SIZE = (6.4, 3.4)
+DPI = 100
+
+
+class PlotError(ValueError):
+    pass
+
+
+def run_folder(root, bench, corner):
+    folder = Path(root) / "spec" / bench / corner
+    if not folder.is_dir():
+        raise PlotError(f"{folder}: no run of {bench} at {corner}")
+    return folder
+
+
+def save(figure, path):
+    figure.tight_layout()
+    figure.savefig(path, dpi=DPI)
+    plt.close(figure)
+    print(f"wrote {path}")
+
+
+def transfer(root, out):
+    """Code against ladder-input voltage at each corner, with the law."""
+    figure, axes = plt.subplots(figsize=SIZE)
+    grid = np.geomspace(0.088, 1.6, 2000)
+    axes.step(grid * 1e3, law.law_code(grid), where="post", color="0.6", linewidth=3, label="law")
+    for corner in CORNERS:
+        taken = record.read(run_folder(root, "detector", corner) / "detector_record.csv")
+        axes.step(taken.vin * 1e3, taken.code, where="post", color=COLOURS[corner], linewidth=1, label=corner)
+    axes.set_xscale("log")
+    axes.set_xlabel("ladder input (mV)")
+    axes.set_ylabel("code")
+    axes.set_yticks(range(0, 16, 3))
+    axes.legend(loc="upper left", fontsize=8)
+    axes.grid(True, which="both", alpha=0.3)
+    save(figure, out / "transfer.png")
+
+
+def transition_errors(post_log):
+    """Each transition's error in local steps (upper bound) from the detector's post log."""
+    errors = {}
+    for line in Path(post_log).read_text().splitlines():
+        fields = line.split()
+        if len(fields) == 6 and fields[0].isdigit() and 1 <= int(fields[0]) <= 15:
+            errors[int(fields[0])] = float(fields[5])
+    if sorted(errors) != list(law.TRANSITIONS):
+        raise PlotError(f"{post_log}: the transition table is not complete")
+    return errors
+
+
+def transition_error(root, out):
+    """Transition error per comparator at each corner and mismatch sample."""
+    figure, axes = plt.subplots(figsize=SIZE)
+    for corner in CORNERS:
+        folders = sorted((Path(root) / "spec" / "detector").glob(f"{corner}*"))
+        if not folders:
+            raise PlotError(f"{root}: no detector run at {corner}")
+        for k, folder in enumerate(folders):
+            errors = transition_errors(folder / "post.log")
+            axes.plot(list(errors), list(errors.values()), "o-" if k == 0 else ".:", color=COLOURS[corner],
+                      markersize=4, linewidth=1, label=corner if k == 0 else None)
+    axes.axhline(0.5, color="k", linewidth=1)
+    axes.axhline(0.25, color="k", linewidth=1, linestyle="--")
+    axes.set_xlabel("transition n")
+    axes.set_ylabel("error (local steps)")
+    axes.set_xticks(range(1, 16))
+    axes.set_ylim(0, 0.55)
+    axes.legend(fontsize=8, title="solid nominal, dotted mismatch", title_fontsize=7)
+    axes.grid(True, alpha=0.3)
+    save(figure, out / "transition_error.png")
+
+
+def loop_gain(path):
+    """Frequency and loop gain in dB from a wrdata table of an AC run."""
+    try:
+        with open(path) as stream:
+            names = stream.readline().split()
+            rows = np.loadtxt(stream, ndmin=2)
+    except (OSError, ValueError) as error:
+        raise PlotError(f"{path}: can't be read: {error}") from None
+    if names[:2] != ["frequency", "loop_db"] or rows.shape[1] != len(names) or len(rows) < 2:
+        raise PlotError(f"{path}: not a table of frequency and loop_db")
+    return rows[:, 0], rows[:, 1]
+
+
+def tia(root, out):
+    """TIA output after the 0.67 to 10 uA step, and loop gain at both photocurrents."""
+    figure, (step, loop) = plt.subplots(1, 2, figsize=(SIZE[0] * 1.4, SIZE[1]))
+    for corner in CORNERS:
+        waves = wave.read(run_folder(root, "tia_step", corner) / "tia_step_waves.txt")
+        keep = (waves["time"] >= 1.5e-6) & (waves["time"] <= 4.5e-6)
+        step.plot(waves["time"][keep] * 1e6, waves["out"][keep], color=COLOURS[corner], linewidth=1, label=corner)
+        for name, style in (("tia_loop_low.txt", ":"), ("tia_loop_high.txt", "-")):
+            frequency, gain = loop_gain(run_folder(root, "tia_loop", corner) / name)
+            loop.semilogx(frequency, gain, style, color=COLOURS[corner], linewidth=1,
+                          label=f"{corner}, {'10' if 'high' in name else '0.67'} uA")
+    step.set_xlabel("time (us)")
+    step.set_ylabel("TIA output (V)")
+    step.legend(fontsize=8)
+    step.grid(True, alpha=0.3)
+    loop.axhline(0, color="k", linewidth=0.8)
+    loop.set_xlabel("frequency (Hz)")
+    loop.set_ylabel("loop gain (dB)")
+    loop.set_ylim(-40, 100)
+    loop.legend(fontsize=6)
+    loop.grid(True, which="both", alpha=0.3)
+    save(figure, out / "tia.png")
+
+
+def led_loop(folder, out):
+    """Photocurrent and code over the synthetic pulse train."""
+    rows = list(csv.DictReader(open(Path(folder) / "trace.csv")))
+    if not rows:
+        raise PlotError(f"{folder}/trace.csv: empty")
+    time = np.array([float(r["time_s"]) for r in rows])
+    current = np.array([float(r["photocurrent_ua"]) for r in rows])
+    code = np.array([int(r["code"]) for r in rows])
+    step = (time >= 2.0 - 5e-6) & (time < 2.0 + 20e-6)
+    figure, (whole, zoom) = plt.subplots(1, 2, figsize=(SIZE[0] * 1.4, SIZE[1]))
+    whole.plot(time[~step], current[~step], color="tab:blue", linewidth=0.8)
+    whole.set_xlabel("time (s)")
+    whole.set_ylabel("photocurrent (uA)")
+    whole.grid(True, alpha=0.3)
+    whole.set_title("PPG, perfusion step at 1 s, motion 3:1 at 2 s", fontsize=8)
+    zoom.step((time[step] - 2.0) * 1e6, code[step], where="post", color="tab:red", label="code acted on")
+    zoom.axhline(12, color="0.5", linestyle="--", linewidth=0.8)
+    twin = zoom.twinx()
+    twin.step((time[step] - 2.0) * 1e6, current[step], where="post", color="tab:blue", linewidth=0.8)
+    twin.set_ylabel("photocurrent (uA)")
+    zoom.set_xlabel("pulses after the motion step")
+    zoom.set_ylabel("code")
+    zoom.legend(fontsize=7, loc="lower right")
+    save(figure, out / "led_loop.png")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
+    parser.add_argument("--detector", required=True, help="a signoff folder with detector runs at the three corners")
+    parser.add_argument("--tia", required=True, help="a signoff folder with tia_step and tia_loop runs at the three corners")
+    parser.add_argument("--led", required=True, help="the LED loop's output folder (make led-loop)")
+    parser.add_argument("--out", default="doc")
+    arguments = parser.parse_args(argv)
+    out = Path(arguments.out)
+    try:
+        transfer(arguments.detector, out)
+        transition_error(arguments.detector, out)
+        tia(arguments.tia, out)
+        led_loop(arguments.led, out)
+    except (PlotError, record.RecordError, wave.WaveError, OSError, KeyError) as error:
+        sys.exit(f"plots: {error}")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,185 @@
+#!/usr/bin/env python3
+"""boaflash_logic through the stock OpenROAD flow on sky130hd, timed at the slow and fast corners."""
+
+import json
+import math
+import os
+import re
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+CONFIG = ROOT / "flow" / "config.mk"
+SDC = ROOT / "flow" / "constraint.sdc"
+WORK = ROOT / "build" / "flow"
+DESIGN = "boaflash_logic"
+PLATFORM = "sky130hd"
+CORNERS = ("slow", "fast")
+METRICS = ("finish__design__instance__count__stdcell", "finish__design__instance__area__stdcell",
+           "finish__design__die__area")
+
+# One session for each corner, on the routed design with parasitics extracted afresh
+STA_TCL = """\
+read_liberty {liberty}
+read_db {odb}
+read_sdc {sdc}
+set_propagated_clock [all_clocks]
+set_timing_derate -early 0.95
+set_timing_derate -late 1.05
+
+define_process_corner -ext_model_index 0 X
+extract_parasitics -ext_model_file {rcx_rules}
+write_spef {spef}
+read_spef {spef}
+
+puts "constraints_clean [check_setup -verbose]"
+report_worst_slack -max -digits 4
+report_worst_slack -min -digits 4
+report_checks -path_delay max -group_path_count 3 -format end
+report_checks -path_delay min -group_path_count 3 -format end
+report_checks -path_delay min_max -digits 3
+
+# Signal nets with two or more pins and no wire
+set unrouted 0
+foreach net [[ord::get_db_block] getNets] {{
+  if {{[$net isSpecial]}} continue
+  set pins [expr {{[llength [$net getITerms]] + [llength [$net getBTerms]]}}]
+  if {{$pins >= 2 && [$net getWire] eq "NULL"}} {{ incr unrouted }}
+}}
+puts "unrouted_nets $unrouted"
+"""
+
+
+class FlowError(Exception):
+    pass
+
+
+def _one_number(pattern, text, what):
+    matches = re.findall(pattern, text, re.MULTILINE)
+    if len(matches) != 1:
+        raise FlowError(f"{what}: expected one line, found {len(matches)}")
+    try:
+        value = float(matches[0])
+    except ValueError:
+        raise FlowError(f"{what}: cannot read {matches[0]!r}") from None
+    if not math.isfinite(value):
+        raise FlowError(f"{what}: {matches[0]} is not a slack")
+    return value
+
+
+def read_sta(text):
+    """Setup and hold slack in ns and the unrouted net count from one corner's session log."""
+    clean = _one_number(r"^constraints_clean (\S+)\s*$", text, "check_setup")
+    if clean != 1:
+        raise FlowError("check_setup found unconstrained or badly constrained paths")
+    setup = _one_number(r"^worst slack max (\S+)\s*$", text, "setup slack")
+    hold = _one_number(r"^worst slack min (\S+)\s*$", text, "hold slack")
+    unrouted = _one_number(r"^unrouted_nets (\S+)\s*$", text, "unrouted nets")
+    if unrouted != int(unrouted) or unrouted < 0:
+        raise FlowError(f"unrouted nets: {unrouted} is not a count")
+    return setup, hold, int(unrouted)
+
+
+def count_drc(report, log):
+    """Violations in the detailed router's report, checked against the count in its log."""
+    listed = sum(1 for line in report.splitlines() if line.startswith("violation type:"))
+    logged = re.findall(r"\[INFO DRT-0199\]\s+Number of violations = (\d+)\.", log)
+    if not logged:
+        raise FlowError("the detailed router's log gives no violation count")
+    if int(logged[-1]) != listed:
+        raise FlowError(f"the router's report lists {listed} violations, its log {logged[-1]}")
+    return listed
+
+
+def worst(per_corner):
+    """Worst setup and hold slack over the corners, and the largest unrouted count."""
+    if set(per_corner) != set(CORNERS):
+        raise FlowError(f"corners timed: {sorted(per_corner)}")
+    setup = min(values[0] for values in per_corner.values())
+    hold = min(values[1] for values in per_corner.values())
+    unrouted = max(values[2] for values in per_corner.values())
+    return setup, hold, unrouted
+
+
+def _run(command, log, cwd, env):
+    with open(log, "w") as stream:
+        status = subprocess.run(command, cwd=cwd, env=env, stdout=stream, stderr=subprocess.STDOUT).returncode
+    if status != 0:
+        tail = Path(log).read_text(errors="replace").splitlines()[-30:]
+        raise FlowError(f"{command[0]} exited with {status}; {log}:\n" + "\n".join(tail))
+
+
+def _read(path):
+    if not path.is_file():
+        raise FlowError(f"missing {path}")
+    return path.read_text(errors="replace")
+
+
+def main():
+    flow_home = os.environ.get("FLOW_HOME")
+    if not flow_home or not Path(flow_home, "Makefile").is_file():
+        raise FlowError("FLOW_HOME does not point at the OpenROAD flow scripts")
+
+    # The outer make's flags would change how the flow's own make runs.
+    env = {key: value for key, value in os.environ.items() if key not in ("MAKEFLAGS", "MFLAGS", "MAKELEVEL")}
+    make = ["make", "-f", str(Path(flow_home, "Makefile")), f"DESIGN_CONFIG={CONFIG}", f"WORK_HOME={WORK}"]
+
+    shutil.rmtree(WORK, ignore_errors=True)
+    WORK.mkdir(parents=True)
+    _run(make + ["finish"], WORK / "flow.log", WORK, env)
+
+    variables = {}
+    _run(make + ["print-SLOW_LIB_FILES", "print-FAST_LIB_FILES", "print-RCX_RULES"], WORK / "vars.log", WORK, env)
+    for line in _read(WORK / "vars.log").splitlines():
+        name, _, value = line.partition(": ")
+        variables[name] = value.split()
+
+    results = WORK / "results" / PLATFORM / DESIGN / "base"
+    reports = WORK / "reports" / PLATFORM / DESIGN / "base"
+    logs = WORK / "logs" / PLATFORM / DESIGN / "base"
+    odb = results / "6_final.odb"
+    if not odb.is_file():
+        raise FlowError(f"missing {odb}")
+    violations = count_drc(_read(reports / "5_route_drc.rpt"), _read(logs / "5_2_route.log"))
+
+    per_corner = {}
+    for corner in CORNERS:
+        liberty = variables.get(f"{corner.upper()}_LIB_FILES", [])
+        rcx_rules = variables.get("RCX_RULES", [])
+        if len(liberty) != 1 or len(rcx_rules) != 1:
+            raise FlowError(f"the flow names {liberty} for {corner} and {rcx_rules} for extraction")
+        script = WORK / f"sta_{corner}.tcl"
+        script.write_text(STA_TCL.format(liberty=liberty[0], odb=odb, sdc=SDC, rcx_rules=rcx_rules[0],
+                                         spef=WORK / f"sta_{corner}.spef"))
+        log = WORK / f"sta_{corner}.log"
+        _run(["openroad", "-exit", "-no_init", "-threads", "1", str(script)], log, WORK, env)
+        per_corner[corner] = read_sta(_read(log))
+
+    setup, hold, unrouted = worst(per_corner)
+
+    metrics = json.loads(_read(logs / "6_report.json"))
+    missing = [key for key in METRICS if key not in metrics]
+    if missing:
+        raise FlowError(f"6_report.json lacks {missing}")
+    summary = [f"{corner}: setup {values[0]:.3f} ns, hold {values[1]:.3f} ns, unrouted nets {values[2]}"
+               for corner, values in per_corner.items()]
+    summary.append(f"cells {metrics['finish__design__instance__count__stdcell']}, "
+                   f"area {metrics['finish__design__instance__area__stdcell']:.0f} um2, "
+                   f"die {metrics['finish__design__die__area']:.0f} um2, "
+                   f"router's violations {violations}")
+    (WORK / "summary.txt").write_text("\n".join(summary) + "\n")
+    print("\n".join(summary), file=sys.stderr)
+
+    print(f"setup_slack_ns = {setup:.3f}")
+    print(f"hold_slack_ns = {hold:.3f}")
+    print(f"route_violations = {violations + unrouted}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except FlowError as error:
+        print(f"flow: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,190 @@
+// LED loop on the model: the LED DAC rescales its setting by (16 - code) / 4 once a pulse
+`timescale 1ns / 1ps
+
+// The loop aims at code 12, so the rescale is a shift by two. Each clock cycle is one LED
+// pulse: its photocurrent is set 100 ns after the rising edge (as the detector bench sets its
+// staircase), the comparators decide on the falling edge, and the code registered on the next
+// rising edge sets the following pulse. A pulse is on target when its settled ladder-input
+// voltage lies within one code of 12 by the law, so the TIA's lag after a correction shows up
+// only in the codes that the loop acts on.
+module led_loop_tb;
+
+  localparam realtime HALF_PERIOD = 500ns;
+  localparam real     PERIOD      = 1e-6;
+  localparam real     VREF_LAW    = 0.09;
+  localparam int      TARGET      = 12;
+  localparam int      DAC_MAX     = 4095;
+  localparam int      DAC_START   = 1024;
+  localparam int      STARTS      = 97;
+  localparam int      START_PULSES = 16;
+  localparam real     TRAIN_SECONDS = 3.0;
+  localparam int      TRACE_EVERY = 500;
+
+  bit          clk;
+  logic        rst_n;
+  real         iin;
+  logic [14:0] cmp;
+  logic [74:0] trim;
+  logic        cal;
+  logic        cal_done;
+  logic [3:0]  code;
+  real         tia_out;
+
+  int out_file = open_file("out", "w");
+  int trace_file;
+
+  int pulses_max;
+  int start_miss;
+  int train_miss;
+  int step_pulses;
+
+  function automatic int open_file(string key, string mode);
+    string path;
+    int    fd;
+    if (!$value$plusargs({key, "=%s"}, path))
+      $fatal(1, "led_loop_tb: no +%s=PATH", key);
+    fd = $fopen(path, mode);
+    if (fd == 0)
+      $fatal(1, "led_loop_tb: cannot write %s", path);
+    return fd;
+  endfunction
+
+  boaflash_model model (.iin, .clk, .cal, .trim, .out(cmp), .tia_out);
+
+  boaflash_logic logic_top (.clk, .rst_n, .cmp, .trim, .cal, .cal_done, .code);
+
+  always #(HALF_PERIOD) clk = ~clk;
+
+  // Law code of a photocurrent, from the model's settled TIA output
+  function automatic int law_code(real current);
+    real v = model.tia_rt * current + model.tia_voff;
+    int  n = 0;
+    for (int k = 1; k <= 15; k++)
+      if (v >= 16.0 * VREF_LAW / real'(16 - k))
+        n = k;
+    return n;
+  endfunction
+
+  function automatic int miss(real current);
+    int n = law_code(current);
+    return n > TARGET ? n - TARGET : TARGET - n;
+  endfunction
+
+  // LED DAC: rescale by (16 - code) / (16 - TARGET), a shift by two
+  function automatic int rescale(int setting, int n);
+    int next = (setting * (16 - n)) >>> 2;
+    return next < 1 ? 1 : next > DAC_MAX ? DAC_MAX : next;
+  endfunction
+
+  // Start of a pulse: the code of the pulse before it, registered on this rising edge
+  task automatic next_pulse(output int previous_code);
+    @(posedge clk);
+    #1ns previous_code = int'(code);
+  endtask
+
+  // The pulse's photocurrent, 100 ns after the rising edge
+  task automatic light(real current);
+    #99ns iin = current;
+  endtask
+
+  task automatic calibrate();
+    iin = 0.0;
+    rst_n = 1'b0;
+    repeat (3) @(posedge clk);
+    #200ns rst_n = 1'b1;
+    for (int cycles = 0; cal_done !== 1'b1; cycles++) begin
+      if (cycles == 32)
+        $fatal(1, "led_loop_tb: calibration not done in 32 cycles");
+      @(posedge clk);
+    end
+  endtask
+
+  // From a settled detector: each start in range held until the TIA has settled, then the loop
+  task automatic starts();
+    real gain, current, position;
+    int  setting, n, pulses;
+
+    pulses_max = 0;
+    start_miss = 0;
+    for (int s = 0; s < STARTS; s++) begin
+      // midpoints of equal parts of the range in 1/V, by the model's own TIA
+      position = 1.0 + 14.0 * (real'(s) + 0.5) / real'(STARTS);
+      current = (16.0 * VREF_LAW / (16.0 - position) - model.tia_voff) / model.tia_rt;
+      gain = current / real'(DAC_START);
+      setting = DAC_START;
+      repeat (8) begin
+        next_pulse(n);
+        light(current);
+      end
+
+      pulses = -1;
+      for (int k = 0; k < START_PULSES; k++) begin
+        next_pulse(n);
+        if (k > 0)
+          setting = rescale(setting, n);
+        current = gain * real'(setting);
+        light(current);
+        if (pulses < 0 && miss(current) <= 1)
+          pulses = k;
+        if (pulses >= 0 && miss(current) > start_miss)
+          start_miss = miss(current);
+      end
+      if (pulses < 0)
+        pulses = START_PULSES;
+      if (pulses > pulses_max)
+        pulses_max = pulses;
+      $fdisplay(out_file, "start %.4g uA pulses %0d", 1e6 * gain * real'(DAC_START), pulses);
+    end
+  endtask
+
+  // Synthetic pulse train: PPG at 1 then 2 Hz, pulsatile part 2 % then 0.5 % (perfusion
+  // step at 1 s), a 3:1 motion step at 2 s, and 0.3 uA of ambient light throughout
+  function automatic real photocurrent(real t, int setting);
+    real rate = t < 1.5 ? 1.0 : 2.0;
+    real depth = t < 1.0 ? 0.02 : 0.005;
+    real motion = t < 2.0 ? 1.0 : 1.0 / 3.0;
+    real phase = 2.0 * 3.14159265358979 * rate * t;
+    real ppg = 0.8 * $sin(phase) + 0.2 * $sin(2.0 * phase + 1.0);
+    real gain = 2.0e-9 * (1.0 + depth * ppg) * motion;
+    return gain * real'(setting) + 0.3e-6;
+  endfunction
+
+  task automatic train();
+    int  setting = DAC_START, n, total = int'(TRAIN_SECONDS / PERIOD);
+    real t, current;
+
+    train_miss = 0;
+    step_pulses = -1;
+    for (int k = 0; k < total; k++) begin
+      t = real'(k) * PERIOD;
+      next_pulse(n);
+      if (k > 0)
+        setting = rescale(setting, n);
+      current = photocurrent(t, setting);
+      light(current);
+      if (t >= 2.0 && step_pulses < 0 && miss(current) <= 1)
+        step_pulses = k - int'(2.0 / PERIOD);
+      // a step and the pulses that correct it are not misses
+      if (!(k < 2 || (t >= 2.0 && t < 2.0 + 3.0 * PERIOD)) && miss(current) > train_miss)
+        train_miss = miss(current);
+      if (k % TRACE_EVERY == 0 || (t >= 2.0 - 5.0 * PERIOD && t < 2.0 + 20.0 * PERIOD))
+        $fdisplay(trace_file, "%.7f,%.5g,%0d,%0d,%0d", t, current * 1e6, setting, n, law_code(current));
+    end
+  endtask
+
+  initial begin
+    trace_file = open_file("trace", "w");
+    $fdisplay(trace_file, "time_s,photocurrent_ua,setting,code,law_code");
+    calibrate();
+    starts();
+    train();
+    $fdisplay(out_file, "led_pulses_max %0d", pulses_max);
+    $fdisplay(out_file, "led_start_miss_codes %0d", start_miss);
+    $fdisplay(out_file, "led_train_miss_codes %0d", train_miss);
+    $fdisplay(out_file, "led_motion_step_pulses %0d", step_pulses);
+    $fclose(out_file);
+    $fclose(trace_file);
+    $finish;
+  end
+
+endmodule

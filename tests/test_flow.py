@@ -1,0 +1,96 @@
+"""Reading the flow's timing sessions and the detailed router's report."""
+
+import importlib.util
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "cases"
+
+spec = importlib.util.spec_from_file_location("flow_run", ROOT / "flow" / "run.py")
+flow = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(flow)
+
+
+def sta_case():
+    return (CASES / "flow_sta_fast.log").read_text()
+
+
+def route_case():
+    return (CASES / "flow_route.log").read_text(), (CASES / "flow_route_drc.rpt").read_text()
+
+
+# Timing session
+
+def test_sta_known_figures():
+    assert flow.read_sta(sta_case()) == (48.4864, 0.1961, 0)
+
+
+def test_sta_setup_and_hold_not_swapped():
+    text = sta_case().replace("worst slack max 48.4864", "worst slack max -2.5")
+    setup, hold, _ = flow.read_sta(text)
+    assert setup == -2.5 and hold == 0.1961
+
+
+def test_sta_counts_unrouted_nets():
+    assert flow.read_sta(sta_case().replace("unrouted_nets 0", "unrouted_nets 7"))[2] == 7
+
+
+@pytest.mark.parametrize("old, new", [
+    ("worst slack min 0.1961\n", ""),
+    ("unrouted_nets 0", ""),
+    ("worst slack max 48.4864", "worst slack max INF"),
+    ("worst slack min 0.1961", "worst slack min 0.19.61"),
+    ("constraints_clean 1", "constraints_clean 0"),
+    ("unrouted_nets 0", "unrouted_nets 0.5"),
+    ("worst slack max 48.4864", "worst slack max 48.4864\nworst slack max 12.0"),
+])
+def test_sta_missing_or_garbled_fails(old, new):
+    text = sta_case()
+    assert old in text
+    with pytest.raises(flow.FlowError):
+        flow.read_sta(text.replace(old, new))
+
+
+def test_sta_empty_fails():
+    with pytest.raises(flow.FlowError):
+        flow.read_sta("")
+
+
+# Detailed router
+
+def test_drc_counts_report_against_last_iteration():
+    log, report = route_case()
+    assert flow.count_drc(report, log) == 3
+
+
+def test_drc_clean():
+    log, _ = route_case()
+    assert flow.count_drc("", log.replace("violations = 3.", "violations = 0.")) == 0
+
+
+def test_drc_report_and_log_disagree_fails():
+    log, report = route_case()
+    with pytest.raises(flow.FlowError):
+        flow.count_drc("", log)
+    with pytest.raises(flow.FlowError):
+        flow.count_drc(report, log.replace("violations = 3.", "violations = 0."))
+
+
+def test_drc_log_without_count_fails():
+    _, report = route_case()
+    with pytest.raises(flow.FlowError):
+        flow.count_drc(report, "")
+
+
+# Worst over the corners
+
+def test_worst_in_both_orders():
+    assert flow.worst({"slow": (5.0, 0.3, 0), "fast": (7.0, 0.1, 0)}) == (5.0, 0.1, 0)
+    assert flow.worst({"slow": (7.0, 0.1, 2), "fast": (5.0, 0.3, 0)}) == (5.0, 0.1, 2)
+
+
+def test_worst_missing_corner_fails():
+    with pytest.raises(flow.FlowError):
+        flow.worst({"slow": (5.0, 0.3, 0)})

@@ -28,6 +28,8 @@ so the search rounds to the nearest code.
                                       +--------------------------------+
 ```
 
+The datasheet, with every row's figure and the main curves, is doc/datasheet.rst.
+
 ## Blocks
 
 | block | file | what it is |
@@ -42,7 +44,12 @@ so the search rounds to the nearest code.
 | core | cells/core.sp | Ladder, 15 slices between two dummies, clock driver |
 | core layout | layout/core.py | klayout.db script that draws the core: one slice placed 17 times at a 26.4 um pitch, the ladder as 18 bars in the lanes between slices, straps on met3 |
 | top | cells/boaflash.sp | TIA, bias and core |
-| logic | rtl/*.sv | boaflash_ctrl (15 parallel searches), boaflash_enc (ones count, registered), boaflash_logic |
+| logic | rtl/*.sv | boaflash_ctrl (15 parallel searches), boaflash_enc (ones count, registered, 0 until cal_done), boaflash_logic |
+| model | model/boaflash_model.sv | Real-number model of the TIA, ladder and comparators with the top's ports, parameters read from a file that the model bench writes from block simulations |
+| model benches | model/model_tb.sv, model/led_loop_tb.sv | The model's transitions by bisection under the real logic; the LED loop on synthetic pulse trains |
+| model bench | boaflash/model_bench.py, benches/model_*.sp | Block simulations on transistors, the parameter file, the model's run and the extracted core's ramp about its transitions |
+| logic bench | tests/logic/logic_tb.sv | Self-checking bench of the logic around the model |
+| flow | flow/ | config.mk, constraint.sdc and run.py for the stock OpenROAD flow on sky130hd, timed at its slow and fast corners |
 
 After power-up, reset must stay asserted for at least 20 us after the supply and the master current
 are valid, because the trim bias line vbt takes up to 14.0 us to settle (bias_start, bias schematic
@@ -103,11 +110,20 @@ rows in signoff/boaflash.toml and signoff/core.toml.
 | recovery_errors (wrong decisions) | 0 | 0 | 0 | 0 | core extracted, bias schematic | recovery |
 | ladder_tap_error (steps) | at most 0.01 | 1e-5 | 1e-5 | 1e-5 | core extracted | ladder_taps |
 | logic_reset (unknown outputs) | 0 | 0 | | | RTL in Icarus | logic |
+| logic_bench (failures) | 0 | 0 | | | RTL with the model, Verilator | logic |
+| model_agreement (steps) | at most 0.25 | 0.041 | 0.041 | 0.042 | model against the extracted core | model |
+| model_transition_error (steps) | at most 0.5 | 0.008 | 0.008 | 0.008 | model | model |
+| trim_range (mV each way) | at least 12 | 16.1 | 14.6 | 18.2 | model, from the extracted core | model |
+| led_loop (pulses) | at most 1 | 1 | 1 | 1 | model | model |
+| flow_setup, flow_hold (ns, worst of slow and fast) | at least 0 | 46.67, 0.196 | | | routed logic, 5 % derate | flow |
+| flow_violations | 0 | 0 | | | routed logic | flow |
 
 The same run passed the core's DRC (KLayout and Magic), LVS and extraction, and caught the planted
-layout fault long_bottom_bar on ladder_tap_error. The model, the logic's bench around it, the
-OpenROAD flow and the circuit and logic faults are not built yet; signoff/pending lists them with
-every row that is not met, and CI prints it.
+layout fault long_bottom_bar on ladder_tap_error. The model, logic and flow rows come from
+`signoff sim` runs of their benches on the same circuits. The planted faults are the layout's
+long_bottom_bar (ladder_tap_error), the TIA's output load typed 36 um wide (tia_swing), the trim
+reference of the bias typed at twice its length (trim_range, a model row) and the search keeping a
+bit on the wrong comparator level (logic_bench).
 
 ### CPU time
 
@@ -145,7 +161,8 @@ The project needs `signoff`, the sign-off command installed on this machine, and
 check in CI. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that
 failed stands in signoff/pending. It also needs ngspice with d_cosim and vlnggen, Verilator, Icarus
 Verilog, Yosys with read_slang, Magic and Netgen (which signoff runs for DRC, LVS and extraction),
-KLayout, the SKY130 PDK under $PDK_ROOT, and Python 3 with numpy, pytest and the klayout module.
+KLayout, the SKY130 PDK under $PDK_ROOT, the OpenROAD flow scripts under $FLOW_HOME, and Python 3
+with numpy, pytest and the klayout module (matplotlib for the datasheet's plots).
 
 ## Commands
 
@@ -158,5 +175,11 @@ Each command installs what it uses first.
 | `make layout` | the core's GDS and the reduced extraction that the benches simulate |
 | `make crossings` | outside CI: each block's short benches at the crossings of the specification's ranges (doc/crossings.rst) |
 | `make mismatch` | outside CI: the offset bench and tia_dc with 20 fixed-seed mismatch samples a corner (doc/mismatch.rst) |
+| `make model` | the model bench at the three corners, printing every table |
+| `make led-loop` | the LED loop on the model, from the parameters of the model bench's run at tt (LED_PARAMS) |
+| `make model-sweeps` | outside CI: full linearity on the model over 20 mismatch draws a corner (doc/model_sweeps.rst) |
+| `make flow` | the logic through the stock OpenROAD flow, with its slacks and route violations |
+| `make logic` | the logic bench around the model and the reset test |
+| `make plots` | the datasheet's plots from a `make test` run and `make led-loop` |
 
 `make detector` and `make test` do the same on a machine that is already set up.
