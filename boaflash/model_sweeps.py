@@ -110,6 +110,7 @@ class Draw:
     problem: str = ""
     linearity: Linearity = None
     trim_range_mv: float = float("nan")
+    cpu_s: float = float("nan")
 
 
 def run_folders(out):
@@ -130,7 +131,7 @@ def run_folders(out):
 
 
 def seed_of(folder):
-    """The mismatch seed that the run's parameter file or environment names, "none" at nominal."""
+    """The mismatch seed that the run's parameter file or folder name gives, "none" at nominal."""
     params = folder / PARAMS
     if params.exists():
         match = re.search(r"mismatch seed (\S+)", params.read_text(errors="replace").split("\n", 1)[0])
@@ -157,6 +158,16 @@ def last_line(path):
     return lines[-1] if lines else f"{Path(path).name} is empty"
 
 
+def block_cpu(path):
+    """CPU seconds that the run printed, for the record only, so a missing log leaves it out."""
+    try:
+        text = Path(path).read_text(errors="replace")
+    except OSError:
+        return float("nan")
+    match = re.search(r"^block_cpu_s = (\S+)$", text, re.MULTILINE)
+    return float(match.group(1)) if match else float("nan")
+
+
 def collect(out, corners, samples, tb):
     """Every expected draw, with its linearity or the reason it has none."""
     folders = run_folders(out)
@@ -172,6 +183,7 @@ def collect(out, corners, samples, tb):
             try:
                 if not (folder / PARAMS).exists():
                     raise SweepError(f"no {PARAMS}: {last_line(folder / 'command.log')}")
+                draw.cpu_s = block_cpu(folder / "command.log")
                 values = model_params.read(folder / PARAMS)
                 draw.trim_range_mv = model_bench.trim_range_mv(values)
                 draw.linearity = linearity(tb, folder / PARAMS, folder / RECORD)
@@ -234,6 +246,11 @@ def tables(draws):
     misses = [(row["corner"], *miss) for row in done for miss in row["misses"]]
     lines += [f"  {corner} seed {seed} transition {n}: {error:.4f} steps" for corner, seed, n, error in misses]
     lines += [] if misses else ["  none"]
+    lines += ["", "CPU time of the block simulations (s)", "", f"{'corner':<8} {'runs':>5} {'mean':>7} {'most':>7} {'total':>8}"]
+    for corner in dict.fromkeys(draw.corner for draw in draws):
+        cpu = np.array([d.cpu_s for d in draws if d.corner == corner and np.isfinite(d.cpu_s)])
+        if len(cpu):
+            lines.append(f"{corner:<8} {len(cpu):>5} {cpu.mean():7.1f} {cpu.max():7.1f} {cpu.sum():8.0f}")
     failed = [d for d in draws if d.problem]
     lines += ["", "Draws without a figure"]
     lines += [f"  {d.corner} seed {d.seed}: {d.problem}" for d in failed] or ["  none"]

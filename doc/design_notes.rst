@@ -282,3 +282,9 @@ Feedback resistor a tenth of its length
    nothing") at every corner rather than print a low figure. The fault kept is the TIA's output
    load typed 36 um wide instead of 360 um, which tia_dc measures: tia_swing 1.24, 1.39 and
    1.08 V at tt, ss_cold and ff_hot (a patched copy, schematic), against 1.55 V.
+
+Trim range with mismatch
+   trim_range is judged in CI without mismatch (14.56 mV least at ss_cold against its 12 mV row).
+   Over ``make model-sweeps`` the least trim range of a draw fell to 12.59 mV at ss_cold (seed 20),
+   5 % above the row, while the largest untrimmed offset of any draw was 8 mV. The range still
+   covers every draw's offsets; the margin of the row itself is small at ss_cold with mismatch.

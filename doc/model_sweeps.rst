@@ -1,0 +1,128 @@
+Model sweeps
+============
+
+CI judges the detector's linearity on transistors with two mismatch samples a corner, which is too
+few to show how the worst transition spreads over the comparators' offsets and the trim steps.
+``make model-sweeps`` records it on the real-number model instead. For each of 20 fixed-seed
+mismatch draws at tt, ss_cold and ff_hot, and the nominal run at each, it runs the model bench's
+block simulations (the TIA's DC points and step, the trim conditions, and the offset staircases
+with the logic's search) and writes that draw's model parameters. The linearity bench then
+calibrates the model under the real logic, walks the ladder input along the law at 64 samples a
+code, and the transitions are found in its record as the detector's post finds them: the bracket
+midpoint's distance from the law plus half the bracket, in local steps.
+
+.. code-block:: sh
+
+   make model-sweeps          # SWEEPS_JOBS=5, SWEEPS_SAMPLES=20, SWEEPS_CORNERS=tt,ss_cold,ff_hot
+   signoff sim model/sweeps.toml model_blocks --corner tt,ss_cold,ff_hot --samples 20 -j 5 \
+       --out build/signoff/model_sweeps
+   python3 -m boaflash.model_sweeps tables build/signoff/model_sweeps --corners tt,ss_cold,ff_hot \
+       --samples 20
+
+Sample k is drawn with seed k at every corner, as in ``make mismatch``. The tables land in
+build/signoff/model_sweeps/tables.txt. A draw whose simulation failed, or whose parameters or
+record can't be read, is listed there under "Draws without a figure", and the target fails.
+
+What the figures are
+--------------------
+
+The figures come from the model, with its parameters taken from block simulations of the tia and
+bias schematics and the reduced extraction of the core at each corner and draw. The model holds
+each comparator's measured offset, trim steps, half-unit cell and tap ratio, and the TIA's
+transresistance, offset and settling. It leaves out what happens between decisions: the preamp's
+memory of the previous sample, kickback, the latch's noise and the transistor TIA's ringing. The
+transistor ramp of the model bench is not run per draw, so the model's agreement with the
+transistors is judged only in CI, at each corner without mismatch (row model_agreement, at most
+0.25 step). The TIA's own offset does not
+enter the figure, because the bench drives the photocurrent through the model's inverse TIA, so the
+ladder input follows the law exactly; the specification's transition error is taken at the ladder
+input.
+
+At 64 samples a code a bracket is 1/64 code wide, so a transition on the law still reads 0.004 to
+0.016 step. Transition 15 reads the most, because its local step is code 14's width while 1/64 code
+about transition 15 is wider in volts than anywhere below it.
+The figures move in steps of about 1/64 step for the same reason.
+
+Results
+-------
+
+The run recorded here is ``make model-sweeps`` on the design as it lands, all 63 runs finished
+(20 draws and the nominal run at each corner). Each draw's figure is its worst transition; worst,
+mean and sigma are over the 20 draws of the corner.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 16 10 10 12 14 14 12
+
+   * - corner
+     - worst (seed)
+     - mean
+     - sigma
+     - nominal
+     - largest code error
+     - least trim range
+     - draws over 0.5
+   * - tt
+     - 0.095 (5)
+     - 0.068
+     - 0.012
+     - 0.022
+     - 1
+     - 14.03 mV
+     - 0
+   * - ss_cold
+     - 0.081 (6)
+     - 0.065
+     - 0.010
+     - 0.022
+     - 1
+     - 12.59 mV
+     - 0
+   * - ff_hot
+     - 0.095 (1)
+     - 0.073
+     - 0.014
+     - 0.022
+     - 1
+     - 16.05 mV
+     - 0
+
+Worst over the 20 draws, per transition, in local steps:
+
+===  ======  =======  ======
+n    tt      ss_cold  ff_hot
+===  ======  =======  ======
+1    0.095   0.081    0.081
+2    0.080   0.080    0.095
+3    0.080   0.065    0.095
+4    0.079   0.078    0.094
+5    0.079   0.064    0.079
+6    0.078   0.050    0.064
+7    0.049   0.049    0.049
+8    0.048   0.034    0.034
+9    0.047   0.034    0.061
+10   0.046   0.046    0.046
+11   0.032   0.032    0.032
+12   0.018   0.029    0.030
+13   0.016   0.016    0.016
+14   0.012   0.012    0.012
+15   0.048   0.046    0.048
+===  ======  =======  ======
+
+No draw has a transition over the specification's 0.5 step, and the worst, 0.095 step, is a fifth
+of it. The largest code error is 1, from samples that lie between a transition and the law's place
+for it. The low transitions carry the largest errors: a residual offset vos at tap n moves
+transition n by 16 vos / (16 - n) at the ladder input, which is (15 - n) vos / Vref of its local
+step, so 0.6 mV is 0.093 step at transition 1 and 0.007 step at transition 14. What remains at the
+top is the bracket. The CI detector reads 0.17 to 0.18 step on transistors at eight samples a code,
+where the bracket alone is worth up to 1/16 code, so the two figures are not the same measurement.
+
+The least trim range over the draws is 12.59 mV each way, at ss_cold with seed 20 (12.75 mV with
+seed 18), against 14.56 mV at ss_cold's nominal run and the 12 mV of the project's trim_range row,
+which CI holds at nominal only. The worst untrimmed comparator of these draws reads 8 mV at ff_hot
+(6 mV at tt and ss_cold, on the offset run's 2 mV staircase), well inside every draw's range, and
+the residual after trim is at most 0.7 mV.
+
+The block simulations took 240 to 254 s of CPU time a run on average (at most 298 s) with five
+runs sharing the eight cores: 15,500 CPU-seconds, 4.3 CPU-hours, and 56 minutes of wall time on
+five cores. The linearity bench takes about 10 ms a draw.
