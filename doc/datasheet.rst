@@ -69,8 +69,7 @@ Transfer
 
 The law is held at the ladder input, so the photocurrent span moves with the TIA's transresistance,
 which follows the res_high_po corner. The transresistance below is the slope between 1 and 8 uA of
-the TIA schematic (model bench block simulations, ``signoff sim signoff/boaflash.toml model`` at
-each corner).
+the TIA schematic, from the model bench's block simulations in the CI run recorded in the README.
 
 .. list-table::
    :header-rows: 1
@@ -110,10 +109,10 @@ samples at each corner. The locked limit is 0.5 step and the stretch goal 0.25.
 Results
 -------
 
-Every row of signoff/boaflash.toml and signoff/core.toml. Transistor figures are from the CI run
-recorded in the README (TIA and bias schematics, core extracted); model figures from the model
-bench at each corner; the logic's figures from its benches and the stock OpenROAD flow. Worst over
-the corners, and over the mismatch samples where the row has them.
+Every row of signoff/boaflash.toml and signoff/core.toml, all from the CI run recorded in the
+README (TIA and bias schematics, core extracted; the model with its parameters from block
+simulations of the same netlists; the logic through its benches and the stock OpenROAD flow).
+Worst over the corners, and over the mismatch samples where the row has them.
 
 .. list-table::
    :header-rows: 1
@@ -275,6 +274,17 @@ the corners, and over the mismatch samples where the row has them.
      - ss_cold
      - core extracted, bias schematic
 
+Model
+-----
+
+model/boaflash_model.sv is a real-number model of the TIA, ladder and comparators with the top's
+ports, so the same logic drives it. Its parameters come from block simulations on transistors at
+each corner (the model bench), and its transitions, found by bisection under the real logic, lie
+within 0.042 step of the extracted core's at every corner (model_agreement). Over 20 mismatch
+draws a corner (``make model-sweeps``, model with parameters from block simulations), the worst
+transition error at 64 samples a code was 0.095 step, the mean of the draws' worst 0.065 to 0.073
+step, and no draw came near the 0.5 step limit (doc/model_sweeps.rst).
+
 TIA offset
 ----------
 
@@ -299,7 +309,8 @@ TIA
 
 The TIA output after a 0.67 to 10 uA photocurrent step with a 20 ns edge (tia_step), and its loop
 gain with the photodiode, ladder and core as load at 0.67 and 10 uA (tia_loop, Middlebrook's
-double injection), at each corner, TIA and bias schematic with the extracted core. Loop crossover
+double injection), at each corner, TIA and bias schematic with the extracted core, from the CI run
+recorded in the README. Loop crossover
 is 2.0 to 2.3 MHz with 56.7 to 69.6 deg of phase margin.
 
 LED loop
@@ -311,7 +322,8 @@ code of target at every corner (led_loop, the model with each corner's block sim
 
 .. image:: led_loop.png
 
-A synthetic pulse train on the model at tt: a PPG at 1 Hz with a 2 % pulsatile part, a perfusion
+A synthetic pulse train on the model at tt (``make led-loop`` on the parameters that the CI run's
+model bench wrote at tt): a PPG at 1 Hz with a 2 % pulsatile part, a perfusion
 step to 0.5 % at 1 s, 2 Hz from 1.5 s, a 3:1 motion step at 2 s, and 0.3 uA of ambient light. Away
 from the steps no pulse misses code 12 by more than one. The ambient light is not rescaled with
 the LED, so after the motion step the loop takes one pulse at tt and ff_hot and two at ss_cold.

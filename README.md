@@ -79,13 +79,13 @@ schematics.
 ## Results
 
 Every figure below was made by one CI run, `bash .ci/run` on a clean clone with an empty HOME,
-which runs `signoff run signoff/core.toml` (SIGNOFF PASS) and `signoff run signoff/boaflash.toml`
-(SIGNOFF OPEN, with only the items of signoff/pending open). The netlist column says what was
-simulated: the TIA and the bias are schematics, and every bench that holds the core simulates its
-reduced extraction. Rows marked "mismatch" give the worst over the run's seeded mismatch samples at
-each corner (two for the detector, three for offset and tia_dc); the other rows are nominal. The
-locked rows are in signoff/boaflash.limits.toml and signoff/core.limits.toml, and the project's own
-rows in signoff/boaflash.toml and signoff/core.toml.
+which runs `signoff run signoff/core.toml` and `signoff run signoff/boaflash.toml`; both ended
+SIGNOFF PASS, with nothing pending. The netlist column says what was simulated: the TIA and the
+bias are schematics, and every bench that holds the core simulates its reduced extraction. Rows
+marked "mismatch" give the worst over the run's seeded mismatch samples at each corner (two for the
+detector, three for offset and tia_dc); the other rows are nominal. The locked rows are in
+signoff/boaflash.limits.toml and signoff/core.limits.toml, and the project's own rows in
+signoff/boaflash.toml and signoff/core.toml.
 
 | row | limit | tt | ss_cold | ff_hot | netlist | bench |
 |---|---|---|---|---|---|---|
@@ -118,42 +118,40 @@ rows in signoff/boaflash.toml and signoff/core.toml.
 | flow_setup, flow_hold (ns, worst of slow and fast) | at least 0 | 46.67, 0.196 | | | routed logic, 5 % derate | flow |
 | flow_violations | 0 | 0 | | | routed logic | flow |
 
-The same run passed the core's DRC (KLayout and Magic), LVS and extraction, and caught the planted
-layout fault long_bottom_bar on ladder_tap_error. The model, logic and flow rows come from
-`signoff sim` runs of their benches on the same circuits. The planted faults are the layout's
-long_bottom_bar (ladder_tap_error), the TIA's output load typed 36 um wide (tia_swing), the trim
-reference of the bias typed at twice its length (trim_range, a model row) and the search keeping a
-bit on the wrong comparator level (logic_bench).
+The same run passed the core's DRC (KLayout and Magic), LVS and extraction, and caught every planted
+fault: the layout's long_bottom_bar (ladder_tap_error), the TIA's output load typed 36 um wide
+(tia_swing), the bias's trim reference typed at twice its length (trim_range, a model row) and the
+search keeping a bit on the wrong comparator level (logic_bench).
 
 ### CPU time
 
-CPU-minutes per bench, from ngspice's `rusage` in each run's log, summed over the runs of the same
-CI run. With all eight cores busy, the detector and the offset bench took 20 to 40 % more CPU time
-at ss_cold than with few other jobs on the machine (499 s and 405 s with `signoff sim`), and
-core_ramp about the same (528 s).
+CPU-minutes per bench of the spec groups of the same CI run, from ngspice's `rusage` in each run's
+log (the model bench adds up its own ngspice runs). The flow took 3 to 4 CPU-minutes in runs of
+`signoff sim` here and the logic bench under a minute; neither prints its CPU time.
 
 | bench | runs | CPU-minutes | per run |
 |---|---|---|---|
-| detector | 9 | 98.6 | 10.2 to 13.1 |
-| offset | 9 | 88.4 | 9.4 to 10.4 |
-| core_ramp | 3 | 27.0 | 8.5 to 9.4 |
-| trim_sign | 3 | 8.8 | 2.9 to 3.0 |
-| tia_dc | 12 | 8.6 | 0.6 to 0.8 |
-| tia_step | 3 | 7.6 | 2.4 to 2.7 |
-| recovery | 3 | 6.8 | 2.2 to 2.5 |
-| bias_start | 3 | 6.7 | 2.1 to 2.4 |
-| tia_loop | 3 | 3.8 | 0.8 to 1.7 |
-| tia_noise, preamp_op, ladder_taps | 13 | 1.6 | under 0.5 |
-| all | 61 | 258 | |
+| detector | 9 | 82.8 | 8.7 to 10.1 |
+| offset | 9 | 68.1 | 6.8 to 8.0 |
+| core_ramp | 3 | 27.3 | 8.7 to 9.5 |
+| model | 3 | 26.8 | 8.7 to 9.1 |
+| recovery | 3 | 6.8 | 2.2 to 2.3 |
+| trim_sign | 3 | 6.6 | 2.1 to 2.3 |
+| tia_dc | 12 | 6.1 | 0.4 to 0.6 |
+| tia_step | 3 | 5.6 | 1.8 to 1.9 |
+| bias_start | 3 | 4.7 | 1.3 to 1.8 |
+| tia_loop | 3 | 2.1 | 0.4 to 0.9 |
+| tia_noise, preamp_op, ladder_taps | 13 | 1.1 | under 0.5 |
+| all | 64 | 238 | |
 
-The detector makes 20,720 to 21,162 time points a run and core_ramp 20,255 to 20,497. The whole
-CI run took 41.9 minutes of wall time (2,512 s, the installs included), with other simulations,
-Verilator builds and an OpenROAD run sharing the machine for part of it; the CI of the same commit
-on its own took 2,414 s. The core's configuration takes about 11 minutes (spec group 580 s, fault
-28 s), then the detector's configuration's spec group took 1,861 s. That is over the
-specification's 30-minute aim. The detector and offset runs, nearly three quarters of the CPU
-time, hold the locked samples at every corner and cannot be cut without cutting samples or
-resolution.
+The detector makes about 21,000 time points a run and core_ramp about 20,300. The whole CI run took
+57.0 minutes of wall time (3,419 s, the installs included) with nothing else running: the core's
+configuration about 11 minutes (spec group 585 s, fault 28 s), then the detector's configuration,
+whose spec group took 1,763 s and its faults 939 s. The faults group reruns the model bench at every
+corner for bias_long_trim_reference, which is most of its time. That is nearly twice the
+specification's 30-minute aim. The detector and offset runs, nearly two thirds of the CPU time,
+hold the locked samples at every corner and cannot be cut without cutting samples or resolution,
+and the model fault must run the model bench, because its row is a figure of the model.
 
 ## Tools
 
