@@ -83,9 +83,9 @@ LOGIC_TB := build/logic/bench/logic_tb
 
 model-tb: $(MODEL_TB)
 
-$(MODEL_TB): model/model_tb.sv $(MODEL) $(RTL)
+$(MODEL_TB): model/model_tb.sv model/bench.svh $(MODEL) $(RTL)
 	mkdir -p $(@D)
-	verilator --binary --timing -j 1 --top-module model_tb --Mdir $(@D)/obj -o ../model_tb $^ \
+	verilator --binary --timing -j 1 --top-module model_tb --Mdir $(@D)/obj -o ../model_tb -Imodel $(filter %.sv,$^) \
 		> $(@D)/build.log 2>&1 || { cat $(@D)/build.log; exit 1; }
 
 $(LOGIC_TB): tests/logic/logic_tb.sv $(MODEL) $(RTL)
@@ -197,9 +197,9 @@ LED_OUT    ?= build/led_loop
 
 led-loop-tb: $(LED_TB)
 
-$(LED_TB): model/led_loop_tb.sv $(MODEL) $(RTL)
+$(LED_TB): model/led_loop_tb.sv model/bench.svh $(MODEL) $(RTL)
 	mkdir -p $(@D)
-	verilator --binary --timing -j 1 --top-module led_loop_tb --Mdir $(@D)/led_obj -o ../led_loop_tb $^ \
+	verilator --binary --timing -j 1 --top-module led_loop_tb --Mdir $(@D)/led_obj -o ../led_loop_tb -Imodel $(filter %.sv,$^) \
 		> $(@D)/led_build.log 2>&1 || { cat $(@D)/led_build.log; exit 1; }
 
 led-loop: $(LED_TB)
@@ -234,9 +234,9 @@ SWEEPS_JOBS   ?= 5
 
 linearity-tb: $(LINEARITY_TB)
 
-$(LINEARITY_TB): model/linearity_tb.sv $(MODEL) $(RTL)
+$(LINEARITY_TB): model/linearity_tb.sv model/bench.svh $(MODEL) $(RTL)
 	mkdir -p $(@D)
-	verilator --binary --timing -j 1 --top-module linearity_tb --Mdir $(@D)/linearity_obj -o ../linearity_tb $^ \
+	verilator --binary --timing -j 1 --top-module linearity_tb --Mdir $(@D)/linearity_obj -o ../linearity_tb -Imodel $(filter %.sv,$^) \
 		> $(@D)/linearity_build.log 2>&1 || { cat $(@D)/linearity_build.log; exit 1; }
 
 model-sweeps: all $(LINEARITY_TB)

@@ -9,28 +9,18 @@
 // only in the codes that the loop acts on.
 module led_loop_tb;
 
-  localparam realtime HALF_PERIOD = 500ns;
-  localparam real     PERIOD      = 1e-6;
-  localparam real     VREF_LAW    = 0.09;
-  localparam int      TARGET      = 12;
-  localparam int      DAC_MAX     = 4095;
-  localparam int      DAC_START   = 1024;
-  localparam int      STARTS      = 97;
-  localparam int      START_PULSES = 16;
-  localparam real     TRAIN_SECONDS = 3.0;
-  localparam int      TRACE_EVERY = 500;
+  localparam string BENCH         = "led_loop_tb";
+  localparam int    TARGET        = 12;
+  localparam int    DAC_MAX       = 4095;
+  localparam int    DAC_START     = 1024;
+  localparam int    STARTS        = 97;
+  localparam int    START_PULSES  = 16;
+  localparam real   TRAIN_SECONDS = 3.0;
+  localparam int    TRACE_EVERY   = 500;
 
-  bit          clk;
-  logic        rst_n;
-  real         iin;
-  logic [14:0] cmp;
-  logic [74:0] trim;
-  logic        cal;
-  logic        cal_done;
-  logic [3:0]  code;
-  real         tia_out;
+  `include "bench.svh"
 
-  int out_file = open_file("out", "w");
+  int out_file = open_file("out");
   int trace_file;
 
   int pulses_max;
@@ -38,29 +28,12 @@ module led_loop_tb;
   int train_miss;
   int step_pulses;
 
-  function automatic int open_file(string key, string mode);
-    string path;
-    int    fd;
-    if (!$value$plusargs({key, "=%s"}, path))
-      $fatal(1, "led_loop_tb: no +%s=PATH", key);
-    fd = $fopen(path, mode);
-    if (fd == 0)
-      $fatal(1, "led_loop_tb: cannot write %s", path);
-    return fd;
-  endfunction
-
-  boaflash_model model (.iin, .clk, .cal, .trim, .out(cmp), .tia_out);
-
-  boaflash_logic logic_top (.clk, .rst_n, .cmp, .trim, .cal, .cal_done, .code);
-
-  always #(HALF_PERIOD) clk = ~clk;
-
   // Law code of a photocurrent, from the model's settled TIA output
   function automatic int law_code(real current);
     real v = model.tia_rt * current + model.tia_voff;
     int  n = 0;
     for (int k = 1; k <= 15; k++)
-      if (v >= 16.0 * VREF_LAW / real'(16 - k))
+      if (v >= position_v(real'(k)))
         n = k;
     return n;
   endfunction
@@ -87,18 +60,6 @@ module led_loop_tb;
     #99ns iin = current;
   endtask
 
-  task automatic calibrate();
-    iin = 0.0;
-    rst_n = 1'b0;
-    repeat (3) @(posedge clk);
-    #200ns rst_n = 1'b1;
-    for (int cycles = 0; cal_done !== 1'b1; cycles++) begin
-      if (cycles == 32)
-        $fatal(1, "led_loop_tb: calibration not done in 32 cycles");
-      @(posedge clk);
-    end
-  endtask
-
   // From a settled detector: each start in range held until the TIA has settled, then the loop
   task automatic starts();
     real gain, current, position;
@@ -109,7 +70,7 @@ module led_loop_tb;
     for (int s = 0; s < STARTS; s++) begin
       // midpoints of equal parts of the range in 1/V, by the model's own TIA
       position = 1.0 + 14.0 * (real'(s) + 0.5) / real'(STARTS);
-      current = (16.0 * VREF_LAW / (16.0 - position) - model.tia_voff) / model.tia_rt;
+      current = (position_v(position) - model.tia_voff) / model.tia_rt;
       gain = current / real'(DAC_START);
       setting = DAC_START;
       repeat (8) begin
@@ -173,9 +134,11 @@ module led_loop_tb;
   endtask
 
   initial begin
-    trace_file = open_file("trace", "w");
+    int cycles;
+
+    trace_file = open_file("trace");
     $fdisplay(trace_file, "time_s,photocurrent_ua,setting,code,law_code");
-    calibrate();
+    calibrate(cycles);
     starts();
     train();
     $fdisplay(out_file, "led_pulses_max %0d", pulses_max);
