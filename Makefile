@@ -6,6 +6,7 @@ CHECK    := build/logic/check/check_tb
 RESET    := build/logic/reset.vvp
 NETLIST  := build/logic/boaflash_logic.json
 CORE_CELLS := cells/core.sp cells/ladder.sp cells/slice.sp cells/preamp.sp cells/trimdac.sp cells/latch.sp
+FRONTEND_CELLS := cells/frontend.sp cells/tia.sp cells/bias.sp
 
 .PHONY: all cosim includes logic-check logic-reset logic-synth pytest test detector clean layout
 
@@ -27,14 +28,16 @@ build/benches/core_ramp_staircase.inc: boaflash/core_ramp.py boaflash/staircase.
 	mkdir -p $(@D)
 	python3 -m boaflash.core_ramp --include $@
 
-# Tests: the package's own, the logic bench, then the whole sign-off of the core and the detector
+# Tests: the package's own, the logic bench, then the whole sign-off of the core, the front end
+# and the detector
 pytest:
 	python3 -m pytest -q tests
 
-# Both configurations run even when the first fails, and either failing fails the target.
+# Every configuration runs even when one fails, and any failing fails the target.
 test: all pytest logic-check
 	@status=0; \
 	signoff run signoff/core.toml || status=1; \
+	signoff run signoff/frontend.toml || status=1; \
 	signoff run signoff/boaflash.toml || status=1; \
 	exit $$status
 
@@ -43,16 +46,19 @@ detector: all
 	signoff sim signoff/boaflash.toml detector --corner tt --samples 0
 	@cat build/signoff/boaflash.sim.detector/spec/detector/tt/post.log
 
-# Model bench at each corner: the block simulations, the model's transitions and the core's own
-# about them, with every table printed; led-loop reads the parameters written at tt.
+# Model benches at each corner: the block simulations, the model against the law with the LED
+# loop (model_law), and the model's transitions in photocurrent with the front end and core's
+# own about them (model), with every table printed; led-loop reads the parameters written at tt.
 MODEL_CORNERS ?= tt,ss_cold,ff_hot
+MODEL_OUT ?= build/signoff/model
 
 .PHONY: model
 
 model: all model-tb
-	signoff sim signoff/boaflash.toml model --corner $(MODEL_CORNERS) --samples 0 -j $(JOBS); \
-	status=$$?; for corner in $$(echo $(MODEL_CORNERS) | tr , ' '); do \
-		cat build/signoff/boaflash.sim.model/spec/model/$$corner/command.log; done; exit $$status
+	signoff sim signoff/boaflash.toml model model_law --corner $(MODEL_CORNERS) --samples 0 -j $(JOBS) \
+		--out $(MODEL_OUT); status=$$?; for bench in model model_law; do \
+		for corner in $$(echo $(MODEL_CORNERS) | tr , ' '); do \
+		cat $(MODEL_OUT)/spec/$$bench/$$corner/command.log; done; done; exit $$status
 
 # Logic for d_cosim
 #
@@ -94,12 +100,14 @@ $(LOGIC_TB): tests/logic/logic_tb.sv $(MODEL) $(RTL)
 		> $(@D)/build.log 2>&1 || { cat $(@D)/build.log; exit 1; }
 
 # The logic command bench: the bench around the model, then the reset test. Both run and
-# print their figures even when one fails, and either failing to run fails the target.
+# print their figures even when one fails, and either failing to run fails the target. The
+# reset test's code check has no row of its own, so a code that misses it fails the target.
 logic: $(LOGIC_TB) $(RESET)
 	@$(LOGIC_TB) +verilator+quiet > build/logic/bench.log; bench=$$?; cat build/logic/bench.log; \
 	vvp -n $(RESET) > build/logic/reset.log; reset=$$?; cat build/logic/reset.log; \
 	test $$bench -eq 0 && grep -q '^failures = [0-9]' build/logic/bench.log \
-		&& test $$reset -eq 0 && grep -q '^reset_unknowns = [0-9]' build/logic/reset.log
+		&& test $$reset -eq 0 && grep -q '^reset_unknowns = [0-9]' build/logic/reset.log \
+		&& grep -q '^reset_code_failures = 0$$' build/logic/reset.log
 
 # Self-checking bench of the controller and encoder
 $(CHECK): tests/logic/check_tb.sv $(RTL)
@@ -162,22 +170,41 @@ mismatch: all
 		&& python3 -m boaflash.values comparators $(MISMATCH_OUT)/spec/values.csv; } \
 		> $(MISMATCH_OUT)/tables.txt && cat $(MISMATCH_OUT)/tables.txt && test $$status -eq 0
 
-# Comparator core layout, and the netlist that the benches simulate
+# Comparator core and front end layouts, and the netlists that the benches simulate
 #
 # signoff's extraction (Magic, capacitance only) writes every finger as a device and every pair
-# of nets as a capacitor. The benches simulate it reduced by boaflash.reduce. The extraction
+# of nets as a capacitor. The benches simulate both netlists reduced by boaflash.reduce. The extraction
 # itself runs with the configurations' own netlist unset, since that is what it makes.
-layout: build/layout/core.gds build/layout/core_reduced.spice
+layout: build/layout/core.gds build/layout/core_reduced.spice build/layout/frontend.gds \
+	build/layout/frontend_reduced.spice
 
-build/layout/core.gds: layout/core.py
+build/layout/core.gds: layout/core.py layout/draw.py
 	mkdir -p $(@D)
 	python3 layout/core.py $@
+
+build/layout/frontend.gds: layout/frontend.py layout/draw.py
+	mkdir -p $(@D)
+	python3 layout/frontend.py $@
+
+build/layout/frontend_reduced.spice: build/layout/frontend.gds boaflash/reduce.py $(FRONTEND_CELLS)
+	signoff extract signoff/frontend.toml frontend -D frontend_netlist= --out build/layout/extract_frontend \
+		> build/layout/extract_frontend.log 2>&1 \
+		|| { cat build/layout/extract_frontend.log; exit 1; }
+	python3 -m boaflash.reduce build/extracted/frontend.spice $@
 
 build/layout/core_reduced.spice: build/layout/core.gds boaflash/reduce.py $(CORE_CELLS)
 	signoff extract signoff/core.toml core -D core_netlist= --out build/layout/extract \
 		> build/layout/extract.log 2>&1 \
 		|| { cat build/layout/extract.log; exit 1; }
 	python3 -m boaflash.reduce build/extracted/core.spice $@
+
+# The ladder's ground drop on a resistance extraction of the core, at tt (outside CI)
+VSS_DROP_OUT ?= build/signoff/vss_drop
+
+.PHONY: vss-drop
+
+vss-drop: layout
+	signoff sim layout/core_rc.toml ladder_taps --corner tt --samples 0 --out $(VSS_DROP_OUT)
 
 # The logic through the stock OpenROAD flow into build/flow, timed at the slow and fast corners
 .PHONY: flow
@@ -187,10 +214,10 @@ flow:
 
 # LED loop on the model
 #
-# The loop runs on the parameters that the model bench wrote from its block simulations, by
-# default those of its run at tt under signoff/boaflash.toml (signoff sim or signoff run).
+# The loop runs on the parameters that the model_law bench wrote from its block simulations, by
+# default those of its run at tt by `make model`.
 LED_TB     := build/model/led_loop_tb
-LED_PARAMS ?= build/signoff/boaflash.sim.model/spec/model/tt/model_params.txt
+LED_PARAMS ?= $(MODEL_OUT)/spec/model_law/tt/model_params.txt
 LED_OUT    ?= build/led_loop
 
 .PHONY: led-loop-tb led-loop

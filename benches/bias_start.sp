@@ -4,13 +4,15 @@
 vdd vdd 0 pwl(0 0 10u {vdd})
 vss vss 0 0
 iref vdd iref pwl(0 0 10u 10u)
-vbias vdd vdd_bias 0
-xbias iref vbp vbpc vbn vbt vdd_bias vss bias
+vfront vdd vdd_front 0
 
-* loads: the TIA with its photodiode at 0.67 uA, and the comparator core
+* front end with its photodiode at 0.67 uA, its two output pins joined by the top's strap
 ipd in vss dc 0.67u
 cpd in vss 10p
-xtia in out vbp vbpc vdd vss tia
+xfe in amp_out out iref vbp vbpc vbn vbt vdd_front vss frontend
+rstrap amp_out out 0.5
+
+* comparator core as the load
 vref vref_s vss 90m
 rref vref_s vref 1k
 rhi vdd hi 1k
@@ -36,7 +38,7 @@ vtd td vss 0.8
 .control
 set num_threads=1
 option reltol=1e-5
-save v(vbp) v(vbpc) v(vbn) v(vbt) i(vpd) i(vnd) i(vtd) i(vbias) i(iref)
+save v(vbp) v(vbpc) v(vbn) v(vbt) i(vpd) i(vnd) i(vtd) i(vfront) i(iref)
 tran 10n 50u 0 20n
 
 * settled: within 0.1 mV of the value at 50 us, counted from the end of the ramp
@@ -51,12 +53,12 @@ end
 meas tran ip find i(vpd) at=50u > /dev/null
 meas tran in find i(vnd) at=50u > /dev/null
 meas tran it find i(vtd) at=50u > /dev/null
-meas tran ib find i(vbias) at=50u > /dev/null
+meas tran ifront find i(vfront) at=50u > /dev/null
 let iu_na = 1e9 * it
 let ip_na_per_um = 1e9 * ip / 10
 let in_na_per_um = -1e9 * in / 2.5
-let bias_supply_ua = 1e6 * ib + 10
-print iu_na ip_na_per_um in_na_per_um bias_supply_ua
+let front_supply_ua = 1e6 * ifront + 10
+print iu_na ip_na_per_um in_na_per_um front_supply_ua
 rusage time
 .endc
 .end

@@ -1,5 +1,5 @@
 boaflash model offset: each comparator's threshold before and after the logic's search
-* The model bench runs this deck with the corner's header and netlist included after this line.
+* The model benches run this deck with the corner's header and netlist included after this line.
 * The bench holds every slice's inputs on vcal (cal high) and lets the logic steer only the
 * half-unit cells, as the offset bench does. model_offset.inc holds vcal's two staircases about
 * vref, the untrimmed one while reset holds every trim at 10000 and the trimmed one after the
@@ -12,9 +12,14 @@ boaflash model offset: each comparator's threshold before and after the logic's 
 vsup vdd 0 {vdd}
 imaster vdd iref 10u
 rmaster vdd iref 100meg
-xbias iref vbp vbpc vbn vbt vdd 0 bias
-* The bias and the core are this deck's only kit devices, in this order, as in the bench's
-* other core decks: a mismatch sample draws by device order, so each deck gets the same draw.
+
+* front end for its bias lines, the TIA idling at 1 uA from a photodiode with its output unloaded
+cpd iin 0 10p
+ipd iin 0 1u
+xfe iin amp_out tia_out iref vbp vbpc vbn vbt vdd 0 frontend
+rstrap amp_out tia_out 0.5
+* The front end and the core are this deck's only kit devices, in this order, as in the top and
+* the model benches' other decks: a mismatch sample draws by device order, so each gets the same draw.
 
 * reference, filtered at the bench
 vvref vref_source 0 0.09

@@ -1,8 +1,9 @@
-boaflash model ramp: the core's transitions on samples placed about the model's transitions
+boaflash model ramp: the front end and core's transitions on photocurrents about the model's transitions
 * The model bench runs this deck with the corner's header and netlist included after this line.
-* The core, with the bias schematic and the logic beside it, is calibrated by the logic as in
-* core_ramp and then takes one sample a clock from model_ramp.inc, a few each side of every
-* transition that the model found, walked so that each transition is met from both sides.
+* The front end and the core, strapped as the top joins them, with the logic beside them, are
+* calibrated by the logic and then take one photocurrent sample a clock from model_ramp.inc, a few
+* each side of every transition that the model found, walked so that each transition is met from
+* both sides. Each level arrives 100 ns after the falling edge before it, so the TIA has 900 ns.
 
 .include model_ramp.inc
 .include model_logic.inc
@@ -11,9 +12,13 @@ boaflash model ramp: the core's transitions on samples placed about the model's 
 vsup vdd 0 {vdd}
 imaster vdd iref 10u
 rmaster vdd iref 100meg
-xbias iref vbp vbpc vbn vbt vdd 0 bias
-* The bias and the core are this deck's only kit devices, in this order, as in the bench's
-* other core decks: a mismatch sample draws by device order, so each deck gets the same draw.
+
+* photodiode at zero bias; the staircase source iph is in the include
+cpd iin 0 10p
+
+* front end, its two output pins joined by the top's strap
+xfe iin amp_out in iref vbp vbpc vbn vbt vdd 0 frontend
+rstrap amp_out in 0.5
 
 * reference, filtered at the bench
 vvref vref_source 0 0.09
@@ -29,14 +34,6 @@ rclk clk_source clk 1k
 vrst rst_source 0 dc 0 pwl(0 0 {trel} 0 {trel+5n} {vdd})
 rrst rst_source rst_n 1k
 crst rst_n 0 20f
-
-* TIA closed-loop output impedance, the network of core_ramp: 30 Ohm at low frequency, the
-* loop's inductive rise, the op-amp's own 2 kOhm and its output capacitance. vramp, the ramp's
-* source, is in the include.
-rtia ramp_source tia_mid 30
-ltia tia_mid in 87u
-rtia_open tia_mid in 2k
-ctia in 0 1.1p
 
 xcore in vref vref cal cal clk vbp vbpc vbn vbt vdd 0
 + trim0 trim1 trim2 trim3 trim4 trim5 trim6 trim7 trim8 trim9 trim10 trim11 trim12 trim13 trim14

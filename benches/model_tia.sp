@@ -1,7 +1,8 @@
-boaflash model tia: the TIA's DC points and step response for the model's parameters
-* The model bench runs this deck with the corner's header and netlist included after this line.
-* The photocurrent staircase is in model_tia.inc: 0, 1, 8 and 20 uA, then a 0.67 to 10 uA step.
-* The clock is held high, so the core loads the TIA as at a sample and no latch switches.
+boaflash model tia: the TIA's DC points, step response and LED pulses for the model's parameters
+* The model benches run this deck with the corner's header and netlist included after this line.
+* The photocurrent is in model_tia.inc: 0, 1, 8 and 20 uA, a 0.67 to 10 uA step, then LED pulses
+* from the dark, each two clock periods long with the LED dark between them. The clock is held
+* high, so the core loads the TIA as at a sample and no latch switches.
 
 .include model_tia.inc
 
@@ -9,11 +10,16 @@ boaflash model tia: the TIA's DC points and step response for the model's parame
 vdd vdd 0 {vdd}
 vss vss 0 0
 iref vdd iref dc 10u
-xbias iref vbp vbpc vbn vbt vdd vss bias
 
-* photodiode: 10 pF at zero bias; its current (ipd) is in the include
-cpd in vss 10p
-xtia in out vbp vbpc vdd vss tia
+* photodiode: a junction of 10 pF at zero bias; its current (ipd) is in the include
+* The junction, rather than a plain capacitor, holds the summing node near -0.5 V while a pulse
+* of up to 200 uA clips the output, as a photodiode does. In range it sits at zero bias.
+.model photodiode d(is=1p n=1 cjo=10p vj=0.6 m=0.5)
+dpd vss in photodiode
+
+* front end, its two output pins joined by the top's strap
+xfe in amp_out out iref vbp vbpc vbn vbt vdd vss frontend
+rstrap amp_out out 0.5
 
 * comparator core as the load, inputs from the bench through 1 kOhm
 vref vref_s vss 90m

@@ -1,5 +1,5 @@
 boaflash model trim: the core's tap ratios, preamp gain, trim steps and half-unit cell
-* The model bench runs this deck with the corner's header and netlist included after this line.
+* The model benches run this deck with the corner's header and netlist included after this line.
 * Every slice's inputs sit on vcal and the clock is held high, so the latches stay in precharge.
 * vcal, the trim bits (the same code in every slice) and the half-unit cell step through the
 * conditions of model_trim.inc, and the preamp outputs are read at the end of each condition.
@@ -10,9 +10,14 @@ boaflash model trim: the core's tap ratios, preamp gain, trim steps and half-uni
 vsup vdd 0 {vdd}
 imaster vdd iref 10u
 rmaster vdd iref 100meg
-xbias iref vbp vbpc vbn vbt vdd 0 bias
-* The bias and the core are this deck's only kit devices, in this order, as in the bench's
-* other core decks: a mismatch sample draws by device order, so each deck gets the same draw.
+
+* front end for its bias lines, the TIA idling at 1 uA from a photodiode with its output unloaded
+cpd iin 0 10p
+ipd iin 0 1u
+xfe iin amp_out tia_out iref vbp vbpc vbn vbt vdd 0 frontend
+rstrap amp_out tia_out 0.5
+* The front end and the core are this deck's only kit devices, in this order, as in the top and
+* the model benches' other decks: a mismatch sample draws by device order, so each gets the same draw.
 
 * reference
 vvref vref_source 0 0.09

@@ -9,7 +9,11 @@ boaflash offset: comparator thresholds before and after start-up trim
 vsup vdd 0 {vdd}
 imaster vdd iref 10u
 rmaster vdd iref 100meg
-xbias iref vbp vbpc vbn vbt vdd 0 bias
+* front end for its bias lines; the TIA idles on 1 uA with its output strapped and unloaded
+xfe iin amp_out tia_out iref vbp vbpc vbn vbt vdd 0 frontend
+rstrap amp_out tia_out 0.5
+ipd iin 0 dc 1u
+cpd iin 0 10p
 
 * reference, filtered at the bench
 vvref vref_source 0 0.09

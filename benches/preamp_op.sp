@@ -6,7 +6,11 @@
 vdd vdd 0 {vdd}
 vss vss 0 0
 iref vdd iref dc 10u
-xbias iref vbp vbpc vbn vbt vdd vss bias
+* front end for its bias lines; the TIA idles on 1 uA with its output strapped and unloaded
+xfe iin amp_out tia_out iref vbp vbpc vbn vbt vdd vss frontend
+rstrap amp_out tia_out 0.5
+ipd iin vss dc 1u
+cpd iin vss 10p
 
 * reference through 1 kOhm, calibration path selected
 vref vref_s vss 90m

@@ -4,14 +4,18 @@
 vdd vdd 0 {vdd}
 vss vss 0 0
 iref vdd iref dc 10u
-xbias iref vbp vbpc vbn vbt vdd vss bias
 
 * photodiode: photocurrent out of the summing node, 10 pF at zero bias
-* The sweep is a 1 ms ramp from 0 to 20 uA in a transient: the loop lags it by RfCf times its
-* slope, 3 pA and 0.4 mV, while a .dc sweep of this circuit needs gmin stepping at every point.
+* The sweep is a 1 ms ramp from 0 to 20 uA in a transient, because a .dc sweep of this circuit
+* needs gmin stepping at every point. The loop lags the ramp by RfCf times its slope (3 to 5 nA,
+* 0.06 to 0.1 step at transition 1), so the offset is taken from two operating points through ifit.
 ipd in vss pwl(0 0 1m 20u)
+ifit in vss dc 0
 cpd in vss 10p
-xtia in out vbp vbpc vdd vss tia
+
+* front end, its two output pins joined by the top's strap
+xfe in amp_out out iref vbp vbpc vbn vbt vdd vss frontend
+rstrap amp_out out 0.5
 
 * comparator core as the load, inputs from the bench through 1 kOhm
 vref vref_s vss 90m
@@ -32,10 +36,17 @@ xcore out vref vref lo lo clk vbp vbpc vbn vbt vdd vss
 .control
 set num_threads=1
 save v(in) v(out)
-tran 100n 1m 0 1u
 
-* photocurrent at each time point, 20 nA/us
-let iph = 20m * time
+* line through 0.67 and 1.34 uA: transresistance and intercept
+alter ifit dc = 0.67u
+op
+alter ifit dc = 1.34u
+op
+let slope = (v(out) - op1.v(out)) / 0.67u
+let intercept = op1.v(out) - slope * 0.67u
+alter ifit dc = 0
+
+tran 100n 1m 0 1u
 
 * summing node at the bottom of the range
 meas tran vin_low find v(in) at=33.5u > /dev/null
@@ -43,17 +54,17 @@ let limit = vin_low - 10m
 meas tran t_edge when v(in)=$&limit fall=1 > /dev/null
 meas tran out_max_v find v(out) at=t_edge
 
-* least-squares line through 0.67 to 1.34 uA
-let range = (iph ge 0.67u) and (iph le 1.34u)
-let share = mean(range)
-let mx = mean(iph * range) / share
-let my = mean(v(out) * range) / share
-let sxy = mean((iph - mx) * (v(out) - my) * range)
-let sxx = mean((iph - mx) * (iph - mx) * range)
-let slope = sxy / sxx
-let intercept = my - slope * mx
+* offset referred to photocurrent
+let slope = op2.slope
+let intercept = op2.intercept
 let offset_na = 1e9 * intercept / slope
 print offset_na
+
+* offset in local steps at transition 1: the step in photocurrent is 6.86 mV over the fitted
+* transresistance, so the ratio is the intercept over 6.86 mV
+let transresistance_kohm = slope / 1000
+let offset_steps = abs(intercept) / 6.857m
+print transresistance_kohm offset_steps
 
 meas tran vin_top find v(in) at=500u > /dev/null
 let sum_error_mv = 1000 * vin_top

@@ -1,21 +1,22 @@
-* boaflash TIA: loop gain by double injection at the op-amp output
+* boaflash TIA: loop gain by double injection between the op-amp output and the feedback network
+
+* The core's reduced extraction is included here because signoff/frontend.toml does not list core;
+* under signoff/boaflash.toml signoff replaces this copy with the configured core, the same netlist.
+.include ../build/layout/core_reduced.spice
 
 * supplies and master current
 vdd vdd 0 {vdd}
 vss vss 0 0
 iref vdd iref dc 10u
-xbias iref vbp vbpc vbn vbt vdd vss bias
 
 * photodiode: photocurrent out of the summing node, 10 pF at zero bias
 ipd in vss dc 0.67u
 cpd in vss 10p
 
-* the TIA's two halves with the probe between them
-.include cells/tia.sp
-xamp in vss amp_out vbp vbpc vdd vss tia_amp
+* front end with the probe between its pins amp_out and tia_out
+xfe in amp_out out iref vbp vbpc vbn vbt vdd vss frontend
 vprobe out amp_out dc 0 ac 0
 iprobe vss amp_out dc 0 ac 0
-xfb in out vss tia_fb
 
 * comparator core as the load, inputs from the bench through 1 kOhm
 vref vref_s vss 90m

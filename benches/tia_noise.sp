@@ -4,12 +4,14 @@
 vdd vdd 0 {vdd}
 vss vss 0 0
 iref vdd iref dc 10u
-xbias iref vbp vbpc vbn vbt vdd vss bias
 
 * photodiode: photocurrent out of the summing node, 10 pF at zero bias
 ipd in vss dc 5u ac 1
 cpd in vss 10p
-xtia in out vbp vbpc vdd vss tia
+
+* front end, its two output pins joined by the top's strap
+xfe in amp_out out iref vbp vbpc vbn vbt vdd vss frontend
+rstrap amp_out out 0.5
 
 * comparator core as the load, inputs from the bench through 1 kOhm
 vref vref_s vss 90m
@@ -31,8 +33,7 @@ set num_threads=1
 noise v(out) ipd dec 50 100 1meg 1
 setplot noise2
 let out_noise_mv = 1000 * onoise_total
-let rf_noise_mv = 1000 * sqrt(onoise_total_r.xtia.xfb.xrf.rbody^2 + onoise_total_r.xtia.xfb.xrf.rhead^2)
-print out_noise_mv rf_noise_mv
+print out_noise_mv
 rusage time
 .endc
 .end

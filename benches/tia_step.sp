@@ -4,14 +4,16 @@
 vdd vdd 0 {vdd}
 vss vss 0 0
 iref vdd iref dc 10u
-xbias iref vbp vbpc vbn vbt vdd vss bias
 
 * photodiode: 0.67 to 10 uA at 2 us; LED off at 6 us, back to 0.67 uA at 8 us;
 * off at 12 us, back to 10 uA at 14 us; 20 ns edges
 ipd in vss pwl(0 0.67u 2u 0.67u 2.02u 10u 6u 10u 6.02u 0 8u 0 8.02u 0.67u
 + 12u 0.67u 12.02u 0 14u 0 14.02u 10u 18u 10u)
 cpd in vss 10p
-xtia in out vbp vbpc vdd vss tia
+
+* front end, its two output pins joined by the top's strap
+xfe in amp_out out iref vbp vbpc vbn vbt vdd vss frontend
+rstrap amp_out out 0.5
 
 * comparator core as the load, 1 MHz clock and inputs from the bench through 1 kOhm
 vref vref_s vss 90m
@@ -44,6 +46,19 @@ let settle_error_mv = 1000 * abs(out_step - out_step_final)
 let recovery_low_error_mv = 1000 * abs(out_low - out_low_final)
 let recovery_high_error_mv = 1000 * abs(out_high - out_high_final)
 print settle_error_mv recovery_low_error_mv recovery_high_error_mv
+
+* time iin must be settled before the falling edge of clk: from the LED dark (output at the bottom
+* rail) to the level of transition 1 (8 us) and of transition 15 (14 us), until the output stays
+* within a quarter of the local step of its value 4 us on. Transition 1's step is 6.86 mV;
+* transition 15's is code 14's width, 720 mV, as the specification defines the top's step.
+let miss_low = abs(v(out) - out_low_final)
+meas tran last_low when miss_low=1.714m cross=last from=8u to=12u > /dev/null
+let miss_high = abs(v(out) - out_high_final)
+meas tran last_high when miss_high=180m cross=last from=14u to=18u > /dev/null
+let settle_low_ns = 1e9 * (last_low - 8u)
+let settle_high_ns = 1e9 * (last_high - 14u)
+let settle_before_edge_ns = max(settle_low_ns, settle_high_ns)
+print settle_low_ns settle_high_ns settle_before_edge_ns
 
 * output for the datasheet's plot
 set wr_singlescale

@@ -23,9 +23,10 @@ def sample(waves, vdd, times=None, node="tia_out"):
     code_times = times + 0.9 * staircase.PERIOD
     bits = [wave.at(waves, f"code{k}", code_times) > vdd / 2 for k in range(4)]
     code = sum(bit.astype(int) << k for k, bit in enumerate(bits))
-    done = wave.at(waves, "cal_done", times[:1])[0] > vdd / 2
+    # cal_done rises with the first code, on the rising edge after the first sample with cal low
+    done = wave.at(waves, "cal_done", code_times[:1])[0] > vdd / 2
     if not done:
-        raise finder.FinderError("calibration had not finished by the first sample")
+        raise finder.FinderError("calibration had not finished by the first sample's code")
     return vin, code
 
 

@@ -1,10 +1,12 @@
-"""Model bench: the real-number model's parameters from block simulations, and its agreement with the transistors.
+"""Model benches: the real-number model's parameters from block simulations, its own figures, and its agreement with the transistors.
 
-Three block simulations at the corner give the parameters: the TIA's DC points and step, the core's
-tap ratios, preamp gain and trim steps at fixed trim codes, and each comparator's threshold before
-and after the logic's search. The model then finds its transitions under the real logic, and a
-last run of the core takes samples a few hundredths to a few tenths of a local step either side of
-each of them, so that the transistors' transitions are bracketed tightly.
+Three block simulations at the corner give the parameters: the TIA's DC points, its step and LED
+pulses from the dark, the core's tap ratios, preamp gain and trim steps at fixed trim codes, and
+each comparator's threshold before and after the logic's search. `law` (bench model_law) runs the
+model under the real logic against the law and the LED loop on it, and checks the model's TIA at
+the LED loop's decision times against the transistors'. `agreement` (bench model) bisects the
+model's transitions in photocurrent and takes the front end and the core on transistors at
+photocurrents a few hundredths to a quarter of a local step either side of each of them.
 """
 
 import dataclasses
@@ -28,7 +30,9 @@ MODEL_TB = Path("build/model/model_tb")
 LED_TB = Path("build/model/led_loop_tb")
 LED_OUT = "led_loop.txt"
 LED_TRACE = "led_loop_trace.csv"
-LED_FIGURES = ("led_pulses_max", "led_start_miss_codes", "led_train_miss_codes", "led_motion_step_pulses")
+LED_FIGURES = ("led_pulses_max", "led_range_pulses_max", "led_start_miss_codes", "led_train_miss_codes",
+               "led_motion_step_pulses")
+CELLS = ("core", "frontend")
 COSIM = Path("build/cosim/boaflash_cosim.so")
 PARAMS = "model_params.txt"
 TRANSITIONS = "model_transitions.txt"
@@ -36,9 +40,20 @@ TRANSITIONS = "model_transitions.txt"
 # TIA: photocurrent levels (time, current), the step last; each level is read 100 ns before the next.
 # 0.67 uA has 3 us, because the TIA first comes out of saturation at 20 uA.
 TIA_LEVELS = [(0.0, 0.0), (2e-6, 1e-6), (4e-6, 8e-6), (6e-6, 20e-6), (8e-6, 0.67e-6), (11e-6, 10e-6)]
-TIA_STOP = 14e-6
+TIA_STEP_END = 14e-6
 TIA_MAX_STEP = 20e-9
 TIA_READ = 100e-9
+
+# LED pulses after 2 us of dark, as the LED loop drives them: each lasts two clock periods, lit
+# LIGHT_DELAY after its first rising edge, decided on its second falling edge (1.4 us later, past
+# the time from the dark that tia_step measures) and dark LIGHT_DELAY after that, until the next
+# pulse. In range from the dark, clipped, and back in range after a clipped pulse.
+PULSE_EDGE = 16e-6
+PULSE_PERIOD = 2 * PERIOD
+LIGHT_DELAY = 100e-9
+DECISION_DELAY = PULSE_PERIOD - PERIOD / 2
+PULSES = [0.67e-6, 0.67e-6, 10e-6, 10e-6, 0.67e-6, 200e-6, 2.5e-6, 40e-6, 2.5e-6, 0.2e-6, 0.8e-6, 2.5e-6]
+TIA_STOP = PULSE_EDGE + len(PULSES) * PULSE_PERIOD + PERIOD
 
 # trim: conditions (name, code, half-unit cell, vcal - vref), each held for one window
 TRIM_WINDOW = 2e-6
@@ -60,28 +75,26 @@ TRIM_CONDITIONS = [
 # the middle of the range, where the search ends.
 STEP_PAIRS = [("base", "bit0"), ("base", "bit1"), ("base", "bit2"), ("base", "bit3"), ("below_bit4", "bit4")]
 
-# offset: falling edges at OFFSET_CLOCK + (k + 1/2) PERIOD; the first is a warm-up decision
+# offset: falling edges at OFFSET_CLOCK + (k + 1/2) PERIOD; the first is a warm-up decision.
+# The untrimmed staircase checks the trim model and feeds the sweeps; the benches leave it out.
 OFFSET_CLOCK = 2e-6
 COARSE = np.round(np.arange(-16, 17, 2) * 1e-3, 6)
 FINE = np.round(np.arange(-12, 13) * 1e-4, 6)
-# cal_done rises 9.5 periods after release; the trimmed staircase starts 2.5 periods later
+# cal_done rises 10.5 periods after release; the trimmed staircase starts 1.5 periods later
 CAL_CYCLES = 12
 FIRST_COARSE = OFFSET_CLOCK + 0.5 * PERIOD
-OFFSET_RELEASE = FIRST_COARSE + len(COARSE) * PERIOD
-FIRST_FINE = OFFSET_RELEASE + CAL_CYCLES * PERIOD
 
-# ramp: four samples about each model transition, in local steps and in the order taken, so
-# that each near sample follows one on the other side of the transition. The neighbours' samples
-# hold the far sides, and one more sample lies below transition 1.
+# ramp: six photocurrents about each model transition, in local steps and in the order taken, so
+# that each inner sample follows one on the other side of the transition. The outer pair sits at
+# model_agreement's own 0.25 step, so any transistor transition within it reads at most 0.25.
 RAMP_CLOCK = 2e-6
 RAMP_RELEASE = RAMP_CLOCK + 1.5 * PERIOD
-# first sample 1.5 periods after cal_done, with the half-unit cells off
+# first sample half a period after the first code, with the half-unit cells off
 RAMP_START_CYCLES = 11
 FIRST_SAMPLE = RAMP_RELEASE + RAMP_START_CYCLES * PERIOD
-NEAR = (-0.15, 0.15, -0.04, 0.04)
-BELOW_FIRST = 0.5
-# no sample above the detector's top sample, one sixteenth of a code over transition 15
-RAMP_TOP = float(law.position_v(law.SEGMENTS - 1 + 1 / 16))
+NEAR = (-0.25, 0.25, -0.12, 0.12, -0.04, 0.04)
+# no sample within 30 mV of the TIA's own top
+TOP_HEADROOM = 0.03
 
 
 class BenchError(RuntimeError):
@@ -100,11 +113,28 @@ def pwl(changes, scale="", edge=STEP_EDGE):
     return " ".join(f"{time:.9g} {factor}{level:.9g}{end}" for time, level in points)
 
 
+def pulse_changes():
+    """Photocurrent changes of the LED pulses: on and off."""
+    changes = [(TIA_STEP_END, 0.0)]
+    for k, current in enumerate(PULSES):
+        edge = PULSE_EDGE + k * PULSE_PERIOD
+        changes += [(edge + LIGHT_DELAY, current), (edge + DECISION_DELAY + LIGHT_DELAY, 0.0)]
+    return changes
+
+
+def decision_times():
+    return PULSE_EDGE + DECISION_DELAY + PULSE_PERIOD * np.arange(len(PULSES))
+
+
+def tia_changes():
+    return TIA_LEVELS + pulse_changes()
+
+
 def tia_include():
-    lines = ["* Photocurrent staircase and timing for the model bench's TIA run.",
+    lines = ["* Photocurrent staircase, LED pulses and timing for the model benches' TIA run.",
              "* Generated by `python3 -m boaflash.model_bench`; edit boaflash/model_bench.py.",
              f".param tstop={TIA_STOP:g} tmax={TIA_MAX_STEP:g}",
-             f"ipd in vss pwl({pwl(TIA_LEVELS)})"]
+             f"ipd in vss pwl({pwl(tia_changes())})"]
     return "\n".join(lines) + "\n"
 
 
@@ -133,35 +163,47 @@ def trim_include():
     return "\n".join(lines) + "\n"
 
 
-def coarse_times():
-    return FIRST_COARSE + PERIOD * np.arange(len(COARSE))
+@dataclasses.dataclass
+class OffsetPlan:
+    coarse: np.ndarray
+    coarse_times: np.ndarray
+    release: float
+    fine_times: np.ndarray
 
 
-def fine_times():
-    return FIRST_FINE + PERIOD * np.arange(len(FINE))
+def offset_plan(untrimmed):
+    coarse = COARSE if untrimmed else COARSE[:0]
+    coarse_times = FIRST_COARSE + PERIOD * np.arange(len(coarse))
+    release = FIRST_COARSE + len(coarse) * PERIOD
+    fine_times = release + CAL_CYCLES * PERIOD + PERIOD * np.arange(len(FINE))
+    return OffsetPlan(coarse, coarse_times, release, fine_times)
 
 
-def offset_include():
-    samples = [(coarse_times(), COARSE), (np.array([OFFSET_RELEASE]), np.zeros(1)), (fine_times(), FINE)]
-    changes = [(0.0, law.VREF + COARSE[0])]
+def offset_include(plan):
+    samples = [(plan.coarse_times, plan.coarse), (np.array([plan.release]), np.zeros(1)),
+               (plan.fine_times, FINE)]
+    changes = [(0.0, law.VREF + (plan.coarse[0] if len(plan.coarse) else 0.0))]
     for times, deltas in samples:
         for time, delta in zip(times, deltas):
             if time - PERIOD + STEP_DELAY > 0:
                 changes.append((time - PERIOD + STEP_DELAY, law.VREF + delta))
-    stop = fine_times()[-1] + 1.5 * PERIOD
-    lines = ["* vcal staircases and timing for the model bench's offset run.",
+    stop = plan.fine_times[-1] + 1.5 * PERIOD
+    lines = ["* vcal staircases and timing for the model benches' offset run.",
              "* Generated by `python3 -m boaflash.model_bench`; edit boaflash/model_bench.py.",
-             f".param tper={PERIOD:g} tclk={OFFSET_CLOCK:g} trel={OFFSET_RELEASE:.9g} tstop={stop:.9g}",
+             f".param tper={PERIOD:g} tclk={OFFSET_CLOCK:g} trel={plan.release:.9g} tstop={stop:.9g}",
              f"vcal vcal_source 0 pwl({pwl(changes)})"]
     return "\n".join(lines) + "\n"
 
 
-def window_levels(model_v):
-    """Ladder-input samples about the model's transitions, n = 1 to 15, in the order taken."""
-    levels = [model_v[0] - BELOW_FIRST * law.local_step_v(1)]
-    for n, middle in zip(law.TRANSITIONS, model_v):
-        levels += [middle + offset * law.local_step_v(n) for offset in NEAR]
-    return np.minimum(levels, RAMP_TOP)
+def window_currents(model_i, rt, top_i):
+    """Photocurrents about the model's transitions, n = 1 to 15, in the order taken.
+
+    Offsets are local steps at the ladder input, taken to photocurrent through the transresistance.
+    """
+    levels = []
+    for n, middle in zip(law.TRANSITIONS, model_i):
+        levels += [middle + offset * law.local_step_v(n) / rt for offset in NEAR]
+    return np.minimum(levels, top_i)
 
 
 def ramp_times(count):
@@ -172,24 +214,24 @@ def ramp_include(levels):
     times = ramp_times(len(levels))
     stop = times[-1] + 1.5 * PERIOD
     points = " ".join(f"{time:.9g} {level:.9g}" for time, level in staircase.corners(times, levels))
-    lines = ["* Ladder-input samples about the model's transitions, and timing, for the model bench's ramp.",
+    lines = ["* Photocurrents about the model's transitions, and timing, for the model bench's ramp.",
              "* Generated by `python3 -m boaflash.model_bench` from the model's transitions at this corner.",
              f".param tper={PERIOD:g} tclk={RAMP_CLOCK:g} trel={RAMP_RELEASE:.9g}",
              f".param tfirst={times[0]:.9g} tstop={stop:.9g} nsamples={len(levels)}",
-             f"vramp ramp_source 0 pwl({points})"]
+             f"iph iin 0 pwl({points})"]
     return "\n".join(lines) + "\n"
 
 
 # Parameters from the block simulations
 
-def settle_tau(time, out, start):
+def settle_tau(time, out, start, end):
     """Time from the step to 1/e of it left, the TIA's settling as one time constant.
 
     The closed loop rings a little (about 4 % overshoot at tt), so no single exponential fits its
-    tail, and the 63 % point stands for it.
+    tail, and the 63 % point stands for it. The final value is read TIA_READ before end.
     """
-    final = out[-1]
-    grid = np.arange(start, time[-1], 1e-9)
+    final = np.interp(end - TIA_READ, time, out)
+    grid = np.arange(start, end - TIA_READ, 1e-9)
     error = np.interp(grid, time, out) - final
     if error[0] == 0:
         raise BenchError("the TIA's output did not move at the step")
@@ -211,8 +253,48 @@ def tia_params(waves):
         "tia_voff": levels[1e-6] - rt * 1e-6,
         "tia_vmin": levels[0.0],
         "tia_vmax": levels[20e-6],
-        "tia_tau": settle_tau(waves["time"], waves["out"], step),
+        "tia_tau": settle_tau(waves["time"], waves["out"], step, TIA_STEP_END),
     }
+
+
+def model_tia(values, changes, times):
+    """The model's TIA output at the given times, for photocurrent changes [(time, level)] as the
+    bench's sources make them (each change in a STEP_EDGE ramp), as model/boaflash_model.sv works
+    it out: one time constant toward the clipped level from the change's midpoint."""
+    def target(current):
+        return min(max(values["tia_rt"] * current + values["tia_voff"], values["tia_vmin"]), values["tia_vmax"])
+
+    events = [(time + (STEP_EDGE / 2 if k else 0.0), level) for k, (time, level) in enumerate(changes)]
+    found = []
+    for time in times:
+        start_t, start_v = events[0][0], target(events[0][1])
+        aim = start_v
+        for change, level in events[1:]:
+            if change > time:
+                break
+            start_v = aim + (start_v - aim) * np.exp(-(change - start_t) / values["tia_tau"])
+            start_t, aim = change, target(level)
+        found.append(aim + (start_v - aim) * np.exp(-(time - start_t) / values["tia_tau"]))
+    return np.array(found)
+
+
+def decision_error_steps(transistor_v, model_v):
+    """Difference at each decision in local steps of the model's code, both clipped to half a step
+    beyond transitions 1 and 15, since beyond them the code no longer moves."""
+    low = float(law.transition_v(1)) - law.local_step_v(1) / 2
+    high = float(law.transition_v(15)) + law.local_step_v(15) / 2
+    transistor_v = np.clip(transistor_v, low, high)
+    model_v = np.clip(model_v, low, high)
+    codes = np.clip(law.law_code(model_v), 1, 15)
+    steps = np.array([law.local_step_v(n) for n in codes])
+    return np.abs(transistor_v - model_v) / steps
+
+
+def tia_decisions(waves, values):
+    """The transistors' and the model's TIA output at each LED pulse's decision."""
+    times = decision_times()
+    changes = [(0.0, TIA_LEVELS[-1][1])] + pulse_changes()
+    return wave.at(waves, "out", times), model_tia(values, changes, times)
 
 
 def preamp_name(n, side, schematic):
@@ -256,13 +338,13 @@ def code_bits(code):
     return np.array([(code >> k) & 1 for k in range(BITS)], dtype=float)
 
 
-def offset_results(waves, vdd):
-    """Untrimmed and trimmed threshold brackets, and the codes that the logic's search found."""
-    read = FIRST_FINE - 0.5 * PERIOD
+def offset_results(waves, vdd, plan):
+    """Untrimmed (when planned) and trimmed threshold brackets, and the codes that the logic's search found."""
+    read = plan.fine_times[0] - 0.5 * PERIOD
     if wave.at(waves, "cal_done", [read])[0] < vdd / 2:
         raise BenchError("calibration had not finished before the trimmed staircase")
-    untrimmed = offset.thresholds(waves, coarse_times(), vdd, "untrimmed")
-    trimmed = offset.thresholds(waves, fine_times(), vdd, "trimmed")
+    untrimmed = offset.thresholds(waves, plan.coarse_times, vdd, "untrimmed") if len(plan.coarse) else None
+    trimmed = offset.thresholds(waves, plan.fine_times, vdd, "trimmed")
     return untrimmed, trimmed, codes_at(waves, vdd, read)
 
 
@@ -284,11 +366,12 @@ def untrimmed_prediction(values):
 
 # The model's run
 
-TB_LINE = re.compile(r"^(transition|trim) (\d+) (\S+)$|^cal_cycles (\d+)$")
+TB_LINE = re.compile(r"^(current|transition|trim) (\d+) (\S+)$|^cal_cycles (\d+)$")
 
 
 @dataclasses.dataclass
 class ModelRun:
+    currents: np.ndarray
     transitions: np.ndarray
     codes: np.ndarray
     cal_cycles: int
@@ -299,7 +382,8 @@ def read_transitions(path):
         lines = Path(path).read_text().splitlines()
     except OSError as error:
         raise BenchError(f"{path}: can't be read: {error}") from None
-    transitions, codes, cycles = {}, {}, None
+    found = {"current": {}, "transition": {}, "trim": {}}
+    cycles = None
     for number, line in enumerate(lines, start=1):
         match = TB_LINE.match(line.strip())
         try:
@@ -308,27 +392,24 @@ def read_transitions(path):
             if match.group(4) is not None:
                 cycles = int(match.group(4))
                 continue
-            n = int(match.group(2))
-            if not 1 <= n <= COMPARATORS:
+            kind, n = match.group(1), int(match.group(2))
+            if not 1 <= n <= COMPARATORS or n in found[kind]:
                 raise ValueError
-            if match.group(1) == "transition":
-                value = float(match.group(3))
-                if not np.isfinite(value) or value <= 0:
+            if kind == "trim":
+                found[kind][n] = int(match.group(3))
+                if not 0 <= found[kind][n] < 2 ** BITS:
                     raise ValueError
-                transitions[n] = value
             else:
-                codes[n] = int(match.group(3))
-                if not 0 <= codes[n] < 2 ** BITS:
+                found[kind][n] = float(match.group(3))
+                if not np.isfinite(found[kind][n]) or found[kind][n] <= 0:
                     raise ValueError
         except ValueError:
             raise BenchError(f"{path}: line {number} is garbled: {line!r}") from None
-    missing = [f"transition {n}" for n in law.TRANSITIONS if n not in transitions]
-    missing += [f"trim {n}" for n in law.TRANSITIONS if n not in codes]
+    missing = [f"{kind} {n}" for kind in found for n in law.TRANSITIONS if n not in found[kind]]
     missing += ["cal_cycles"] if cycles is None else []
     if missing:
         raise BenchError(f"{path}: no {', '.join(missing)}")
-    return ModelRun(np.array([transitions[n] for n in law.TRANSITIONS]),
-                    np.array([codes[n] for n in law.TRANSITIONS]), cycles)
+    return ModelRun(*(np.array([found[kind][n] for n in law.TRANSITIONS]) for kind in found), cycles)
 
 
 # Figures
@@ -358,17 +439,25 @@ def read_led(path):
     return figures
 
 
-def brackets(vin, code):
+def brackets(level, code):
     """The transistors' bracket of each transition: highest sample below it and lowest at or above it."""
-    return np.array([finder.bracket(vin, code >= n, f"the transistors' transition {n}") for n in law.TRANSITIONS])
+    return np.array([finder.bracket(level, code >= n, f"the transistors' transition {n}") for n in law.TRANSITIONS])
 
 
-def agreement_steps(model_v, found):
-    """Each transition's bracket midpoint against the model plus half the bracket, in local steps."""
+def agreement_steps(model_i, found, rt):
+    """Each transition's bracket midpoint in photocurrent against the model's plus half the bracket,
+    in local steps at the ladder input through the transresistance rt."""
+    found = np.asarray(found, dtype=float)
+    model_i = np.asarray(model_i, dtype=float)
+    if found.shape != (COMPARATORS, 2) or model_i.shape != (COMPARATORS,) or not rt > 0:
+        raise BenchError(f"agreement wants {COMPARATORS} brackets, {COMPARATORS} model transitions and a "
+                         f"positive transresistance, not {found.shape}, {model_i.shape} and {rt}")
+    if not (np.all(np.isfinite(found)) and np.all(np.isfinite(model_i))):
+        raise BenchError("agreement: a transition or bracket is not a number")
     middle = found.mean(axis=1)
     half = np.abs(found[:, 1] - found[:, 0]) / 2
-    steps = np.array([law.local_step_v(n) for n in law.TRANSITIONS])
-    return (np.abs(middle - np.asarray(model_v)) + half) / steps
+    steps = np.array([law.local_step_v(n) for n in law.TRANSITIONS]) / rt
+    return (np.abs(middle - model_i) + half) / steps
 
 
 def worst(figures):
@@ -432,7 +521,6 @@ class Runner:
             raise BenchError(f"the model's run failed (exit {status}): {log[-1] if log else 'no output'}")
         return read_transitions(out)
 
-
     def led_loop(self, params):
         tb = self.root / LED_TB
         if not tb.exists():
@@ -448,6 +536,11 @@ class Runner:
             raise BenchError(f"the LED loop's run failed (exit {status}): {log[-1] if log else 'no output'}")
         return read_led(self.folder / LED_OUT)
 
+    def print_cpu(self):
+        total = sum(cpu for _, cpu, _ in self.cpu)
+        print("# CPU: " + ", ".join(f"{name} {cpu:.1f} s" for name, cpu, _ in self.cpu)
+              + f"; {total:.1f} s ({total / 60:.2f} min) in all")
+
 
 def environment():
     # SPICE_USERINIT_DIR carries signoff's ngspice settings, among them the kit's compatibility mode
@@ -455,12 +548,14 @@ def environment():
               "SPICE_USERINIT_DIR"]
     missing = [name for name in wanted if not os.environ.get(name)]
     if missing:
-        raise BenchError(f"{', '.join(missing)} not set; the bench runs under signoff with cell = [core, tia, bias]")
+        raise BenchError(f"{', '.join(missing)} not set; the bench runs under signoff with cell = [core, frontend]")
     netlist = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
-    cells = [cell for cell in ("core", "tia", "bias") if f".subckt {cell} " not in netlist]
+    cells = [cell for cell in CELLS if f".subckt {cell} " not in netlist]
     if cells:
-        raise BenchError(f"the netlist holds no {', '.join(cells)}; the bench needs cell = [core, tia, bias]")
-    return "schematic" if "\n.subckt slice " in netlist else "extracted"
+        raise BenchError(f"the netlist holds no {', '.join(cells)}; the bench needs cell = [core, frontend]")
+    kinds = {cell: "schematic" if f"\n.subckt {inner} " in netlist else "extracted"
+             for cell, inner in (("core", "slice"), ("frontend", "tia"))}
+    return kinds
 
 
 def logic_include(root):
@@ -470,12 +565,16 @@ def logic_include(root):
 
 
 def print_parameters(values, gains, untrimmed, trimmed, codes):
+    print(f"TIA: {values['tia_rt'] / 1e3:.2f} kOhm, offset {values['tia_voff'] * 1e3:.3f} mV, "
+          f"{values['tia_vmin'] * 1e3:.2f} to {values['tia_vmax']:.4f} V, time constant {values['tia_tau'] * 1e9:.1f} ns")
     print(f"{'n':>3} {'ratio':>9} {'gain':>6} {'step0':>7} {'step1':>7} {'step2':>7} {'step3':>7} "
           f"{'step4':>7} {'half':>6} {'code':>5} {'trimmed':>8} {'vos':>8}  (mV)")
     for n in range(1, COMPARATORS + 1):
         steps = " ".join(f"{values[f'step_{n}_{k}'] * 1e3:7.3f}" for k in range(BITS))
         print(f"{n:>3} {values[f'ratio_{n}']:9.6f} {gains[n - 1]:6.2f} {steps} {values[f'half_{n}'] * 1e3:6.3f} "
               f"{codes[n - 1]:>5} {np.mean(trimmed[n - 1]) * 1e3:8.3f} {values[f'vos_{n}'] * 1e3:8.3f}")
+    if untrimmed is None:
+        return
     predicted = untrimmed_prediction(values)
     print("# check: untrimmed threshold (code 10000, half-unit cell on) against the model, mV")
     print(f"{'n':>3} {'measured':>9} {'bracket':>8} {'model':>8} {'difference':>11}")
@@ -485,18 +584,27 @@ def print_parameters(values, gains, untrimmed, trimmed, codes):
               f"{(predicted[n - 1] - middle) * 1e3:11.3f}")
 
 
-def print_agreement(model, found, ramp_codes, codes):
-    """The table of transitions; the signed offset is the bracket midpoint's, the figure adds half the bracket."""
-    agreement = agreement_steps(model.transitions, found)
-    print(f"{'n':>3} {'law mV':>9} {'model mV':>10} {'below mV':>10} {'above mV':>10} {'offset':>7} {'figure':>7} "
-          f"{'codes: offset':>14} {'model':>6} {'ramp':>5}")
+def print_agreement(model, found, vin, rt, ramp_codes, codes):
+    """The table of transitions in photocurrent; the signed offset is the bracket midpoint's, the
+    figure adds half the bracket. vin is the transistors' ladder input at the samples either side."""
+    agreement = agreement_steps(model.currents, found, rt)
+    print(f"{'n':>3} {'law mV':>8} {'model uA':>10} {'below uA':>10} {'above uA':>10} {'ladder mV':>19} "
+          f"{'offset':>7} {'figure':>7} {'codes: offset':>14} {'model':>6} {'ramp':>5}")
     for n in law.TRANSITIONS:
         k = n - 1
-        offset_steps = (found[k].mean() - model.transitions[k]) / law.local_step_v(n)
-        print(f"{n:>3} {law.transition_v(n) * 1e3:9.3f} {model.transitions[k] * 1e3:10.4f} "
-              f"{found[k, 0] * 1e3:10.4f} {found[k, 1] * 1e3:10.4f} {offset_steps:7.4f} {agreement[k]:7.4f} "
-              f"{codes[k]:>14} {model.codes[k]:>6} {ramp_codes[k]:>5}")
+        offset_steps = (found[k].mean() - model.currents[k]) * rt / law.local_step_v(n)
+        ladder = f"{vin[k, 0] * 1e3:9.3f} {vin[k, 1] * 1e3:9.3f}"
+        print(f"{n:>3} {law.transition_v(n) * 1e3:8.3f} {model.currents[k] * 1e6:10.5f} "
+              f"{found[k, 0] * 1e6:10.5f} {found[k, 1] * 1e6:10.5f} {ladder:>19} {offset_steps:7.4f} "
+              f"{agreement[k]:7.4f} {codes[k]:>14} {model.codes[k]:>6} {ramp_codes[k]:>5}")
     return agreement
+
+
+def print_decisions(transistor_v, model_v, errors):
+    print("# TIA at each LED pulse's decision: transistors against the model")
+    print(f"{'pulse':>5} {'uA':>7} {'transistors mV':>15} {'model mV':>9} {'steps':>7}")
+    for k, current in enumerate(PULSES):
+        print(f"{k:>5} {current * 1e6:7.2f} {transistor_v[k] * 1e3:15.3f} {model_v[k] * 1e3:9.3f} {errors[k]:7.4f}")
 
 
 @dataclasses.dataclass
@@ -506,22 +614,25 @@ class Blocks:
     untrimmed: np.ndarray
     trimmed: np.ndarray
     codes: list
+    tia_waves: dict
 
 
-def block_parameters(folder, root, command):
+def block_parameters(folder, root, command, untrimmed=False):
     """The TIA, trim and offset decks at the corner, and the parameter file that they give."""
-    kind = environment()
+    kinds = environment()
     vdd = float(os.environ["SIGNOFF_VDD"])
     runner = Runner(folder, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], root)
     (folder / "model_logic.inc").write_text(logic_include(root))
 
     runner.deck("model_tia", tia_include())
-    values = tia_params(runner.ngspice("model_tia"))
+    tia_waves = runner.ngspice("model_tia")
+    values = tia_params(tia_waves)
     runner.deck("model_trim", trim_include())
-    found, gains = trim_params(runner.ngspice("model_trim"), schematic=kind == "schematic")
+    found, gains = trim_params(runner.ngspice("model_trim"), schematic=kinds["core"] == "schematic")
     values.update(found)
-    runner.deck("model_offset", offset_include())
-    untrimmed, trimmed, codes = offset_results(runner.ngspice("model_offset"), vdd)
+    plan = offset_plan(untrimmed)
+    runner.deck("model_offset", offset_include(plan))
+    untrimmed, trimmed, codes = offset_results(runner.ngspice("model_offset"), vdd, plan)
     values.update(offsets(step_matrix(values), trimmed, codes))
 
     corner = os.environ["SIGNOFF_CORNER"]
@@ -529,44 +640,67 @@ def block_parameters(folder, root, command):
     model_params.write(folder / PARAMS, values, [
         f"boaflash model parameters at {corner} ({os.environ.get('SIGNOFF_PROCESS', '?')}, {vdd:g} V, "
         f"{os.environ.get('SIGNOFF_TEMP', '?')} C), mismatch seed {seed}",
-        f"Generated by `{command}` from its block simulations of the tia and bias "
-        f"schematics and the {kind} core"])
+        f"Generated by `{command}` from its block simulations of the {kinds['frontend']} front end "
+        f"and the {kinds['core']} core"])
     print_parameters(values, gains, untrimmed, trimmed, codes)
-    return Blocks(runner, values, untrimmed, trimmed, codes)
+    return Blocks(runner, values, untrimmed, trimmed, codes, tia_waves)
 
 
-def run(folder, root):
-    blocks = block_parameters(folder, root, "python3 -m boaflash.model_bench")
-    runner, values, codes = blocks.runner, blocks.values, blocks.codes
-    vdd = float(os.environ["SIGNOFF_VDD"])
+def run_law(folder, root):
+    """model_law: the model against the law, its trim range, its TIA at the LED loop's decisions, and the LED loop."""
+    blocks = block_parameters(folder, root, "python3 -m boaflash.model_bench law")
+    runner, values = blocks.runner, blocks.values
 
     model = runner.model(folder / PARAMS, folder / TRANSITIONS)
+    transistor_v, model_v = tia_decisions(blocks.tia_waves, values)
+    errors = decision_error_steps(transistor_v, model_v)
+    print_decisions(transistor_v, model_v, errors)
     led = runner.led_loop(folder / PARAMS)
-    levels = window_levels(model.transitions)
-    runner.deck("model_ramp", ramp_include(levels))
-    waves = runner.ngspice("model_ramp")
-    times = ramp_times(len(levels))
-    vin, code = detector_post.sample(waves, vdd, times, "in")
-    ramp_codes = codes_at(waves, vdd, times[0])
-    agreement = print_agreement(model, brackets(vin, code), ramp_codes, codes)
 
-    print("# CPU: " + ", ".join(f"{name} {cpu:.1f} s" for name, cpu, _ in runner.cpu)
-          + f"; {sum(cpu for _, cpu, _ in runner.cpu):.1f} s in all")
-    figure, n = worst(agreement)
-    print(f"agreement_worst_transition = {n}")
-    print(f"agreement_steps = {figure:.4f}")
+    runner.print_cpu()
     print(f"law_error_steps = {worst(law_error_steps(model.transitions))[0]:.4f}")
     print(f"model_cal_cycles = {model.cal_cycles}")
     print(f"trim_range_mv = {trim_range_mv(values):.3f}")
+    print(f"tia_decision_error_steps = {float(errors.max()):.4f}")
     for name in LED_FIGURES:
         print(f"{name} = {led[name]}")
 
 
-def main():
+def run_agreement(folder, root):
+    """model: the model's transitions in photocurrent against the front end and core on transistors."""
+    blocks = block_parameters(folder, root, "python3 -m boaflash.model_bench agreement")
+    runner, values, codes = blocks.runner, blocks.values, blocks.codes
+    vdd = float(os.environ["SIGNOFF_VDD"])
+
+    model = runner.model(folder / PARAMS, folder / TRANSITIONS)
+    rt = values["tia_rt"]
+    top = (values["tia_vmax"] - TOP_HEADROOM - values["tia_voff"]) / rt
+    levels = window_currents(model.currents, rt, top)
+    runner.deck("model_ramp", ramp_include(levels))
+    waves = runner.ngspice("model_ramp")
+    times = ramp_times(len(levels))
+    vin, code = detector_post.sample(waves, vdd, times, "in")
+    found = brackets(levels, code)
+    ladder = np.array([[vin[np.flatnonzero(levels == edge)[0]] for edge in pair] for pair in found])
+    agreement = print_agreement(model, found, ladder, rt, codes_at(waves, vdd, times[0]), codes)
+
+    runner.print_cpu()
+    figure, n = worst(agreement)
+    print(f"agreement_worst_transition = {n}")
+    print(f"agreement_steps = {figure:.4f}")
+
+
+BENCHES = {"law": run_law, "agreement": run_agreement}
+
+
+def main(argv=None):
     sys.stdout.reconfigure(line_buffering=True)
+    argv = sys.argv[1:] if argv is None else argv
+    if len(argv) != 1 or argv[0] not in BENCHES:
+        sys.exit(f"usage: python3 -m boaflash.model_bench {{{' | '.join(BENCHES)}}}")
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     try:
-        run(folder, Path.cwd())
+        BENCHES[argv[0]](folder, Path.cwd())
     except (BenchError, wave.WaveError, finder.FinderError, model_params.ParamsError, OSError) as error:
         sys.exit(f"model bench: {error}")
 

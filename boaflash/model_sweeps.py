@@ -34,10 +34,9 @@ class SweepError(RuntimeError):
 # Block simulations, under signoff
 
 def blocks(folder, root):
-    found = model_bench.block_parameters(folder, root, "python3 -m boaflash.model_sweeps blocks")
+    found = model_bench.block_parameters(folder, root, "python3 -m boaflash.model_sweeps blocks", untrimmed=True)
     cpu = sum(seconds for _, seconds, _ in found.runner.cpu)
-    print("# CPU: " + ", ".join(f"{name} {seconds:.1f} s" for name, seconds, _ in found.runner.cpu)
-          + f"; {cpu:.1f} s in all")
+    found.runner.print_cpu()
     print(f"trim_range_mv = {model_bench.trim_range_mv(found.values):.3f}")
     print(f"untrimmed_mv = {offset.worst(found.untrimmed)[0] * 1e3:.4f}")
     print(f"residual_mv = {offset.worst(found.trimmed)[0] * 1e3:.4f}")

@@ -1,7 +1,9 @@
 """Offset bench: the vcal staircases and timing, and the comparators' thresholds before and after trim.
 
 The untrimmed staircase runs while reset holds the trims at mid code, 1 mV a sample from -16 to +16 mV
-about vref. Calibration follows, then a 0.1 mV staircase from -3 to +3 mV with the trims found.
+about vref. Calibration follows, then a 0.1 mV staircase from -2.1 to +2.1 mV with the trims found.
+The fine staircase ends just past the specification's 2 mV residual, so a comparator left further
+off has no bracket and the run fails, which is the verdict its row would give.
 """
 
 import argparse
@@ -16,10 +18,10 @@ from . import finder, wave
 PERIOD = 1e-6
 CLOCK_START = 1e-6
 COARSE = np.round(np.arange(-16, 17) * 1e-3, 6)
-FINE = np.round(np.arange(-30, 31) * 1e-4, 6)
+FINE = np.round(np.arange(-21, 22) * 1e-4, 6)
 STEP_DELAY = 100e-9
 STEP_EDGE = 20e-9
-CAL_CYCLES = 16
+CAL_CYCLES = 12
 COMPARATORS = 15
 WAVES = "offset_waves.txt"
 

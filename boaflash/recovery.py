@@ -43,8 +43,9 @@ def decisions(waves, vdd):
     vin = wave.at(waves, "in", times)
     high = np.array([wave.at(waves, f"out{m}", times + 0.9 * PERIOD) > vdd / 2
                      for m in range(1, COMPARATORS + 1)]).T
-    if not wave.at(waves, "cal_done", times[:1])[0] > vdd / 2:
-        raise finder.FinderError("calibration had not finished by the first sample")
+    # cal_done rises on the rising edge after the first sample with cal low
+    if not wave.at(waves, "cal_done", times[:1] + 0.9 * PERIOD)[0] > vdd / 2:
+        raise finder.FinderError("calibration had not finished by the first sample's decision")
     return vin, high
 
 

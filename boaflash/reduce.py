@@ -10,9 +10,12 @@ perimeters added on the side they sit. The kit's mismatch scales with the device
 so a merged device draws the same spread as its fingers did together. A device with every
 terminal on one net (a shorted dummy) carries no current and no charge, and is dropped.
 
-A coupling capacitor under 0.1 fF between two signal nets is moved to ground on both sides, so
-each net keeps its whole capacitance. Together they are under 1 % of the core's wiring
-capacitance. Capacitors between the same two nets are then summed.
+Capacitors between the same two nets are summed. A coupling under 0.1 fF between two signal nets
+is then moved to ground on both sides, so each net keeps its whole capacitance; together such
+couplings are under 1 % of the core's wiring capacitance. The floor is applied to a slice's
+mirrored couplings together (ra to pp and rb to pn, say): a coupling is kept when it or its mirror
+reaches the floor, because keeping one side and grounding the other would simulate an offset
+that the layout does not have.
 """
 
 import argparse
@@ -23,6 +26,10 @@ import sys
 JUNCTION = ("ad", "as", "pd", "ps")
 SWAPPED = {"ad": "as", "as": "ad", "pd": "ps", "ps": "pd"}
 COUPLING_FLOOR = 0.1e-15
+
+# the two sides of a slice's differential nets, by the last part of the extracted name
+MIRROR = {"inp": "inn", "pp": "pn", "dp": "dn", "ra": "rb", "sa": "sb", "q": "qb", "nq": "nqb"}
+MIRROR.update({b: a for a, b in MIRROR.items()})
 
 
 class NetlistError(ValueError):
@@ -125,16 +132,30 @@ def format_mosfet(device):
     return f"{device.name} {device.drain} {device.gate} {device.source} {device.bulk} {device.model} {values}"
 
 
+def mirror_net(net):
+    """The net on the other side of a slice's differential pair, or the net itself."""
+    head, _, last = net.rpartition("_")
+    if last not in MIRROR:
+        return net
+    return f"{head}_{MIRROR[last]}" if head else MIRROR[last]
+
+
 def reduce_capacitors(capacitors, ground, supplies):
-    """Small couplings grounded on both sides, then one capacitor per pair of nets."""
+    """One capacitor per pair of nets, with small couplings grounded on both sides."""
+    summed = {}
+    for a, b, value in capacitors:
+        pair = tuple(sorted((a, b)))
+        summed[pair] = summed.get(pair, 0.0) + value
+
     total = {}
 
     def add(a, b, value):
         pair = tuple(sorted((a, b)))
         total[pair] = total.get(pair, 0.0) + value
 
-    for a, b, value in capacitors:
-        if a in supplies or b in supplies or value >= COUPLING_FLOOR:
+    for (a, b), value in summed.items():
+        mirror = summed.get(tuple(sorted((mirror_net(a), mirror_net(b)))), 0.0)
+        if a in supplies or b in supplies or max(value, mirror) >= COUPLING_FLOOR:
             add(a, b, value)
         else:
             add(a, ground, value)

@@ -20,8 +20,9 @@ xm7 x2 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=1
 xm8 vbn vbpc x2 vdd sky130_fd_pr__pfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
 xm9 vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=2 ad=0.725 as=0.725 pd=5.58 ps=5.58
 
-* vbt: 2.5 uA into nf trim units of 2 um by 10 um, so Iu = 2.5 uA / nf (22 nA at nf = 114).
-* The wide diode holds the line's time constant near 1 us against its 50 pF.
-xm10 vbt iref vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=2 ad=0.725 as=0.725 pd=5.58 ps=5.58
-xm11 vbt vbt vdd vdd sky130_fd_pr__pfet_01v8 w=228 l=10 nf=114 ad=33.06 as=33.64 pd=261.06 ps=265.64
+* vbt: 5 uA into nf trim units of 2 um by 10 um, so Iu = 5 uA / nf (22 nA at nf = 228).
+* The leg is sized for 31 slices, so one front end serves either core; the wide diode holds
+* the line's time constant near 1 us against its trim gates.
+xm10 vbt iref vss vss sky130_fd_pr__nfet_01v8 w=5 l=2 nf=2 ad=0.725 as=1.45 pd=5.58 ps=11.16
+xm11 vbt vbt vdd vdd sky130_fd_pr__pfet_01v8 w=456 l=10 nf=228 ad=66.12 as=66.41 pd=520.42 ps=522.74
 .ends bias

@@ -54,6 +54,26 @@ Preamp memory after overdrive
    and 0.90 V over the same overdrive at every corner, and the pair keeps 181 mV of Vsd at ff_hot
    (preamp_op, row ``preamp_saturation``). The estimated gain falls from about 6.5 to about 4.
 
+TIA offset against phase margin
+   The front end's own margin asks for a TIA offset of at most 0.25 local step at transition 1 in
+   photocurrent (11.9 nA at 144 kOhm); the pair of W 60, L 0.5 and the mirror of W 40, L 0.5 gave
+   0.36 to 0.41 step over 20 draws a corner. A longer pair alone (L 8) made it worse, from 1.74 to
+   2.0 mV sigma in tia_dc draws at tt (schematic), because the pair left weak inversion and more of
+   the mirror's mismatch reached the input. The area now comes from the width: the pair is W 200,
+   L 2 (W/L kept at 100) and the mirror W 20, L 4, which gives 0.18 to 0.20 step worst over 20
+   draws a corner (schematic). The larger devices cost 6.3 deg at ff_hot (56.7 to 50.4 deg) through
+   the pair's input capacitance and the first stage's slower pole. Cf went from 1.0 to 1.3 pF
+   (+7.8 deg), Cc from 1.0 to 0.8 pF (+3 deg) and the nulling resistor from 5 to 30 squares
+   (+2 deg), for 64.2 deg on the schematic and 62.2 deg on the extracted front end at ff_hot. The
+   price is RfCf, 190 ns against 144 ns, so iin must now be settled about 1.0 us before the deciding
+   edge when the LED lights from dark (tia_step, schematic).
+
+Recovery from a dark LED
+   In the dark the TIA's output sits on the bottom rail with the loop open, because its offset is
+   negative. After a step to 0.667 uA the output waits about 250 ns, then overshoots by 12 %
+   (tia_step, schematic, tt). It is not mended: the settling rule of the datasheet, taken from the
+   dark, includes it.
+
 Layout
 ------
 
@@ -112,6 +132,31 @@ Schematic tail against its bias reference
    two. The extraction therefore carries a little more tail current than the schematic, and the
    drains sit about 40 mV higher (preamp_op at tt with W 1.5 loads: 0.760 V extracted, 0.719 V
    schematic, lowest drain). The extraction is what the rows judge.
+
+Front end against the rules
+   The first front end drawings met Magic's and KLayout's rules one at a time: implant boxes drawn
+   a run at a time left 0.02 um gaps (psdm spacing), so each row has one implant box; two rows'
+   stubs shared one met2 track at nearly the same x (overlapping via1), so they have their own
+   tracks; the load diode's stub rose through the upper row's tap and shorted vl to vdd; the vbt
+   array and the 50 um pair rows had columns more than 15 um from a tap (Magic's LU.3), so both
+   have taps in the middle; the via3 array of a 25.5 um MIM plate broke m4.3, so the array is sized
+   from the plate less 0.8 um; the iin line crossed Cf's plate edge twice on met4, and now passes
+   under the plate and enters once; and after the bias rows moved, a bias vss riser ran through
+   Cc's bottom plate and shorted amp_out to vss.
+
+Feedback resistor bars and LVS
+   Rf was first drawn as eight equal bars. Each joint adds a contact head of about 0.94 square, so
+   the bars' bodies were shortened to keep the total at 441.9 um, but LVS compares the merged
+   series length and found eight shortened bars 1.9 % short, outside its 1 %. Four bars of
+   109.585 um (0.8 % short by LVS's count, with the heads giving the drawn resistance) pass.
+
+Ladder ground through the preamps' return
+   The resistance extraction of the core (``make vss-drop``) found the ladder's bottom 8.6 mV above
+   the core's vss at 1.44 V, 0.165 step at transition 15, three to eight times the 1 to 3 mV
+   estimated, because the bottom bar returned through the far-end met3 strap that carries the
+   preamps' current. A first own return line still read 1.07 mV: the vss label sat one via3 from
+   the spine's foot, so the whole core's current crossed that via. With the label on met4 at the
+   foot the drop is 0.275 mV, and with the line 1 um wide 0.114 mV (0.0024 step).
 
 Benches and tools
 -----------------
@@ -203,6 +248,24 @@ vlnggen port width
    The wrapper's 81-bit output is carried as three 27-bit words, and the Makefile checks that the
    library exists and that the word order is the one the decks expect.
 
+TIA offset biased by its own ramp
+   tia_dc took the offset from a fit to a 20 nA/us photocurrent ramp. Its comment put the ramp's
+   lag at 3 pA; it is 20 nA/us times RfCf, 2.9 nA, or -0.41 mV at the output at tt, so every offset
+   recorded before was shifted by about -2.9 nA. The intercept now comes from two operating points,
+   at 0.67 and 1.34 uA.
+
+Schematic names in a bench on an extraction
+   tia_noise printed the feedback resistor's own noise by its schematic instance name, which does
+   not exist in the extracted front end and would void the run, so that figure was dropped. The
+   poly resistors' noise was shown on the schematic at the first landing. bias_start likewise can
+   no longer read the bias's own supply current inside the front end, which has one supply pin,
+   and prints the front end's (front_supply_ua).
+
+Resistance extraction and the solver
+   On the core's resistance extraction, ladder_taps had not found its operating point after
+   5 minutes with ngspice's default sparse solver. layout/core_rc.toml selects KLU and allows
+   60 minutes; the run takes about 25 s.
+
 Model bench
 -----------
 
@@ -227,6 +290,30 @@ Reading the trims on the edge
    cal_done rises 9.5 periods after reset release, so a deck that reads the trims 10 periods after
    release reads them on the edge. The model bench waits 12 periods before its trimmed staircase
    and 11 before its first ramp sample.
+
+Model decks on the old TIA ports
+   When the TIA gained its amp_out pin, the model's TIA block simulation stopped with "Too few
+   parameters for subcircuit type tia": the model's decks instantiated tia and bias directly. They
+   now instantiate frontend, as every deck of the detector's configuration must, so that they
+   simulate the extraction.
+
+Model's TIA on a one-cycle pulse from dark
+   With the LED dark between pulses and lit 400 ns before the deciding edge, the transistors come
+   off the bottom rail, overshoot and ring, and at 0.67 uA differed from the model's single time
+   constant by 1.1 to 2.0 local steps. Each LED pulse in the loop's run is now two clock periods
+   long and decided 1.4 us after it lights, past the 1.0 us that tia_step measures from dark; the
+   difference is then 0.008 to 0.071 step (row ``led_tia_decision``).
+
+Clipped pulses with a capacitor for a photodiode
+   At 200 uA the summing node, loaded only by a 10 pF capacitor, ran to -7.5 V and the TIA stayed
+   at the top rail for about 4 us. The TIA block simulation now uses a junction photodiode of
+   10 pF at zero bias, which clamps near -0.5 V; in range it gives the same figures.
+
+A slow TIA passed the LED loop
+   A model TIA ten times slower than any corner still read one pulse on ``led_loop``: from the
+   dark it only scales the code, and the one-code band absorbs that. Row ``led_range`` (starts at
+   codes 0 and 15 with the TIA clipped, and at the DAC's lower limit) reads 6 pulses for it against
+   4, and a test holds that.
 
 Logic and flow
 --------------
@@ -266,6 +353,14 @@ Parasitics after ``extract_parasitics``
 Reset input without an input delay
    ``check_setup`` reported ``rst_n`` as an input with no input delay. It has an input delay of 0,
    and a 50 ns maximum delay stands in for the recovery check.
+
+First code with cal_done
+   cal_done rose on the edge that decided the last trim bit, and the encoder loaded a code only
+   once cal_done was high, so code read 0 for one cycle with cal_done high. cal_done is now a
+   register of the end of calibration, and the encoder loads whenever calibration is off, so the
+   first real code comes on the edge where cal_done rises, 11 edges after release. The core's
+   ramp and recovery post scripts had read cal_done at the first sample, which is now one edge
+   early, and read it at the first decision instead.
 
 Planted faults
 --------------

@@ -175,3 +175,124 @@ R9 come from that reading.
        ``trim_range`` (9.6 mV at tt against 12).
      - faults ``bias_long_trim_reference`` (trim_range) and ``tia_narrow_output_load``
        (tia_swing)
+
+Review at the full landing
+--------------------------
+
+The whole specification stood at this landing. Its CI run was repeated on a clean clone, and the
+drawn core with the chain that simulates it, then the model, its bench, the logic, the flow, the
+LED loop and the datasheet were read for faults. The logic bench and small benches around the model
+and logic were run for that reading; no transistor bench was.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R10
+     - cal_done rose on the edge that decided the last trim bit, while the encoder loaded a code
+       only once cal_done was already high, so for one cycle cal_done was 1 and code 0. An LED
+       loop that trusts the code from cal_done would rescale by 16/4 and clip the TIA.
+     - high
+     - cal_done is a register of the end of calibration, one edge later, and the encoder loads
+       whenever calibration is off, so cal_done rises on the edge that brings the first real code.
+       Calibration now reads 11 edges from release to cal_done (at most 32).
+     - the logic bench and the reset test check code against the ones count of the previous
+       decision on every edge with cal_done high, from the first (both fail on the old logic)
+   * - R11
+     - The agreement's transistor samples sat at -0.15, -0.04, +0.04 and +0.15 step about each
+       model transition, so the figure read 0.04, 0.15 or about 0.8: a model 0.16 to 0.24 step off,
+       inside the row, failed it.
+     - high
+     - The samples sit at 0.04, 0.12 and 0.25 step either side, so a truth within the row reads at
+       most 0.25 and one outside reads more.
+     - tests of the agreement function on offsets of 0, 0.1, 0.2 and 0.3 step in both orders
+   * - R12
+     - The model was bisected at the ladder input with its TIA inverted out, and the transistor
+       reference had no TIA, so an error in the model's transresistance left the figure unchanged.
+     - high
+     - The agreement is taken in photocurrent: the model bisected in iin, the transistor reference
+       the extracted front end and core with the photodiode on a photocurrent staircase about the
+       model's transitions. Steps are still counted at the ladder input.
+     - row ``model_agreement``; a test that a 10 % transresistance error and a 3 mV offset in the
+       model move the figure over the row
+   * - R13
+     - The LED-loop row could not fail: from any code 1 to 14 one rescale lands within a code of
+       target by arithmetic, and a TIA ten times too slow still read 1 pulse.
+     - medium
+     - Starts at codes 0 and 15 with the TIA clipped (40 and 200 uA) and at the DAC's lower limit,
+       the LED dark between pulses, the model's TIA at the decision time held against the
+       transistors' step, and limits on the start-miss, train-miss and motion-step figures.
+     - own rows ``led_range``, ``led_start_miss``, ``led_train_miss``, ``led_motion_step`` and
+       ``led_tia_decision`` on the model_law bench; a test with a slow TIA fails ``led_range``
+   * - R14
+     - The datasheet gave the TIA offset in percent beside a transition error taken at the ladder
+       input, and no rule for how long iin must settle before the deciding edge.
+     - medium
+     - The datasheet gives the TIA offset in local steps at transition 1 in photocurrent, and the
+       settling time before the falling edge of clk that tia_step measures from the dark.
+     - tia_dc ``offset_steps`` and tia_step ``settle_before_edge_ns``, named in the datasheet
+   * - R15
+     - The ladder's bottom bar returned to vss at the core's far end through the met3 line that
+       carries the preamps' return current, invisible to a capacitance-only extraction.
+     - low
+     - The bottom bar has its own 1 um met4 line to the foot of the vss spine, where vss enters
+       the core and is labelled. On a resistance extraction the drop fell from 8.6 mV (0.165 step
+       at transition 15) to 0.11 mV (0.0024 step).
+     - ``make vss-drop`` (doc/ground_return.rst)
+   * - R16
+     - The 0.1 fF floor of the reduction kept one preamp-output to latch coupling of a slice and
+       grounded its mirror, a reduction artefact worth about 0.2 mV of offset.
+     - low
+     - Capacitors are summed by pair of nets first, and the floor is applied to a slice's mirrored
+       couplings together: a coupling stays when it or its mirror reaches 0.1 fF.
+     - tests of the reduction with a mirrored pair either side of the floor, in both orders
+
+Review of the plan beyond the specification
+-------------------------------------------
+
+The plans of the drawn front end and of the 5-bit logarithmic variant were read for faults in
+ordinary operation, at limits and mode changes, and against the budgets, by hand calculation with
+kit values. B5 belongs to the variant and is taken up with it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - B1
+     - Once the front end is simulated from its extraction, the circuit faults planted in tia.sp
+       and bias.sp change nothing simulated and go uncaught.
+     - high
+     - Each slip is planted in layout/frontend.py and the schematic together and rebuilt with
+       ``make layout``: the output load drawn 36 um wide, the trim reference drawn at 4 um.
+     - faults ``tia_narrow_output_load`` (tia_swing) and ``bias_long_trim_reference``
+       (trim_range, on the short model_law bench)
+   * - B2
+     - A deck that instantiates tia, tia_amp, tia_fb or bias keeps simulating their schematics
+       beside the extracted front end, and tia_loop could not break the loop inside the cell.
+     - high
+     - The front end brings out amp_out and tia_out as two pins, joined by a strap in the top.
+       Every deck of signoff/boaflash.toml and signoff/frontend.toml instantiates frontend or the
+       top; tia_loop breaks the loop between the two pins on the extraction.
+     - row ``tia_phase_margin_frontend`` (signoff/frontend.toml); the core's own benches keep the
+       bias schematic as a fixture, which signoff/core.toml allows
+   * - B3
+     - The ladder's bottom tied to the far-end vss strap; on the longer log5 core the drop would
+       move its upper transitions by 0.3 to 1.2 step.
+     - high
+     - The ladder's own return line of R15, in layout/core.py, which the log5 core will use too.
+     - ``make vss-drop`` on the 4-bit core; the log5 core's drop is taken when it is drawn
+   * - B4
+     - The vbt diode of 114 units cannot settle 31 slices' trim gates within the 20 us reset wait.
+     - medium
+     - The vbt leg carries 5 uA into 228 units of the same 22 nA, drawn in the front end.
+     - rows ``bias_settle`` and ``trim_bias_at_release``

@@ -163,25 +163,36 @@ instance, and the mismatch is drawn per instance.
 TIA offset as photocurrent
 --------------------------
 
-offset_na is the intercept of the TIA output against photocurrent between 0.67 and 1.34 uA,
-divided by the fitted slope, so it is already the photocurrent that the offset stands for. It
-takes both signs, as the intercept method intends, with a sigma of 9 to 11 nA. A photocurrent
-offset moves every transition by the same current, so it weighs most at the bottom of the range,
-where a local step is narrowest. Code 1 spans 1.44 V / (210 Rf) of photocurrent: 47.6 nA at
-144 kOhm, 42.3 nA at ss_cold's 162 kOhm and 54.4 nA at ff_hot's 126 kOhm.
+The comparator tables above are from the run described at the top, before the front end was drawn;
+the offset bench was not rerun with 20 samples since. The TIA's offset was, on the drawn front end
+with the wider and longer input pair (W 200, L 2) and mirror (W 20, L 4), with tia_dc alone:
 
-=======  ==============  ================  ========================  ===================
-corner   largest offset  share of 0.67 uA  share of code 1's width   at the ladder input
-=======  ==============  ================  ========================  ===================
-tt       17.1 nA         2.6 %             0.36 step                 2.5 mV
-ss_cold  -16.4 nA        2.5 %             0.39 step                 -2.7 mV
-ff_hot   22.2 nA         3.3 %             0.41 step                 2.8 mV
-=======  ==============  ================  ========================  ===================
+.. code-block:: sh
 
-The transition error of the specification is taken at the ladder input, so it does not see this
-offset. Referred to photocurrent, though, the TIA's largest offset is worth 0.36 to 0.41 of the
-first step, more than the 0.8 mV of comparator residual (0.12 step at transition 1). The
-datasheet must give the photocurrent offset beside the transition error.
+   signoff sim signoff/boaflash.toml tia_dc --samples 20 -j 2 --out build/signoff/mismatch_tia
+
+Every run simulates the reduced extraction of the front end with the extracted core as its load.
+offset_na is the intercept of the TIA output through two operating points at 0.67 and 1.34 uA,
+referred to photocurrent by the slope between them, so it is already the photocurrent that the
+offset stands for. A photocurrent offset moves every transition by the same current, so it weighs
+most at the bottom of the range, where a local step is narrowest: code 1 spans 6.86 mV at the
+ladder input, 47.6 nA of photocurrent at 144 kOhm. offset_steps divides the offset by that step at
+the corner's own transresistance (143.9, 160.0 and 127.0 kOhm).
+
+=======  ================  =====  ===========================  ==========================
+corner   offset_na range   sigma  largest offset_steps          own row
+=======  ================  =====  ===========================  ==========================
+tt       -8.7 to +3.6 nA   3.6    0.182 step                   at most 0.25 step, met
+ss_cold  -7.5 to +3.4 nA   3.2    0.176 step                   at most 0.25 step, met
+ff_hot   -10.5 to +3.5 nA  4.1    0.194 step                   at most 0.25 step, met
+=======  ================  =====  ===========================  ==========================
+
+The mean sits near -2.5 nA: the mirror's diode stands about 0.1 V off the output device's gate,
+a systematic offset of 0.25 to 0.4 mV at the output that the pair's size does not remove. The
+previous input pair (W 60, L 0.5, mirror W 40, L 0.5, schematic) gave -16.5 to +22.2 nA, 0.36 to
+0.41 step; that figure also carried a -2.9 nA lag of the ramp that tia_dc then used (design notes).
+The largest offset_steps of each corner is read from the runs' logs; the row itself (CI, three
+samples a corner) judges the same figure.
 
 CPU time
 --------

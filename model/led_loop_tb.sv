@@ -1,12 +1,14 @@
 // LED loop on the model: the LED DAC rescales its setting by (16 - code) / 4 once a pulse
 `timescale 1ns / 1ps
 
-// The loop aims at code 12, so the rescale is a shift by two. Each clock cycle is one LED
-// pulse: its photocurrent is set 100 ns after the rising edge (as the detector bench sets its
-// staircase), the comparators decide on the falling edge, and the code registered on the next
-// rising edge sets the following pulse. A pulse is on target when its settled ladder-input
-// voltage lies within one code of 12 by the law, so the TIA's lag after a correction shows up
-// only in the codes that the loop acts on.
+// The loop aims at code 12, so the rescale is a shift by two. An LED pulse lasts two clock
+// periods: the LED lights 100 ns after a rising edge, the comparators decide on the second
+// falling edge after it, the LED goes dark 100 ns later, and the code registered on the next
+// rising edge sets the following pulse. The TIA therefore starts every pulse from the dark and
+// has 1.4 us before the decision, past the time that the TIA needs from the dark (tia_step); the
+// decision in the middle of the pulse is not used. A pulse is on target when its settled
+// ladder-input voltage lies within one code of 12 by the law, so the TIA's lag shows up only in
+// the codes that the loop acts on.
 module led_loop_tb;
 
   localparam string BENCH         = "led_loop_tb";
@@ -14,9 +16,14 @@ module led_loop_tb;
   localparam int    DAC_MAX       = 4095;
   localparam int    DAC_START     = 1024;
   localparam int    STARTS        = 97;
+  // Starts out of range: the TIA clipped at code 15, and code 0 with the DAC at its lowest setting
+  localparam int    RANGE_STARTS  = 3;
+  localparam real   RANGE_UA [RANGE_STARTS] = '{40.0, 200.0, 0.2};
+  localparam int    RANGE_DAC [RANGE_STARTS] = '{DAC_START, DAC_START, 1};
   localparam int    START_PULSES  = 16;
   localparam real   TRAIN_SECONDS = 3.0;
-  localparam int    TRACE_EVERY   = 500;
+  localparam int    TRACE_EVERY   = 250;
+  localparam real   PULSE_PERIOD  = 2e-6;
 
   `include "bench.svh"
 
@@ -24,6 +31,7 @@ module led_loop_tb;
   int trace_file;
 
   int pulses_max;
+  int range_pulses_max;
   int start_miss;
   int train_miss;
   int step_pulses;
@@ -55,51 +63,69 @@ module led_loop_tb;
     #1ns previous_code = int'(code);
   endtask
 
-  // The pulse's photocurrent, 100 ns after the rising edge
-  task automatic light(real current);
+  // The pulse: lit 100 ns after the rising edge, dark 100 ns after its second falling edge, when
+  // only the ambient light is left
+  task automatic light(real current, real ambient = 0.0);
     #99ns iin = current;
+    @(posedge clk);
+    @(negedge clk) #100ns iin = ambient;
   endtask
 
-  // From a settled detector: each start in range held until the TIA has settled, then the loop
+  // One start: eight pulses at the start's photocurrent and DAC setting, then the loop. Returns
+  // the pulses until the photocurrent lies within one code of target, and keeps the worst miss
+  // after that.
+  task automatic start(real first, int first_setting, output int pulses);
+    real gain = first / real'(first_setting), current;
+    int  setting = first_setting, n;
+
+    repeat (8) begin
+      next_pulse(n);
+      light(first);
+    end
+    pulses = -1;
+    for (int k = 0; k < START_PULSES; k++) begin
+      next_pulse(n);
+      if (k > 0)
+        setting = rescale(setting, n);
+      current = gain * real'(setting);
+      light(current);
+      if (pulses < 0 && miss(current) <= 1)
+        pulses = k;
+      if (pulses >= 0 && miss(current) > start_miss)
+        start_miss = miss(current);
+    end
+    if (pulses < 0)
+      pulses = START_PULSES;
+    $fdisplay(out_file, "start %.4g uA pulses %0d", 1e6 * first, pulses);
+  endtask
+
   task automatic starts();
-    real gain, current, position;
-    int  setting, n, pulses;
+    real position;
+    int  pulses;
 
     pulses_max = 0;
+    range_pulses_max = 0;
     start_miss = 0;
-    for (int s = 0; s < STARTS; s++) begin
-      // midpoints of equal parts of the range in 1/V, by the model's own TIA
-      position = 1.0 + 14.0 * (real'(s) + 0.5) / real'(STARTS);
-      current = (position_v(position) - model.tia_voff) / model.tia_rt;
-      gain = current / real'(DAC_START);
-      setting = DAC_START;
-      repeat (8) begin
-        next_pulse(n);
-        light(current);
-      end
 
-      pulses = -1;
-      for (int k = 0; k < START_PULSES; k++) begin
-        next_pulse(n);
-        if (k > 0)
-          setting = rescale(setting, n);
-        current = gain * real'(setting);
-        light(current);
-        if (pulses < 0 && miss(current) <= 1)
-          pulses = k;
-        if (pulses >= 0 && miss(current) > start_miss)
-          start_miss = miss(current);
-      end
-      if (pulses < 0)
-        pulses = START_PULSES;
+    // In range: midpoints of equal parts of the range in 1/V, by the model's own TIA
+    for (int s = 0; s < STARTS; s++) begin
+      position = 1.0 + 14.0 * (real'(s) + 0.5) / real'(STARTS);
+      start((position_v(position) - model.tia_voff) / model.tia_rt, DAC_START, pulses);
       if (pulses > pulses_max)
         pulses_max = pulses;
-      $fdisplay(out_file, "start %.4g uA pulses %0d", 1e6 * gain * real'(DAC_START), pulses);
+    end
+
+    for (int s = 0; s < RANGE_STARTS; s++) begin
+      start(RANGE_UA[s] * 1e-6, RANGE_DAC[s], pulses);
+      if (pulses > range_pulses_max)
+        range_pulses_max = pulses;
     end
   endtask
 
   // Synthetic pulse train: PPG at 1 then 2 Hz, pulsatile part 2 % then 0.5 % (perfusion
   // step at 1 s), a 3:1 motion step at 2 s, and 0.3 uA of ambient light throughout
+  localparam real AMBIENT = 0.3e-6;
+
   function automatic real photocurrent(real t, int setting);
     real rate = t < 1.5 ? 1.0 : 2.0;
     real depth = t < 1.0 ? 0.02 : 0.005;
@@ -107,28 +133,28 @@ module led_loop_tb;
     real phase = 2.0 * 3.14159265358979 * rate * t;
     real ppg = 0.8 * $sin(phase) + 0.2 * $sin(2.0 * phase + 1.0);
     real gain = 2.0e-9 * (1.0 + depth * ppg) * motion;
-    return gain * real'(setting) + 0.3e-6;
+    return gain * real'(setting) + AMBIENT;
   endfunction
 
   task automatic train();
-    int  setting = DAC_START, n, total = int'(TRAIN_SECONDS / PERIOD);
+    int  setting = DAC_START, n, total = int'(TRAIN_SECONDS / PULSE_PERIOD);
     real t, current;
 
     train_miss = 0;
     step_pulses = -1;
     for (int k = 0; k < total; k++) begin
-      t = real'(k) * PERIOD;
+      t = real'(k) * PULSE_PERIOD;
       next_pulse(n);
       if (k > 0)
         setting = rescale(setting, n);
       current = photocurrent(t, setting);
-      light(current);
+      light(current, AMBIENT);
       if (t >= 2.0 && step_pulses < 0 && miss(current) <= 1)
-        step_pulses = k - int'(2.0 / PERIOD);
+        step_pulses = k - int'(2.0 / PULSE_PERIOD);
       // a step and the pulses that correct it are not misses
-      if (!(k < 2 || (t >= 2.0 && t < 2.0 + 3.0 * PERIOD)) && miss(current) > train_miss)
+      if (!(k < 2 || (t >= 2.0 && t < 2.0 + 3.0 * PULSE_PERIOD)) && miss(current) > train_miss)
         train_miss = miss(current);
-      if (k % TRACE_EVERY == 0 || (t >= 2.0 - 5.0 * PERIOD && t < 2.0 + 20.0 * PERIOD))
+      if (k % TRACE_EVERY == 0 || (t >= 2.0 - 5.0 * PULSE_PERIOD && t < 2.0 + 20.0 * PULSE_PERIOD))
         $fdisplay(trace_file, "%.7f,%.5g,%0d,%0d,%0d", t, current * 1e6, setting, n, law_code(current));
     end
   endtask
@@ -142,6 +168,7 @@ module led_loop_tb;
     starts();
     train();
     $fdisplay(out_file, "led_pulses_max %0d", pulses_max);
+    $fdisplay(out_file, "led_range_pulses_max %0d", range_pulses_max);
     $fdisplay(out_file, "led_start_miss_codes %0d", start_miss);
     $fdisplay(out_file, "led_train_miss_codes %0d", train_miss);
     $fdisplay(out_file, "led_motion_step_pulses %0d", step_pulses);

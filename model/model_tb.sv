@@ -1,4 +1,4 @@
-// The model's transitions under the real logic, by bisection at the ladder input
+// The model's transitions under the real logic, by bisection in photocurrent
 `timescale 1ns / 1ps
 
 module model_tb;
@@ -12,7 +12,8 @@ module model_tb;
   int  cal_cycles;
   real transition [1:15];
 
-  // "transition N VOLTS", "trim N CODE" and "cal_cycles N"
+  // "current N AMPS", "transition N VOLTS" (the model's ladder input there), "trim N CODE" and
+  // "cal_cycles N"
   int  out_file = open_file("out");
 
   // Law at the ladder input, with one more local step above transition 15
@@ -30,25 +31,30 @@ module model_tb;
     return n == 15 ? law_at(15) - law_at(14) : law_at(n + 1) - law_at(n);
   endfunction
 
-  // Code for a ladder-input voltage, once the TIA has settled
-  task automatic code_at(input real v, output int found);
-    iin = (v - model.tia_voff) / model.tia_rt;
+  // Code for a photocurrent, once the TIA has settled
+  task automatic code_at(input real current, output int found);
+    iin = current;
     repeat (hold_cycles) @(posedge clk);
     #1ns found = int'(code);
   endtask
 
+  // Photocurrent that the model's TIA turns into a ladder-input voltage
+  function automatic real current_for(real v);
+    return (v - model.tia_voff) / model.tia_rt;
+  endfunction
+
   task automatic bisect(int n);
-    real low = law(n - 1), high = law(n + 1), middle;
+    real low = current_for(law(n - 1)), high = current_for(law(n + 1)), middle;
     int  found;
 
     code_at(low, found);
     if (found >= n)
-      $fatal(1, "model_tb: transition %0d not bracketed, code %0d at %.6g V", n, found, low);
+      $fatal(1, "model_tb: transition %0d not bracketed, code %0d at %.6g A", n, found, low);
     code_at(high, found);
     if (found < n)
-      $fatal(1, "model_tb: transition %0d not bracketed, code %0d at %.6g V", n, found, high);
+      $fatal(1, "model_tb: transition %0d not bracketed, code %0d at %.6g A", n, found, high);
 
-    while (high - low > RESOLUTION * local_step(n)) begin
+    while (high - low > RESOLUTION * local_step(n) / model.tia_rt) begin
       middle = 0.5 * (low + high);
       code_at(middle, found);
       if (found >= n)
@@ -68,7 +74,9 @@ module model_tb;
       bisect(n);
 
     for (int n = 1; n <= 15; n++)
-      $fdisplay(out_file, "transition %0d %.9g", n, transition[n]);
+      $fdisplay(out_file, "current %0d %.9g", n, transition[n]);
+    for (int n = 1; n <= 15; n++)
+      $fdisplay(out_file, "transition %0d %.9g", n, model.tia_rt * transition[n] + model.tia_voff);
     for (int n = 1; n <= 15; n++)
       $fdisplay(out_file, "trim %0d %0d", n, trim[5 * (n - 1) +: 5]);
     $fdisplay(out_file, "cal_cycles %0d", cal_cycles);

@@ -2,8 +2,9 @@
 // in parallel while cal holds every comparator's inputs on the reference. Reset
 // leaves each trim at mid-scale (10000). After two settling cycles one bit a cycle is
 // decided from bit 4 down, kept when the comparator still reads 1 (threshold below
-// the reference). cal falls and cal_done rises on the eighth edge after reset
-// release, and the trims hold until the next reset.
+// the reference). cal falls on the eighth edge after reset release and cal_done
+// rises one edge later, together with the encoder's first code from a normal-mode
+// sample. The trims hold until the next reset.
 module boaflash_ctrl (
   input  logic        clk,
   input  logic        rst_n,
@@ -23,7 +24,7 @@ module boaflash_ctrl (
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n)
       cycle <= '0;
-    else if (!cal_done)
+    else if (cal)
       cycle <= cycle + 4'd1;
 
   // Bit under test
@@ -44,12 +45,16 @@ module boaflash_ctrl (
 
   // End of calibration
   always_ff @(posedge clk or negedge rst_n)
-    if (!rst_n) begin
-      cal      <= 1'b1;
+    if (!rst_n)
+      cal <= 1'b1;
+    else if (cycle == LAST_DECISION)
+      cal <= 1'b0;
+
+  // cal_done waits for the first decision taken with cal low, which the encoder loads on the same edge
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n)
       cal_done <= 1'b0;
-    end else if (cycle == LAST_DECISION) begin
-      cal      <= 1'b0;
-      cal_done <= 1'b1;
-    end
+    else
+      cal_done <= !cal;
 
 endmodule

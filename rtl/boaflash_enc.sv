@@ -2,7 +2,7 @@
 module boaflash_enc (
   input  logic        clk,
   input  logic        rst_n,
-  input  logic        cal_done,
+  input  logic        cal,
   input  logic [14:0] cmp,
   output logic [3:0]  code
 );
@@ -15,12 +15,13 @@ module boaflash_enc (
       ones = ones + {3'b000, cmp[n]};
   end
 
-  // Hold the code at 0 until cal_done, because the comparators read the reference during
-  // calibration and an LED loop would act on their count.
+  // Hold the code at 0 through calibration, because the comparators read the reference then
+  // and an LED loop would act on their count. The first decision taken with cal low loads on
+  // the edge where cal_done rises.
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n)
       code <= '0;
-    else if (cal_done)
+    else if (!cal)
       code <= ones;
 
 endmodule

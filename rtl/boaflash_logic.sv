@@ -33,7 +33,7 @@ module boaflash_logic (
   boaflash_enc enc (
     .clk,
     .rst_n (rst_sync_n),
-    .cal_done,
+    .cal,
     .cmp,
     .code
   );

@@ -34,10 +34,33 @@ def test_ideal_detector_takes_one_pulse_from_every_start(led_tb, tmp_path):
     assert status == 0
     assert figures["led_pulses_max"] == 1
     assert figures["led_train_miss_codes"] == 0
+    assert figures["led_start_miss_codes"] <= 1
     # starts span the range at 144 kOhm, 0.67 to 10 uA, and those already on target take none
-    currents = [current for current, _ in starts]
-    assert len(starts) == 97 and 0.66 < min(currents) < 0.7 and 9.0 < max(currents) < 10.0
-    assert {pulses for _, pulses in starts} == {0, 1}
+    in_range, out_of_range = starts[:97], starts[97:]
+    currents = [current for current, _ in in_range]
+    assert 0.66 < min(currents) < 0.7 and 9.0 < max(currents) < 10.0
+    assert {pulses for _, pulses in in_range} == {0, 1}
+    # out of range: the TIA clipped at 40 and 200 uA, and 0.2 uA with the DAC at its lowest setting
+    assert [current for current, _ in out_of_range] == [40, 200, 0.2]
+    assert [pulses for _, pulses in out_of_range] == [3, 3, 2]
+    assert figures["led_range_pulses_max"] == 3
+
+
+def edited(tmp_path, name, value):
+    lines = (CASES / "model_params_ideal.txt").read_text().splitlines()
+    path = tmp_path / "params.txt"
+    path.write_text("\n".join(f"{name} {value}" if line.startswith(name + " ") else line for line in lines) + "\n")
+    return path
+
+
+def test_a_tia_ten_times_slower_fails_the_loop(led_tb, tmp_path):
+    # With the LED dark between pulses the TIA has 1.4 us before each decision, so a time
+    # constant of 1.44 us reads every pulse at 62 % of its level. In range the loop settles about
+    # a code high and still lands within one code; from a clipped start it takes six pulses.
+    status, figures, starts = run(led_tb, edited(tmp_path, "tia_tau", "1.44e-06"), tmp_path)
+    assert status == 0
+    assert figures["led_range_pulses_max"] > 4
+    assert [pulses for _, pulses in starts[97:]] == [4, 6, 2]
 
 
 def test_missing_parameters_fail(led_tb, tmp_path):

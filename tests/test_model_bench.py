@@ -174,6 +174,7 @@ def test_untrimmed_prediction_is_mid_code_with_the_half_unit_cell():
 
 def test_transitions_file_is_read():
     run = model_bench.read_transitions(CASES / "model_transitions_law.txt")
+    assert run.currents == pytest.approx(law(np.arange(1, 16)) / 144e3, rel=1e-8)
     assert run.transitions == pytest.approx(law(np.arange(1, 16)), rel=1e-8)
     assert list(run.codes) == [16] * 15
     assert run.cal_cycles == 10
@@ -181,7 +182,7 @@ def test_transitions_file_is_read():
 
 @pytest.mark.parametrize("name, message", [
     ("model_transitions_short.txt", "no transition 15"),
-    ("model_transitions_garbled.txt", "line 7 is garbled"),
+    ("model_transitions_garbled.txt", "line 22 is garbled"),
     ("model_transitions_missing.txt", "can't be read"),
 ])
 def test_missing_or_garbled_transitions_fail(name, message):
@@ -189,89 +190,172 @@ def test_missing_or_garbled_transitions_fail(name, message):
         model_bench.read_transitions(CASES / name)
 
 
+@pytest.mark.parametrize("edit, message", [
+    (lambda lines: [line for line in lines if not line.startswith("current 4 ")], "no current 4"),
+    (lambda lines: lines + ["current 4 8.3e-07"], "line 47 is garbled"),
+    (lambda lines: [line.replace("current 9 ", "current 9 -") for line in lines], "line 9 is garbled"),
+])
+def test_missing_repeated_or_negative_currents_fail(tmp_path, edit, message):
+    lines = (CASES / "model_transitions_law.txt").read_text().splitlines()
+    (tmp_path / "t.txt").write_text("\n".join(edit(lines)) + "\n")
+    with pytest.raises(model_bench.BenchError, match=message):
+        model_bench.read_transitions(tmp_path / "t.txt")
+
+
 # Sample windows
 
+RT = 150e3
+TOP = 1.65 / RT
+
+
+def steps_i(rt=RT):
+    """Local steps of transitions 1 to 15 in photocurrent."""
+    return np.array([step(n) for n in range(1, 16)]) / rt
+
+
+def model_currents(rt=RT, voff=0.0):
+    """A model's transitions in photocurrent, on the law through its own TIA."""
+    return (law(np.arange(1, 16)) - voff) / rt
+
+
 @pytest.mark.parametrize("shift", [0.0, 0.1, -0.2])
-def test_windows_bracket_every_model_transition_closely(shift):
-    model = np.array([law(n) + shift * step(n) for n in range(1, 16)])
-    levels = model_bench.window_levels(model)
-    assert len(levels) == 61
+def test_windows_hold_three_samples_each_side_of_every_model_transition(shift):
+    model = model_currents() + shift * steps_i()
+    levels = model_bench.window_currents(model, RT, 2.0 / RT)
+    assert len(levels) == 90
     for n in range(1, 16):
-        offsets = (levels - model[n - 1]) / step(n)
-        assert np.sum((offsets < 0) & (offsets > -0.16)) >= 2
-        assert np.sum((offsets > 0) & (offsets < 0.16)) >= 2
-        # the neighbours' samples, and one below transition 1, hold the far sides
-        assert offsets.min() < -0.3
-        # above transition 15 the samples stop at the top of the range
-        assert offsets.max() > (0.03 if n == 15 else 0.3)
+        offsets = (levels - model[n - 1]) / steps_i()[n - 1]
+        for near in (0.04, 0.12, 0.25):
+            assert np.sum(np.isclose(offsets, near, atol=1e-9)) >= 1
+            assert np.sum(np.isclose(offsets, -near, atol=1e-9)) >= 1
 
 
-def test_each_near_sample_follows_one_on_the_other_side():
-    model = law(np.arange(1, 16))
-    levels = model_bench.window_levels(model)
+def test_each_inner_sample_follows_one_on_the_other_side():
+    model = model_currents()
+    levels = model_bench.window_currents(model, RT, TOP)
     for n in range(1, 16):
-        offsets = (levels - model[n - 1]) / step(n)
-        for k in np.flatnonzero(np.abs(offsets) < 0.05):
+        offsets = (levels - model[n - 1]) / steps_i()[n - 1]
+        for k in np.flatnonzero(np.abs(offsets) < 0.2):
             assert np.sign(offsets[k - 1]) == -np.sign(offsets[k])
 
 
 def test_no_sample_above_the_top():
-    levels = model_bench.window_levels(law(np.arange(1, 16)))
-    assert levels.max() == pytest.approx(1.44 / (1 - 1 / 16))
+    levels = model_bench.window_currents(model_currents(), RT, 1.5 / RT)
+    assert levels.max() == pytest.approx(1.5 / RT)
+    assert np.sum(levels == levels.max()) == 2
 
 
-# Agreement
-
-def ramp(model, truth):
-    """The window samples about the model, with codes from transitions at `truth`."""
-    vin = model_bench.window_levels(model)
-    code = np.searchsorted(np.asarray(truth), vin, side="right")
-    return vin, code
+def test_ramp_include_takes_the_photocurrents():
+    levels = model_bench.window_currents(model_currents(), RT, TOP)
+    text = model_bench.ramp_include(levels)
+    assert "nsamples=90" in text
+    assert f"iph iin 0 pwl(0 {levels[0]:.9g} " in text
 
 
-def test_perfect_model_reads_under_a_twentieth_of_a_step():
-    model = law(np.arange(1, 16))
-    found = model_bench.brackets(*ramp(model, model))
-    assert model_bench.agreement_steps(model, found) == pytest.approx(np.full(15, 0.04), rel=1e-6)
+# Agreement in photocurrent
+
+def ramp(model, truth, rt=RT):
+    """The window samples about the model, with codes from the transistors' transitions at `truth`."""
+    levels = model_bench.window_currents(model, rt, TOP)
+    code = np.searchsorted(np.asarray(truth), levels, side="right")
+    return levels, code
+
+
+def figures(model, truth, rt=RT):
+    return model_bench.agreement_steps(model, model_bench.brackets(*ramp(model, truth, rt)), rt)
+
+
+@pytest.mark.parametrize("offset, expected", [(0.0, 0.04), (0.1, 0.12), (0.2, 0.25), (-0.1, 0.12), (-0.2, 0.25)])
+def test_known_offsets_read_the_outer_end_of_their_bracket(offset, expected):
+    model = model_currents()
+    truth = model + offset * steps_i()
+    if offset > 0.12:
+        # no sample above transition 15 beyond the window's own
+        truth[14] = model[14]
+    found = figures(model, truth)
+    assert found[:14] == pytest.approx(np.full(14, expected), rel=1e-9)
+    assert np.all(found <= 0.25 + 1e-12)
 
 
 @pytest.mark.parametrize("sign", [1, -1])
-def test_bracket_a_twentieth_off_reads_that_plus_half_the_bracket(sign):
-    model = law(np.arange(1, 16))
-    found = np.array([[model[k] + (sign * 0.05 - 0.02) * step(k + 1), model[k] + (sign * 0.05 + 0.02) * step(k + 1)]
-                      for k in range(15)])
-    figures = model_bench.agreement_steps(model, found)
-    assert figures == pytest.approx(np.full(15, 0.07), rel=1e-9)
+def test_an_offset_of_three_tenths_reads_over_a_quarter(sign):
+    model = model_currents()
+    for n in (2, 8, 14):
+        truth = model.copy()
+        truth[n - 1] += sign * 0.3 * steps_i()[n - 1]
+        figure, worst = model_bench.worst(figures(model, truth))
+        assert worst == n
+        assert figure > 0.3
 
 
-@pytest.mark.parametrize("sign", [1, -1])
-def test_transistors_a_tenth_off_read_at_least_a_tenth(sign):
-    model = law(np.arange(1, 16))
-    truth = model + sign * 0.1 * np.array([step(n) for n in range(1, 16)])
-    figures = model_bench.agreement_steps(model, model_bench.brackets(*ramp(model, truth)))
-    assert np.all(figures >= 0.1)
-    # the bracket is 0.04 to 0.15 step, and 0.04 to the top of the range at transition 15
-    expected = np.full(15, 0.15)
-    expected[14] = (1.536 - 1.44) / 0.72 if sign > 0 else 0.15
-    assert figures == pytest.approx(expected, rel=1e-6)
-
-
-@pytest.mark.parametrize("first, second, n", [(0.03, 0.07, 9), (0.07, 0.03, 2)])
-def test_worst_is_the_larger_in_either_order(first, second, n):
-    model = law(np.arange(1, 16))
+@pytest.mark.parametrize("n, sign, message", [(15, 1, "at or above"), (1, -1, "below")])
+def test_transistors_three_tenths_beyond_the_end_transitions_are_not_bracketed(n, sign, message):
+    model = model_currents()
     truth = model.copy()
-    truth[1] += first * step(2)
-    truth[8] += second * step(9)
-    figures = model_bench.agreement_steps(model, model_bench.brackets(*ramp(model, truth)))
-    figure, worst = model_bench.worst(figures)
+    truth[n - 1] += sign * 0.3 * steps_i()[n - 1]
+    with pytest.raises(finder.FinderError, match=f"transition {n} has no sample {message}"):
+        model_bench.brackets(*ramp(model, truth))
+
+
+@pytest.mark.parametrize("first, second, n, expected", [
+    (0.1, 0.2, 9, 0.25), (0.2, 0.1, 3, 0.25), (0.0, 0.1, 9, 0.12), (0.1, 0.0, 3, 0.12),
+    (0.2, 0.3, 9, None), (0.3, 0.2, 3, None)])
+def test_worst_is_the_larger_in_either_order(first, second, n, expected):
+    model = model_currents()
+    truth = model.copy()
+    truth[2] += first * steps_i()[2]
+    truth[8] -= second * steps_i()[8]
+    figure, worst = model_bench.worst(figures(model, truth))
     assert worst == n
-    assert figure == pytest.approx(0.15, rel=1e-6)
+    if expected is None:
+        assert figure > 0.3
+    else:
+        assert figure == pytest.approx(expected, rel=1e-9)
+
+
+def test_a_tenth_off_in_the_models_transresistance_moves_the_figure():
+    # The transistors follow the law through 150 kOhm. The model's TIA reads 10 % high, so its
+    # transitions in photocurrent, and the samples about them, lie 10 % low; steps are counted
+    # through the model's own transresistance, as the bench does.
+    truth = model_currents()
+    assert model_bench.worst(figures(truth, truth))[0] == pytest.approx(0.04, rel=1e-9)
+    wrong_rt = 1.1 * RT
+    model = model_currents(rt=wrong_rt)
+    assert model_bench.worst(figures(model, truth, wrong_rt))[0] > 1.0
+
+
+def test_a_3_mv_offset_in_the_models_tia_moves_the_figure():
+    truth = model_currents()
+    model = model_currents(voff=3e-3)
+    figure, worst = model_bench.worst(figures(model, truth))
+    assert figure > 0.25
+    assert worst == 1
+
+
+@pytest.mark.parametrize("damage", [
+    lambda model, found: (model[:14], found),
+    lambda model, found: (model, found[:14]),
+    lambda model, found: (np.where(np.arange(15) == 6, np.nan, model), found),
+    lambda model, found: (model, np.where(np.arange(15)[:, None] == 3, np.nan, found)),
+], ids=["missing model transition", "missing bracket", "model not a number", "bracket not a number"])
+def test_missing_or_garbled_agreement_input_fails(damage):
+    model = model_currents()
+    found = model_bench.brackets(*ramp(model, model))
+    with pytest.raises(model_bench.BenchError):
+        model_bench.agreement_steps(*damage(model, found), RT)
+
+
+def test_agreement_refuses_a_transresistance_that_is_not_positive():
+    model = model_currents()
+    found = model_bench.brackets(*ramp(model, model))
+    with pytest.raises(model_bench.BenchError):
+        model_bench.agreement_steps(model, found, 0.0)
 
 
 def test_unbracketed_transition_fails():
-    model = law(np.arange(1, 16))
+    model = model_currents()
     truth = model.copy()
-    truth[14] = 1.6
+    truth[14] = 2.0 / RT
     with pytest.raises(finder.FinderError, match="transition 15 has no sample at or above"):
         model_bench.brackets(*ramp(model, truth))
 
@@ -281,6 +365,40 @@ def test_law_error_of_the_model():
     model[3] -= 0.3 * step(4)
     figure, n = model_bench.worst(model_bench.law_error_steps(model))
     assert (figure, n) == (pytest.approx(0.3), 4)
+
+
+# The model's TIA at the LED loop's decisions
+
+def test_model_tia_follows_one_time_constant_and_clips():
+    found = values()
+    changes = [(0.0, 0.0), (1e-6, 2e-6), (3e-6, 50e-6)]
+    edge = model_bench.STEP_EDGE / 2
+    times = [0.5e-6, 1e-6 + edge + 150e-9, 3e-6 + edge + 300e-9]
+    out = model_bench.model_tia(found, changes, times)
+    assert out[0] == pytest.approx(4e-3)
+    final = 144e3 * 2e-6 + 1e-3
+    assert out[1] == pytest.approx(final + (4e-3 - final) * np.exp(-1), rel=1e-9)
+    # the 50 uA level clips at 1.7 V and starts from the settled 2 uA level
+    assert out[2] == pytest.approx(1.7 + (final - 1.7) * np.exp(-2), rel=1e-6)
+
+
+def test_decision_errors_in_local_steps_of_the_models_code():
+    transistor = np.array([law(1) + 0.5 * step(1), law(12) + 0.3 * step(12), 0.01, 1.85])
+    model = np.array([law(1) + 0.3 * step(1), law(12) + 0.5 * step(12), 0.02, 1.95])
+    errors = model_bench.decision_error_steps(transistor, model)
+    assert errors[:2] == pytest.approx([0.2, 0.2], rel=1e-9)
+    # below transition 1 and above transition 15 the difference stops counting half a step out
+    assert errors[2:] == pytest.approx([0.0, 0.0], abs=1e-12)
+    assert model_bench.decision_error_steps(model, transistor) == pytest.approx(errors, rel=1e-12)
+
+
+def test_decisions_fall_1400_ns_after_each_pulse_lights_and_100_ns_before_it_goes_dark():
+    changes = model_bench.pulse_changes()
+    lit = np.array([time for time, _ in changes[1::2]])
+    dark = np.array([time for time, _ in changes[2::2]])
+    assert [level for _, level in changes[1::2]] == model_bench.PULSES
+    assert model_bench.decision_times() - lit == pytest.approx(np.full(len(lit), 1400e-9))
+    assert dark - model_bench.decision_times() == pytest.approx(np.full(len(lit), 100e-9))
 
 
 # Trim range and the LED loop's figures
@@ -300,16 +418,22 @@ def test_trim_range_takes_the_least_comparator_in_either_order():
 
 def test_led_figures_are_read(tmp_path):
     path = tmp_path / "led.txt"
-    path.write_text("start 0.7 uA pulses 1\nled_pulses_max 2\nled_start_miss_codes 1\n"
+    path.write_text("start 0.7 uA pulses 1\nled_pulses_max 2\nled_range_pulses_max 4\nled_start_miss_codes 1\n"
                     "led_train_miss_codes 0\nled_motion_step_pulses 3\n")
-    assert model_bench.read_led(path) == {"led_pulses_max": 2, "led_start_miss_codes": 1,
+    assert model_bench.read_led(path) == {"led_pulses_max": 2, "led_range_pulses_max": 4, "led_start_miss_codes": 1,
                                           "led_train_miss_codes": 0, "led_motion_step_pulses": 3}
 
 
+LED_TEXT = ("led_pulses_max 1\nled_range_pulses_max 3\nled_start_miss_codes 1\nled_train_miss_codes 0\n"
+            "led_motion_step_pulses 1\n")
+
+
 @pytest.mark.parametrize("text", [
-    "led_pulses_max 1\nled_start_miss_codes 1\nled_train_miss_codes 0\n",
-    "led_pulses_max 1\nled_pulses_max 1\nled_start_miss_codes 1\nled_train_miss_codes 0\nled_motion_step_pulses 1\n",
-    "led_pulses_max one\nled_start_miss_codes 1\nled_train_miss_codes 0\nled_motion_step_pulses 1\n",
+    LED_TEXT.replace("led_motion_step_pulses 1\n", ""),
+    LED_TEXT.replace("led_range_pulses_max 3\n", ""),
+    LED_TEXT + "led_pulses_max 1\n",
+    LED_TEXT.replace("led_pulses_max 1", "led_pulses_max one"),
+    LED_TEXT.replace("led_start_miss_codes 1", "led_start_miss_codes -1"),
     "",
 ])
 def test_led_figures_missing_or_garbled_fail(tmp_path, text):

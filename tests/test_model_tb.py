@@ -56,7 +56,7 @@ def test_ideal_file_gives_the_law(model_tb, tmp_path):
     for n in range(1, 16):
         assert abs(found[("transition", n)] - law(n)) < 1e-4 * local_step(n)
         assert found[("trim", n)] == IDEAL_TRIMS[n - 1]
-    assert found["cal_cycles"] == 10
+    assert found["cal_cycles"] == 11
 
 
 def test_known_shifts(model_tb, tmp_path):

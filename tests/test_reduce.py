@@ -115,3 +115,40 @@ def test_garbled_capacitor_fails():
 def test_missing_ground_port_fails():
     with pytest.raises(reduce.NetlistError, match="port vss"):
         reduce.reduce_netlist(source().replace("vdd vss\n", "vdd gnd\n", 1))
+
+
+MIRRORED = """* reduce test netlist with mirrored couplings, written by hand
+.subckt slice xs1_pp xs1_pn clkl vdd vss
+C0 xs1_xlat_ra xs1_pp 0.106e-15
+C1 xs1_xlat_rb xs1_pn 0.091e-15
+C2 clkl xs1_pp 0.04e-15
+C3 clkl xs1_pn 0.06e-15
+C4 xs1_xlat_sa xs1_pp 0.06e-15
+C5 xs1_pp xs1_xlat_sa 0.05e-15
+.ends
+"""
+
+
+@pytest.mark.parametrize("first, second", [(0.106e-15, 0.091e-15), (0.091e-15, 0.106e-15)])
+def test_mirrored_couplings_either_side_of_the_floor_both_kept(first, second):
+    text = MIRRORED.replace("0.106e-15", f"{first:g}").replace("0.091e-15", f"{second:g}")
+    capacitors = reduced(text)[3]
+    assert capacitors[("xs1_pp", "xs1_xlat_ra")] == pytest.approx(first)
+    assert capacitors[("xs1_pn", "xs1_xlat_rb")] == pytest.approx(second)
+
+
+def test_mirrored_couplings_both_under_the_floor_both_grounded():
+    capacitors = reduced(MIRRORED)[3]
+    assert ("clkl", "xs1_pp") not in capacitors
+    assert ("clkl", "xs1_pn") not in capacitors
+
+
+def test_couplings_summed_before_the_floor():
+    # 0.06 + 0.05 fF between the same nets reaches the floor together
+    assert reduced(MIRRORED)[3][("xs1_pp", "xs1_xlat_sa")] == pytest.approx(0.11e-15)
+
+
+def test_mirror_names():
+    assert reduce.mirror_net("xs12_xlat_nqb") == "xs12_xlat_nq"
+    assert reduce.mirror_net("xs3_inp") == "xs3_inn"
+    assert reduce.mirror_net("vbt") == "vbt"

@@ -5,7 +5,8 @@ module check_tb;
 
   localparam realtime HALF_PERIOD = 500ns;
   localparam int      SYNC_EDGES  = 2;
-  localparam int      DONE_EDGE   = SYNC_EDGES + 8;
+  localparam int      CAL_EDGE    = SYNC_EDGES + 8;
+  localparam int      DONE_EDGE   = CAL_EDGE + 1;
 
   bit          clk;
   logic        rst_n;
@@ -62,14 +63,17 @@ module check_tb;
     for (int edge_count = 1; edge_count <= DONE_EDGE + 4; edge_count++) begin
       previous = trim;
       @(posedge clk) #1ns;
-      if (cal !== (edge_count < DONE_EDGE) || cal_done !== (edge_count >= DONE_EDGE))
+      if (cal !== (edge_count < CAL_EDGE) || cal_done !== (edge_count >= DONE_EDGE))
         fail($sformatf("edge %0d after release: cal %b cal_done %b", edge_count, cal, cal_done));
-      if (edge_count <= DONE_EDGE && code !== 4'd0)
+      if (edge_count < DONE_EDGE && code !== 4'd0)
         fail($sformatf("edge %0d after release: code %0d before cal_done",
                        edge_count, code));
+      if (edge_count >= DONE_EDGE && code !== 4'($countones(cmp)))
+        fail($sformatf("edge %0d after release: code %0d with cal_done, comparators %b",
+                       edge_count, code, cmp));
       if (edge_count <= SYNC_EDGES + 3 && trim !== previous)
         fail($sformatf("edge %0d after release: trims moved before the first decision", edge_count));
-      if (edge_count > DONE_EDGE && trim !== previous)
+      if (edge_count > CAL_EDGE && trim !== previous)
         fail($sformatf("edge %0d after release: trims moved after calibration", edge_count));
     end
   endtask

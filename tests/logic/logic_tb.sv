@@ -107,6 +107,14 @@ module logic_tb;
     end
   endtask
 
+  // With cal_done high, code is the ones count of the decision before the edge; cmp holds that
+  // decision from the falling edge until the next one.
+  task automatic check_code_follows(string when);
+    for (int i = 0; i < CASES; i++)
+      if (cal_done[i] === 1'b1 && code[i] !== 4'($countones(cmp[i])))
+        fail(i, $sformatf("%s: code %0d with cal_done, comparators %b", when, code[i], cmp[i]));
+  endtask
+
   // Release reset between edges, then count edges to cal_done with code held at 0
   task automatic calibrate(string when);
     int edges = 0;
@@ -118,8 +126,12 @@ module logic_tb;
       @(posedge clk) #1ns;
       edges++;
       all_done = 1'b1;
+      check_code_follows(when);
       for (int i = 0; i < CASES; i++)
         if (cal_done[i] === 1'b1) begin
+          // The input is mid-range, so the first code is far from 0.
+          if (done_at[i] == 0 && code[i] === 4'd0)
+            fail(i, $sformatf("%s: code 0 on the edge where cal_done rose", when));
           if (done_at[i] == 0)
             done_at[i] = edges;
           if (cal[i] !== 1'b0)
@@ -138,13 +150,6 @@ module logic_tb;
         $display("%s, %s: done %0d edges after reset release", when, PARAMS[i], done_at[i]);
       trimmed[i] = trim[i];
     end
-
-    // The code follows the comparators from the next edge
-    @(posedge clk) #1ns;
-    for (int i = 0; i < CASES; i++)
-      if (code[i] !== 4'($countones(cmp[i])) || code[i] === 4'd0)
-        fail(i, $sformatf("%s: code %0d on the edge after cal_done, comparators %b",
-                          when, code[i], cmp[i]));
   endtask
 
   task automatic check_trims(string when);
@@ -180,12 +185,14 @@ module logic_tb;
       @(posedge clk) #1ns;
       if (k > first)
         check_codes(sampled);
+      check_code_follows("ramp");
       check_held("ramp");
       iin = ramp_volts(k) / TIA_RT;
       @(negedge clk) #1ns;
       sampled = tia_out;
     end
     @(posedge clk) #1ns check_codes(sampled);
+    check_code_follows("ramp");
   endtask
 
   initial begin

@@ -17,6 +17,8 @@ module reset_tb;
   logic [OUTPUTS-1:0] seen_unknown;
   bit                 running;
   integer             seed = 1;
+  int                 code_failures = 0;
+  int                 codes_checked = 0;
 
   boaflash_logic dut (.*);
 
@@ -38,6 +40,17 @@ module reset_tb;
         seen_unknown[i] = 1'b1;
         $display("%s unknown %s at %0t", name(i), when, $realtime);
       end
+  endtask
+
+  // With cal_done high, code is the ones count of the decision that cmp holds since the falling edge
+  task automatic check_code(string when);
+    if (cal_done === 1'b1) begin
+      codes_checked++;
+      if (code !== 4'($countones(cmp))) begin
+        code_failures++;
+        $display("code %b with cal_done, comparators %b, %s at %0t", code, cmp, when, $realtime);
+      end
+    end
   endtask
 
   // Clock, unknown until started
@@ -71,6 +84,7 @@ module reset_tb;
     #123ns rst_n = 1'b1;
     repeat (40) begin
       @(posedge clk) #10ns check("after release");
+      check_code("after release");
       @(negedge clk) #10ns check("after release");
     end
 
@@ -82,9 +96,18 @@ module reset_tb;
     repeat (3) @(posedge clk) #10ns check("in second reset");
     #321ns rst_n = 1'b1;
     @(negedge clk) cmp = 15'($random(seed));
-    repeat (20) @(posedge clk) #10ns check("after second release");
+    repeat (20) begin
+      @(posedge clk) #10ns check("after second release");
+      check_code("after second release");
+    end
 
     $display("reset_unknowns = %0d", $countones(seen_unknown));
+    // cal_done must have risen after each release, or the code was never checked
+    if (codes_checked < 40) begin
+      code_failures++;
+      $display("code checked on %0d edges only", codes_checked);
+    end
+    $display("reset_code_failures = %0d", code_failures);
     $finish(0);
   end
 

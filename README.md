@@ -34,8 +34,9 @@ The datasheet, with every row's figure and the main curves, is doc/datasheet.rst
 
 | block | file | what it is |
 |---|---|---|
-| tia | cells/tia.sp | Two-stage Miller op-amp, PMOS pair, weak-inversion PMOS load on the output, Rf 144 kOhm res_high_po, Cf 1 pF MIM |
-| bias | cells/bias.sp | Low-voltage cascode mirror from the 10 uA master current to the gate lines vbp, vbpc, vbn and vbt |
+| tia | cells/tia.sp | Two-stage Miller op-amp, PMOS pair (W 200, L 2) on an NMOS mirror (W 20, L 4), weak-inversion PMOS load on the output, Rf 144 kOhm res_high_po, Cf 1.3 pF MIM |
+| bias | cells/bias.sp | Low-voltage cascode mirror from the 10 uA master current to the gate lines vbp, vbpc, vbn and vbt; the vbt leg carries 5 uA into 228 trim units, enough for 31 slices |
+| frontend | cells/frontend.sp | One tia and one bias, the unit that is drawn; the op-amp's output (amp_out) and the feedback network's end (tia_out) are separate pins |
 | ladder | cells/ladder.sp | Sixteen 20 kOhm res_high_po segments |
 | preamp | cells/preamp.sp | PMOS pair with cascoded 5 uA tail, NMOS diode loads with bleeders |
 | trimdac | cells/trimdac.sp | Five binary-weighted PMOS cells of 22 nA units and the half-unit cell, steered into the preamp loads |
@@ -43,11 +44,12 @@ The datasheet, with every row's figure and the main curves, is doc/datasheet.rst
 | slice | cells/slice.sp | One comparator: input switch, preamp, trim DAC, latch |
 | core | cells/core.sp | Ladder, 15 slices between two dummies, clock driver |
 | core layout | layout/core.py | klayout.db script that draws the core: one slice placed 17 times at a 26.4 um pitch, the ladder as 18 bars in the lanes between slices, straps on met3 |
-| top | cells/boaflash.sp | TIA, bias and core |
-| logic | rtl/*.sv | boaflash_ctrl (15 parallel searches), boaflash_enc (ones count, registered, 0 until cal_done), boaflash_logic |
+| front end layout | layout/frontend.py | klayout.db script that draws the front end; layout/draw.py holds the drawing primitives that both scripts use |
+| top | cells/boaflash.sp | front end and core, amp_out strapped to tia_out |
+| logic | rtl/*.sv | boaflash_ctrl (15 parallel searches), boaflash_enc (ones count, registered, 0 until cal_done, which rises with the first code), boaflash_logic |
 | model | model/boaflash_model.sv | Real-number model of the TIA, ladder and comparators with the top's ports, parameters read from a file that the model bench writes from block simulations |
-| model benches | model/model_tb.sv, model/led_loop_tb.sv | The model's transitions by bisection under the real logic; the LED loop on synthetic pulse trains |
-| model bench | boaflash/model_bench.py, benches/model_*.sp | Block simulations on transistors, the parameter file, the model's run and the extracted core's ramp about its transitions |
+| model testbenches | model/model_tb.sv, model/led_loop_tb.sv | The model's transitions by bisection under the real logic; the LED loop on synthetic pulse trains |
+| model and model_law benches | boaflash/model_bench.py, benches/model_*.sp | Block simulations on transistors and the parameter file; model_law runs the model's law, trim range and LED loop, model the extracted front end and core on a photocurrent staircase about the model's transitions |
 | logic bench | tests/logic/logic_tb.sv | Self-checking bench of the logic around the model |
 | flow | flow/ | config.mk, constraint.sdc and run.py for the stock OpenROAD flow on sky130hd, timed at its slow and fast corners |
 
@@ -66,15 +68,38 @@ the two output capacitors over it, the preamp inside a p-tap guard ring (the inp
 of 4 + 4 fingers, mirrored between rows, with shorted dummy fingers at the ends), and the latch row.
 The ladder's bars stand in the 2.4 um lanes at the slice boundaries, joined in a serpentine so that
 tap n lies across slice n. The shared lines run on met3 over the live slices only, and the dummy
-slices are tied locally as core.sp ties them. `make layout` writes build/layout/core.gds; GDS is
-never committed, and `layout/core_png.py` makes the picture.
+slices are tied locally as core.sp ties them. The ladder's bottom bar returns to vss on its own
+1 um met4 line to the foot of the vss spine, where vss enters the core, so the preamps' return
+current does not lift it (doc/ground_return.rst).
 
-Every bench that holds the core simulates its extraction (Magic, capacitance only, through
-`signoff extract`), reduced by `boaflash.reduce`: parallel fingers merged into one device with nf,
-shorted dummies dropped, and couplings under 0.1 fF moved to ground on both sides. That leaves
-1,264 of 2,077 MOSFETs and 3,009 of 6,442 capacitors (8.7 pF of wiring in all), and halves the
-CPU time of the extraction as Magic writes it. The TIA and the bias are not drawn yet and stay
-schematics.
+![front end layout](doc/frontend_layout.png)
+
+The front end is 209.5 um by 129.3 um (27,100 um2). The feedback network and the summing node sit
+at the left edge: Rf as four equal res_high_po bars with a dummy bar each side, and Cf as a MIM
+with its bottom plate on tia_out. The summing node runs about 85 um on met4 under Cf to the input
+pair, away from the output stage and from the core's clock. The op-amp fills the middle: the input
+pair as two rows of ten fingers a side in ABBA order with the rows swapped, so both devices share
+one centroid, with dummy fingers at the ends and beside a mid-row well tap; the mirror load as two
+rows in AB and BA order with dummies; then the output stage, with Cc as a MIM whose bottom plate is
+on amp_out. The op-amp's non-inverting input returns to vss on its own line from the corner where
+vss enters. The bias and the vbt diode (228 fingers of the core's 2 um by 10 um trim unit, in two
+groups with taps between them) take the right half, and the bias lines, amp_out, tia_out and the
+supplies leave on the right edge, which faces the core. Every port is labelled on met4, iin on the
+left edge.
+
+`make layout` writes build/layout/core.gds and build/layout/frontend.gds; GDS is never committed,
+and `layout/layout_png.py` makes the pictures. The drawing primitives (cuts, MOSFET rows, tap
+strips, resistor bars, MIM) are in layout/draw.py, which both scripts import.
+
+Every bench simulates the two extractions (Magic, capacitance only, through `signoff extract`),
+reduced by `boaflash.reduce`: parallel fingers merged into one device with nf, shorted dummies
+dropped, capacitors summed by pair of nets, and couplings under 0.1 fF moved to ground on both
+sides unless their mirror in the slice reaches 0.1 fF. That leaves 1,264 of the core's 2,077
+MOSFETs and 3,227 of its 6,442 capacitors (8.9 pF of wiring), and 24 of the front end's 375
+MOSFETs and 85 of its 103 capacitors (2.0 pF), and it halves the CPU time of both extractions as
+Magic writes them. The core's own benches (core_ramp, recovery and ladder_taps in
+signoff/core.toml) keep the bias schematic beside the extracted core as a fixture, because the
+core is the only cell of that configuration.
 
 ## Results
 
@@ -168,12 +193,13 @@ Each command installs what it uses first.
 
 | command | what it does |
 |---|---|
-| `bash .ci/run` | the tests: pytest, the logic's own bench, then `signoff run` whole on signoff/core.toml and signoff/boaflash.toml (`make test`) |
+| `bash .ci/run` | the tests: pytest, the logic's own bench, then `signoff run` whole on signoff/core.toml, signoff/frontend.toml and signoff/boaflash.toml (`make test`) |
 | `bash .ci/run detector` | the main job: the detector at tt, printing the 15 transitions against the law and every sample's code |
-| `make layout` | the core's GDS and the reduced extraction that the benches simulate |
+| `make layout` | the core's and the front end's GDS and the reduced extractions that the benches simulate |
+| `make vss-drop` | outside CI: the ladder's ground drop on a resistance extraction of the core (doc/ground_return.rst) |
 | `make crossings` | outside CI: each block's short benches at the crossings of the specification's ranges (doc/crossings.rst) |
 | `make mismatch` | outside CI: the offset bench and tia_dc with 20 fixed-seed mismatch samples a corner (doc/mismatch.rst) |
-| `make model` | the model bench at the three corners, printing every table |
+| `make model` | the model and model_law benches at the three corners, printing every table |
 | `make led-loop` | the LED loop on the model, from the parameters of the model bench's run at tt (LED_PARAMS) |
 | `make model-sweeps` | outside CI: full linearity on the model over 20 mismatch draws a corner (doc/model_sweeps.rst) |
 | `make flow` | the logic through the stock OpenROAD flow, with its slacks and route violations |
