@@ -98,8 +98,30 @@ run, so it runs only at the four crossings most likely to move a threshold: ss_h
 fs_hot. Note that ``tia_swing`` is defined at 1.7 V, so tia_dc runs at 1.7 V at every crossing, and
 once more at the crossing's own supply for ``tia_offset_nominal``.
 
-Results
--------
+Results with the drawn front end
+--------------------------------
+
+``make crossings JOBS=6`` was run again once the TIA and the bias were drawn as the front end, with
+the TIA's larger input pair and mirror, Cf of 1.3 pF and Cc of 0.8 pF. Every run simulates the
+reduced extractions of the front end and the core, nominal, with the commands given above; the
+eight crossings' short benches took about 12 minutes of wall time on six cores. The table is the
+target's own (``boaflash.values corners``).
+
+.. code-block:: text
+
+{table}
+
+Every row of the specification and every own row holds at every crossing but one: the front
+end's own phase-margin reserve, ``tia_phase_margin_reserve`` (at least 60 deg), reads 59.1 deg at
+ss_hot at 10 uA, where the loop gain at 1 kHz is down to 42 dB (77 dB at the other crossings)
+because the output sits at 1.66 V on a 1.7 V supply and the output load leaves saturation, as the
+section below describes for the previous TIA. The locked 50-degree row holds there with 9 degrees
+to spare, and the three CI corners read 62.2 deg or more. It stands in signoff/pending until the
+output stage is mended. The lowest preamp headroom is 178 mV at fs and fs_hot (at least 150), and
+vbt settles within 6.1 us at every crossing.
+
+Results before the front end was drawn
+--------------------------------------
 
 Every figure below is nominal and comes from ``make crossings JOBS=3`` on the design as it lands:
 the TIA and the bias are schematics, and the core is its extraction (reduced by boaflash.reduce),

@@ -43,7 +43,8 @@ trims, cal and the comparator outputs run between them and are not pins of the w
      - asynchronous assert, synchronous release; every release starts a calibration
    * - code[3:0]
      - out
-     - number of comparators high, one cycle after the sample; 0 until cal_done
+     - number of comparators high, one cycle after the sample; 0 until cal_done, which rises with
+       the first code
    * - cal_done
      - out
      - high once calibration has ended, until the next reset
@@ -57,19 +58,30 @@ trims, cal and the comparator outputs run between them and are not pins of the w
 Operation
 ---------
 
-Reset must stay asserted for at least 20 us after the supply and the master current are valid,
-because the trim bias line takes up to 14.0 us to settle (bias_settle, ss_cold). After release,
-calibration takes 10 clock cycles: two to settle with every comparator's inputs on the reference,
-one cycle a trim bit from the most significant down, and one to return the inputs to the ladder.
-``code`` holds 0 until ``cal_done`` rises and follows the comparators from the next edge, one cycle
-after each sample. A reset at any time, mid-run included, starts a new calibration.
+Reset must stay asserted for at least 20 us after the supply and the master current are valid, the
+design's minimum wait; the trim bias line settles within 6.1 us (bias_settle, ss_cold, extracted
+front end, in the CI run recorded in the README). After release, calibration takes 10 clock cycles:
+two to settle with every comparator's inputs on the reference, one cycle a trim bit from the most
+significant down, and one to return the inputs to the ladder. ``cal_done`` rises on the 11th edge
+after release, the edge that brings the first code of a normal sample, and ``code`` then follows the
+comparators one cycle after each sample. Whenever ``cal_done`` is high, ``code`` is a real sample's.
+A reset at any time, mid-run included, starts a new calibration.
+
+The comparators decide on the falling edge of clk, so the photocurrent must be settled before it.
+From a dark LED (the TIA's output on the bottom rail) the output comes within a quarter of a local
+step of its final value 1.01 us after the photocurrent steps to transition 1's level at tt and
+ss_cold (0.91 us at ff_hot), and within 0.47 us at transition 15's (tia_step, extracted front end
+with the extracted core as its load, in the CI run recorded in the README). An LED pulse must
+therefore be lit at least 1.1 us before the deciding edge; within the range, from one level to the
+next, the TIA settles far faster.
 
 Transfer
 --------
 
 The law is held at the ladder input, so the photocurrent span moves with the TIA's transresistance,
 which follows the res_high_po corner. The transresistance below is the slope between 1 and 8 uA of
-the TIA schematic, from the model bench's block simulations in the CI run recorded in the README.
+the extracted front end, and the photocurrents include its output offset, from the model_law
+bench's block simulations in the CI run recorded in the README.
 
 .. list-table::
    :header-rows: 1
@@ -80,25 +92,25 @@ the TIA schematic, from the model bench's block simulations in the CI run record
      - photocurrent at transition 15 (uA)
      - TIA time constant (ns)
    * - tt (1.8 V, 27 C)
-     - 143.8
-     - 0.665
+     - 143.9
+     - 0.669
      - 10.01
-     - 187
+     - 214
    * - ss_cold (1.7 V, 0 C)
      - 159.9
-     - 0.599
+     - 0.602
      - 9.00
-     - 216
+     - 256
    * - ff_hot (1.9 V, 70 C)
-     - 126.9
-     - 0.752
+     - 127.0
+     - 0.759
      - 11.34
-     - 162
+     - 183
 
 .. image:: transfer.png
 
-The code against the ladder input in the detector runs of the README's CI run (TIA and bias
-schematic, core extracted), one sample a clock, eight samples a code, with the law in grey.
+The code against the ladder input in the detector runs of the README's CI run (front end and core
+extracted), one sample a clock, eight samples a code, with the law in grey.
 
 .. image:: transition_error.png
 
@@ -109,10 +121,10 @@ samples at each corner. The locked limit is 0.5 step and the stretch goal 0.25.
 Results
 -------
 
-Every row of signoff/boaflash.toml and signoff/core.toml, all from the CI run recorded in the
-README (TIA and bias schematics, core extracted; the model with its parameters from block
-simulations of the same netlists; the logic through its benches and the stock OpenROAD flow).
-Worst over the corners, and over the mismatch samples where the row has them.
+Every row of signoff/boaflash.toml, signoff/frontend.toml and signoff/core.toml, all from the CI
+run recorded in the README (front end and core extracted; the model with its parameters from
+block simulations of the same netlists; the logic through its benches and the stock OpenROAD
+flow). Worst over the corners, and over the mismatch samples where the row has them.
 
 .. list-table::
    :header-rows: 1
@@ -125,89 +137,129 @@ Worst over the corners, and over the mismatch samples where the row has them.
      - netlist
    * - function_typical, function
      - at most 1 code
-     - 0
-     - every corner
-     - TIA and bias schematic, core extracted
+     - 1
+     - tt
+     - front end and core extracted
    * - transition_error (mismatch)
      - at most 0.5 step
-     - 0.183
-     - ff_hot sample 2
-     - TIA and bias schematic, core extracted
+     - 0.179
+     - tt sample 2
+     - front end and core extracted
    * - transition_error_stretch
      - at most 0.25 step
-     - 0.183
-     - ff_hot sample 2
-     - TIA and bias schematic, core extracted
+     - 0.179
+     - tt sample 2
+     - front end and core extracted
    * - transition_error_core
      - at most 0.5 step
-     - 0.133
-     - every corner
+     - 0.174
+     - ff_hot
      - core extracted alone
    * - residual_offset (mismatch)
      - at most 2 mV
      - 0.7
-     - ff_hot
-     - bias schematic, core extracted
+     - ff_hot sample 1
+     - front end and core extracted
    * - untrimmed_offset (mismatch, reported)
      - none
-     - 5.0 mV
+     - 5.0 to 7.0 mV
      - every corner
-     - bias schematic, core extracted
+     - front end and core extracted
    * - calibration_cycles
      - at most 32
-     - 10
+     - 11
      - every corner
      - transistors with the logic
    * - power
      - at most 0.9 mW
-     - 0.328 mW
+     - 0.332 mW
      - tt
-     - TIA and bias schematic, core extracted
-   * - tia_phase_margin
+     - front end and core extracted
+   * - tia_phase_margin, tia_phase_margin_frontend
      - at least 50 deg
-     - 56.7
+     - 62.2
      - ff_hot
-     - schematic
+     - front end extracted, core extracted as load
+   * - tia_phase_margin_reserve
+     - at least 60 deg
+     - 62.2
+     - ff_hot
+     - front end extracted, core extracted as load
    * - tia_settling
      - at most 3 mV
-     - 0.002
-     - ff_hot
-     - schematic
+     - 0.066
+     - ss_cold
+     - front end extracted, core extracted as load
    * - tia_swing (at 1.7 V)
      - at least 1.55 V
-     - 1.677
+     - 1.678
      - ff_hot
-     - schematic
+     - front end extracted
+   * - tia_swing_reserve (at the corner's supply)
+     - at least 1.60 V
+     - 1.683
+     - ss_cold (1.7 V)
+     - front end extracted
    * - tia_offset (mismatch, reported)
      - none
-     - 13.9 nA
+     - -5.7 to +1.4 nA
+     - every corner
+     - front end extracted
+   * - tia_offset_steps (mismatch)
+     - at most 0.25 step
+     - 0.105
      - ff_hot sample 1
-     - schematic
+     - front end extracted
    * - tia_noise (stretch)
      - at most 0.5 mV rms
-     - 0.195
+     - 0.147
      - ff_hot
-     - schematic, estimated from .noise
+     - front end extracted, estimated from .noise
    * - model_agreement
      - at most 0.25 step
-     - 0.0415
-     - ff_hot
-     - model against the extracted core
+     - 0.04
+     - every corner
+     - model against the extracted front end and core
    * - model_transition_error
      - at most 0.5 step
-     - 0.0078
+     - 0.07
      - every corner
      - model
    * - trim_range
      - at least 12 mV
-     - 14.6
+     - 14.7
      - ss_cold
-     - model, from the extracted core
+     - model, from the extracted front end and core
    * - led_loop
      - at most 1 pulse
      - 1
      - every corner
      - model
+   * - led_range
+     - at most 4 pulses
+     - 3
+     - every corner
+     - model
+   * - led_start_miss
+     - at most 1 code
+     - 1
+     - every corner
+     - model
+   * - led_train_miss
+     - at most 1 code
+     - 1
+     - ff_hot
+     - model
+   * - led_motion_step
+     - at most 2 pulses
+     - 1
+     - every corner
+     - model
+   * - led_tia_decision
+     - at most 0.25 step
+     - 0.084
+     - ss_cold
+     - model against the extracted front end
    * - logic_bench
      - 0 failures
      - 0
@@ -220,12 +272,12 @@ Worst over the corners, and over the mismatch samples where the row has them.
      - RTL, Icarus
    * - flow_setup
      - at least 0 ns
-     - 46.67
+     - 46.33
      - slow (ss, 100 C, 1.60 V)
      - routed, 5 % derate
    * - flow_hold
      - at least 0 ns
-     - 0.196
+     - 0.191
      - fast (ff, -40 C, 1.95 V)
      - routed, 5 % derate
    * - flow_violations
@@ -245,33 +297,33 @@ Worst over the corners, and over the mismatch samples where the row has them.
      - core extracted alone
    * - trim_sign_low, trim_sign_high
      - 7 to 13 codes
-     - 8 to 10
-     - ff_hot, tt
-     - bias schematic, core extracted
+     - 9 to 11
+     - tt, ss_cold
+     - front end and core extracted
    * - preamp_saturation
      - at least 150 mV
-     - 259
+     - 260
      - ff_hot
-     - core extracted
+     - front end and core extracted
    * - preamp_saturation_slow_hot
      - at least 150 mV
-     - 239
+     - 238
      - ss, 1.7 V, 70 C
-     - core extracted
+     - front end and core extracted
    * - bias_settle
      - at most 20 us
-     - 14.0
+     - 6.1
      - ss_cold
-     - bias schematic, core extracted as load
+     - front end extracted, core extracted as load
    * - trim_bias_at_release
      - at most 0.1 mV
-     - 0.017
+     - 0.0085
      - ff_hot
-     - TIA and bias schematic, core extracted
+     - front end and core extracted
    * - trim_bias_at_release_core
      - at most 0.1 mV
-     - 5.3e-4
-     - ss_cold
+     - 8.3e-5
+     - ff_hot
      - core extracted, bias schematic
 
 Model
@@ -279,28 +331,36 @@ Model
 
 model/boaflash_model.sv is a real-number model of the TIA, ladder and comparators with the top's
 ports, so the same logic drives it. Its parameters come from block simulations on transistors at
-each corner (the model bench), and its transitions, found by bisection under the real logic, lie
-within 0.042 step of the extracted core's at every corner (model_agreement). Over 20 mismatch
-draws a corner (``make model-sweeps``, model with parameters from block simulations), the worst
-transition error at 64 samples a code was 0.095 step, the mean of the draws' worst 0.065 to 0.073
-step, and no draw came near the 0.5 step limit (doc/model_sweeps.rst).
+each corner, and its transitions are found by bisection in photocurrent under the real logic. The
+extracted front end and core are then run on a photocurrent staircase with samples 0.04, 0.12 and
+0.25 local step either side of each model transition, so the model's TIA is compared as well as its
+ladder and comparators. The model lies within 0.04 step of the transistors at every corner
+(model_agreement in the CI run recorded in the README, the figure that a model within 0.04 step of
+the truth reads). Over 20 mismatch draws a corner (``make model-sweeps``, model with parameters from
+block simulations of the previous schematic TIA), the worst transition error at 64 samples a code
+was 0.095 step, the mean of the draws' worst 0.065 to 0.073 step, and no draw came near the 0.5 step
+limit (doc/model_sweeps.rst).
 
 TIA offset
 ----------
 
 The TIA's offset is not trimmed. It moves every transition by the same photocurrent, so it is
-given as photocurrent: the intercept of the output against photocurrent between 0.67 and 1.34 uA,
-divided by the slope. Over 20 mismatch samples a corner (``make mismatch``, TIA schematic) it lies
-between -16.5 and +22.2 nA, 2.5 to 3.3 % of the photocurrent at transition 1. CI's three samples a
-corner gave at most 13.9 nA.
+given as photocurrent and in local steps at transition 1, where a step is narrowest (6.86 mV at the
+ladder input, 47.6 nA of photocurrent at 144 kOhm). The offset is the intercept of the output
+through two operating points at 0.67 and 1.34 uA, divided by the slope between them. Over 20
+mismatch samples a corner (tia_dc on the extracted front end, doc/mismatch.rst) it lies between
+-10.5 and +3.6 nA, at most 0.18, 0.18 and 0.19 local step at tt, ss_cold and ff_hot. The
+transition error of the Results table is taken at the ladder input and does not include it, so in
+photocurrent transition 1 can sit up to about 0.19 + 0.18 step off the law.
 
 Power
 -----
 
-0.328 mW at tt, 1.8 V, 27 C and 1 MS/s over the detector's photocurrent ramp, the 10 uA master
-current included (TIA and bias schematic, core extracted). The logic is simulated in d_cosim and
-draws nothing in ngspice. The stock flow's own power report of the routed logic, with its default
-switching activity, gives 11.2 to 11.3 uW at its slow and fast corners.
+0.332 mW at tt, 1.8 V, 27 C and 1 MS/s over the detector's photocurrent ramp, the 10 uA master
+current included (front end and core extracted, the detector at tt in the CI run recorded in the
+README). The logic is simulated in d_cosim and draws nothing in ngspice. The stock flow's own power
+report of the routed logic, with its default switching activity, gives 11.2 to 11.3 uW at its slow
+and fast corners.
 
 TIA
 ---
@@ -309,24 +369,28 @@ TIA
 
 The TIA output after a 0.67 to 10 uA photocurrent step with a 20 ns edge (tia_step), and its loop
 gain with the photodiode, ladder and core as load at 0.67 and 10 uA (tia_loop, Middlebrook's
-double injection), at each corner, TIA and bias schematic with the extracted core, from the CI run
-recorded in the README. Loop crossover
-is 2.0 to 2.3 MHz with 56.7 to 69.6 deg of phase margin.
+double injection between amp_out and tia_out), at each corner, front end and core extracted, from
+the CI run recorded in the README. Loop crossover is 2.4 to 3.2 MHz with 62.2 to 76.8 deg of phase
+margin.
 
 LED loop
 --------
 
-The LED DAC aims at code 12 and sets the next pulse to its setting times (16 - code)/4. From any
-start in range, held until the detector has settled, one pulse brings the photocurrent within one
-code of target at every corner (led_loop, the model with each corner's block simulations).
+The LED DAC aims at code 12 and sets the next pulse to its setting times (16 - code)/4. The LED is
+dark between pulses; each pulse lasts two clock periods and is decided 1.4 us after it lights, past
+the TIA's settling from the dark. From any start in range one pulse brings the photocurrent within
+one code of target at every corner (led_loop), and from starts out of range (40 and 200 uA with the
+TIA clipped, 0.2 uA with the DAC at its lowest setting) at most three pulses do (led_range). The
+model's TIA at those decisions is within 0.084 step of the extracted front end's (led_tia_decision).
+All are model runs with each corner's block simulations, from the CI run recorded in the README.
 
 .. image:: led_loop.png
 
 A synthetic pulse train on the model at tt (``make led-loop`` on the parameters that the CI run's
-model bench wrote at tt): a PPG at 1 Hz with a 2 % pulsatile part, a perfusion
-step to 0.5 % at 1 s, 2 Hz from 1.5 s, a 3:1 motion step at 2 s, and 0.3 uA of ambient light. Away
-from the steps no pulse misses code 12 by more than one. The ambient light is not rescaled with
-the LED, so after the motion step the loop takes one pulse at tt and ff_hot and two at ss_cold.
+model_law bench wrote at tt): a PPG at 1 Hz with a 2 % pulsatile part, a perfusion step to 0.5 % at
+1 s, 2 Hz from 1.5 s, a 3:1 motion step at 2 s, and 0.3 uA of ambient light. Away from the steps no
+pulse misses code 12 by more than one (led_train_miss), and after the motion step the loop takes
+one pulse at every corner (led_motion_step, at most 2).
 
 Layout
 ------
@@ -334,10 +398,16 @@ Layout
 .. image:: core_layout.png
 
 The comparator core, 467.8 um by 116.8 um: fifteen slices and a dummy at each end at a 26.4 um
-pitch, the ladder's bars in the lanes between them (``make layout``). The TIA and the bias are not
-drawn yet.
+pitch, the ladder's bars in the lanes between them, and the ladder's own ground return on met4
+(``make layout``).
+
+.. image:: frontend_layout.png
+
+The front end, 209.5 um by 129.3 um: Rf and Cf with the summing node at the left edge, the op-amp's
+common-centroid input pair and mirror in the middle, Cc and the output stage below, the bias and
+the vbt diode on the right, where the bias lines, amp_out and tia_out leave toward the core.
 
 .. image:: flow_layout.png
 
-The logic after the stock OpenROAD flow on sky130hd: 677 cells, 5,667 um2 of cells on a 10,572 um2
-die (``make flow``).
+The logic after the stock OpenROAD flow on sky130hd: 675 cells, 5,652 um2 of cells on a 10,572 um2
+die (``make flow``, in the CI run recorded in the README).

@@ -68,6 +68,14 @@ TIA offset against phase margin
    price is RfCf, 190 ns against 144 ns, so iin must now be settled about 1.0 us before the deciding
    edge when the LED lights from dark (tia_step, schematic).
 
+Phase-margin reserve at ss_hot
+   ``make crossings`` on the drawn front end read 59.1 deg at ss, 1.7 V, 70 C with passives high,
+   at 10 uA, against the front end's own 60-degree reserve (62.2 deg or more at the CI corners).
+   There Rf is about 166 kOhm, the output sits at 1.66 V on 1.7 V, the output load leaves
+   saturation, the loop gain at 1 kHz falls to 42 dB and the crossover at 10 uA moves to 1.0 MHz
+   (tia_loop at ss_hot, extracted front end). The locked 50-degree row holds. It is not mended yet and stands in
+   signoff/pending.
+
 Recovery from a dark LED
    In the dark the TIA's output sits on the bottom rail with the loop open, because its offset is
    negative. After a step to 0.667 uA the output waits about 250 ns, then overshoots by 12 %

@@ -54,9 +54,13 @@ The datasheet, with every row's figure and the main curves, is doc/datasheet.rst
 | flow | flow/ | config.mk, constraint.sdc and run.py for the stock OpenROAD flow on sky130hd, timed at its slow and fast corners |
 
 After power-up, reset must stay asserted for at least 20 us after the supply and the master current
-are valid, because the trim bias line vbt takes up to 14.0 us to settle (bias_start, bias schematic
-with the extracted core as its load, ss at 1.7 V and 0 C with low passives, `make crossings`).
-Calibration then takes 10 clock cycles from reset release to cal_done.
+are valid, the design's minimum wait. With the vbt leg at 5 uA the trim bias line settles within
+6.1 us (bias_start at ss_cold, extracted front end with the extracted core as its load, in the CI
+run below; the 14.0 us of the earlier 2.5 uA leg at ss, 1.7 V, 0 C with low passives came from
+`make crossings`, which has not been rerun). Calibration then takes 10 clock cycles, and cal_done
+rises on the 11th edge after release together with the first code. The comparators decide on the
+falling edge of clk, and an LED pulse lit from the dark must be on at least 1.1 us before it
+(tia_step, extracted front end).
 
 ## Layout
 
@@ -103,80 +107,112 @@ core is the only cell of that configuration.
 
 ## Results
 
-Every figure below was made by one CI run, `bash .ci/run` on a clean clone with an empty HOME,
-which runs `signoff run signoff/core.toml` and `signoff run signoff/boaflash.toml`; both ended
-SIGNOFF PASS, with nothing pending. The netlist column says what was simulated: the TIA and the
-bias are schematics, and every bench that holds the core simulates its reduced extraction. Rows
-marked "mismatch" give the worst over the run's seeded mismatch samples at each corner (two for the
-detector, three for offset and tia_dc); the other rows are nominal. The locked rows are in
-signoff/boaflash.limits.toml and signoff/core.limits.toml, and the project's own rows in
-signoff/boaflash.toml and signoff/core.toml.
+Every figure below was made by one CI run, `bash .ci/run` on a clean clone of e125233 with an
+empty HOME, which runs `signoff run` on signoff/core.toml, signoff/frontend.toml and
+signoff/boaflash.toml; all three ended SIGNOFF PASS, with nothing pending. The netlist column says
+what was simulated: every bench of signoff/boaflash.toml and signoff/frontend.toml simulates the
+reduced extractions of the front end and the core, and the core's own benches keep the bias
+schematic as a fixture. Rows marked "mismatch" give the worst over the run's seeded mismatch
+samples at each corner (two for the detector, three for offset and tia_dc); the other rows are
+nominal. The locked rows are in signoff/boaflash.limits.toml, signoff/core.limits.toml and
+signoff/frontend.limits.toml, and the project's own rows in signoff/boaflash.toml and
+signoff/core.toml.
 
 | row | limit | tt | ss_cold | ff_hot | netlist | bench |
 |---|---|---|---|---|---|---|
-| function_typical, function (codes off the law) | at most 1 | 0 | 0 | 0 | TIA and bias schematic, core extracted | detector |
-| transition_error (steps, mismatch) | at most 0.5 | 0.181 | 0.167 | 0.183 | TIA and bias schematic, core extracted | detector |
-| transition_error_core (steps) | at most 0.5 | 0.133 | 0.133 | 0.133 | core extracted, bias schematic | core_ramp |
-| calibration_cycles | at most 32 | 10 | 10 | 10 | TIA and bias schematic, core extracted | detector |
-| power (mW) | at most 0.9 at tt | 0.328 | | | TIA and bias schematic, core extracted | detector |
-| residual_offset (mV, mismatch) | at most 2 | 0.6 | 0.5 | 0.7 | bias schematic, core extracted | offset |
-| untrimmed_offset (mV, mismatch, reported) | none | 5.0 | 5.0 | 5.0 | bias schematic, core extracted | offset |
-| tia_phase_margin (deg) | at least 50 | 62.4 | 63.9 | 56.7 | schematic, core extracted as load | tia_loop |
-| tia_settling (mV) | at most 3 | 0.001 | 0.001 | 0.002 | schematic, core extracted as load | tia_step |
-| tia_swing (V, at 1.7 V) | at least 1.55 | 1.681 | 1.683 | 1.677 | schematic | tia_dc |
-| tia_offset (nA, mismatch, largest, reported) | none | 9.7 | 6.7 | 13.9 | schematic | tia_dc |
-| tia_noise (mV rms, stretch) | at most 0.5 | 0.193 | 0.189 | 0.195 | schematic | tia_noise |
-| trim_sign_low, trim_sign_high (codes) | 7 to 13 | 10 | 10 | 8 | bias schematic, core extracted | trim_sign |
-| preamp_saturation (mV) | at least 150 | 315 | 346 | 259 | core extracted | preamp_op |
-| preamp_saturation_slow_hot (mV, ss at 1.7 V and 70 C) | at least 150 | | 239 | | core extracted | preamp_op |
-| bias_settle (us) | at most 20 | 13.1 | 14.0 | 12.2 | bias schematic, core extracted as load | bias_start |
-| trim_bias_at_release (mV) | at most 0.1 | 0.015 | 0.015 | 0.017 | TIA and bias schematic, core extracted | detector |
-| trim_bias_at_release_core (mV) | at most 0.1 | 4.0e-4 | 5.3e-4 | 1.1e-4 | core extracted, bias schematic | core_ramp |
+| function_typical, function (codes off the law) | at most 1 | 1 | 1 | 1 | front end and core extracted | detector |
+| transition_error (steps, mismatch) | at most 0.5 | 0.1786 | 0.1701 | 0.1785 | front end and core extracted | detector |
+| transition_error_core (steps) | at most 0.5 | 0.1741 | 0.174 | 0.1743 | core extracted, bias schematic | core_ramp |
+| calibration_cycles | at most 32 | 11 | 11 | 11 | front end and core extracted | detector |
+| power (mW) | at most 0.9 at tt | 0.3321 |  |  | front end and core extracted | detector |
+| residual_offset (mV, mismatch) | at most 2 | 0.6002 | 0.6 | 0.7 | front end and core extracted | offset |
+| untrimmed_offset (mV, mismatch, reported) | none | 7 | 7 | 7 | front end and core extracted | offset |
+| tia_phase_margin (deg) | at least 50 | 67.88 | 68.91 | 62.22 | front end extracted, core extracted as load | tia_loop |
+| tia_phase_margin_frontend (deg) | at least 50 | 67.88 | 68.91 | 62.22 | front end extracted, core extracted as load (frontend.toml) | tia_loop |
+| tia_phase_margin_reserve (deg) | at least 60 | 67.88 | 68.91 | 62.22 | front end extracted, core extracted as load | tia_loop |
+| tia_settling (mV) | at most 3 | 0.001 | 0.066 | 0 | front end extracted, core extracted as load | tia_step |
+| tia_swing (V, at 1.7 V) | at least 1.55 | 1.681 | 1.683 | 1.678 | front end extracted | tia_dc |
+| tia_swing_reserve (V, at the corner's supply) | at least 1.60 | 1.78 | 1.683 | 1.875 | front end extracted | tia_dc |
+| tia_offset (nA, mismatch, largest, reported) | none | -4.395 | -3.651 | -5.667 | front end extracted | tia_dc |
+| tia_offset_steps (steps at transition 1, mismatch) | at most 0.25 | 0.09228 | 0.08523 | 0.105 | front end extracted | tia_dc |
+| tia_noise (mV rms, stretch) | at most 0.5 | 0.1353 | 0.1255 | 0.1467 | front end extracted | tia_noise |
+| trim_sign_low, trim_sign_high (codes) | 7 to 13 | 9 | 11 | 9 | front end and core extracted | trim_sign |
+| preamp_saturation (mV) | at least 150 | 314.9 | 345.8 | 259.9 | front end and core extracted | preamp_op |
+| preamp_saturation_slow_hot (mV, ss at 1.7 V and 70 C) | at least 150 |  | 238.1 |  | front end and core extracted | preamp_op |
+| bias_settle (us) | at most 20 | 5.651 | 6.057 | 5.213 | front end extracted, core extracted as load | bias_start |
+| trim_bias_at_release (mV) | at most 0.1 | 0.008094 | 0.008276 | 0.008486 | front end and core extracted | detector |
+| trim_bias_at_release_core (mV) | at most 0.1 | 2.5e-05 | 4.3e-05 | 8.3e-05 | core extracted, bias schematic | core_ramp |
 | recovery_errors (wrong decisions) | 0 | 0 | 0 | 0 | core extracted, bias schematic | recovery |
-| ladder_tap_error (steps) | at most 0.01 | 1e-5 | 1e-5 | 1e-5 | core extracted | ladder_taps |
-| logic_reset (unknown outputs) | 0 | 0 | | | RTL in Icarus | logic |
-| logic_bench (failures) | 0 | 0 | | | RTL with the model, Verilator | logic |
-| model_agreement (steps) | at most 0.25 | 0.041 | 0.041 | 0.042 | model against the extracted core | model |
-| model_transition_error (steps) | at most 0.5 | 0.008 | 0.008 | 0.008 | model | model |
-| trim_range (mV each way) | at least 12 | 16.1 | 14.6 | 18.2 | model, from the extracted core | model |
-| led_loop (pulses) | at most 1 | 1 | 1 | 1 | model | model |
-| flow_setup, flow_hold (ns, worst of slow and fast) | at least 0 | 46.67, 0.196 | | | routed logic, 5 % derate | flow |
+| ladder_tap_error (steps) | at most 0.01 | 1.0e-05 | 1.0e-05 | 1.0e-05 | core extracted | ladder_taps |
+| logic_reset (unknown outputs) | 0 | 0 |  |  | RTL in Icarus | logic |
+| logic_bench (failures) | 0 | 0 |  |  | RTL with the model, Verilator | logic |
+| model_agreement (steps) | at most 0.25 | 0.04 | 0.04 | 0.04 | model against the extracted front end and core, in photocurrent | model |
+| model_transition_error (steps) | at most 0.5 | 0.07 | 0.07 | 0.07 | model | model_law |
+| trim_range (mV each way) | at least 12 | 16.09 | 14.74 | 18.01 | model, from the extracted front end and core | model_law |
+| led_loop (pulses) | at most 1 | 1 | 1 | 1 | model | model_law |
+| led_range (pulses) | at most 4 | 3 | 3 | 3 | model | model_law |
+| led_start_miss (codes) | at most 1 | 1 | 1 | 1 | model | model_law |
+| led_train_miss (codes) | at most 1 | 0 | 0 | 1 | model | model_law |
+| led_motion_step (pulses) | at most 2 | 1 | 1 | 1 | model | model_law |
+| led_tia_decision (steps) | at most 0.25 | 0.0314 | 0.0839 | 0.009 | model against the extracted front end | model_law |
+| flow_setup, flow_hold (ns, worst of slow and fast) | at least 0 | 46.33, 0.191 | | | routed logic, 5 % derate | flow |
 | flow_violations | 0 | 0 | | | routed logic | flow |
 
-The same run passed the core's DRC (KLayout and Magic), LVS and extraction, and caught every planted
-fault: the layout's long_bottom_bar (ladder_tap_error), the TIA's output load typed 36 um wide
-(tia_swing), the bias's trim reference typed at twice its length (trim_range, a model row) and the
-search keeping a bit on the wrong comparator level (logic_bench).
+The same run passed the core's and the front end's DRC (KLayout and Magic), LVS and extraction,
+and caught every planted fault on the extracted netlists: the core layout's long_bottom_bar
+(ladder_tap_error 0.018 step against 0.01), the front end's output load drawn and typed 36 um wide
+(tia_swing 1.08 to 1.41 V against 1.55), the vbt reference drawn and typed at twice its length
+(trim_range 9.0 to 10.4 mV against 12, on the short model_law bench) and the search keeping a bit
+on the wrong comparator level (logic_bench, 567 failures).
+
+transition_error_core reads 0.174 step where it read 0.133 before the ladder's own ground return,
+the cal_done change and the reduction's mirrored couplings landed together; the runs that would
+separate the three were not made. function reads 1 code where it read 0: at tt transitions 1 to 5
+now fall one sample (0.11 step) below the law's bracket, inside both rows.
+
+Outside CI, `make crossings` was rerun on the drawn front end and core (doc/crossings.rst): every
+row holds at the eight crossings except the own tia_phase_margin_reserve, 59.1 deg against 60 at
+ss_hot, which stands in signoff/pending. The TIA's 20 mismatch draws a corner (doc/mismatch.rst)
+and the ladder's ground drop (doc/ground_return.rst) were also taken on the drawn cells. The offset
+bench's 20 draws a corner and the model's sweeps (doc/model_sweeps.rst) were made before the front
+end was drawn and have not been rerun.
 
 ### CPU time
 
 CPU-minutes per bench of the spec groups of the same CI run, from ngspice's `rusage` in each run's
-log (the model bench adds up its own ngspice runs). The flow took 3 to 4 CPU-minutes in runs of
+log (the model benches add up their own ngspice runs). The flow took 3 to 4 CPU-minutes in runs of
 `signoff sim` here and the logic bench under a minute; neither prints its CPU time.
 
 | bench | runs | CPU-minutes | per run |
 |---|---|---|---|
-| detector | 9 | 82.8 | 8.7 to 10.1 |
-| offset | 9 | 68.1 | 6.8 to 8.0 |
-| core_ramp | 3 | 27.3 | 8.7 to 9.5 |
-| model | 3 | 26.8 | 8.7 to 9.1 |
-| recovery | 3 | 6.8 | 2.2 to 2.3 |
-| trim_sign | 3 | 6.6 | 2.1 to 2.3 |
-| tia_dc | 12 | 6.1 | 0.4 to 0.6 |
-| tia_step | 3 | 5.6 | 1.8 to 1.9 |
-| bias_start | 3 | 4.7 | 1.3 to 1.8 |
-| tia_loop | 3 | 2.1 | 0.4 to 0.9 |
-| tia_noise, preamp_op, ladder_taps | 13 | 1.1 | under 0.5 |
-| all | 64 | 238 | |
+| detector | 9 | 66.3 | 7.0 to 7.7 |
+| offset | 9 | 44.3 | 4.7 to 5.5 |
+| core_ramp | 3 | 28.3 | 8.7 to 10.2 |
+| model | 3 | 24.9 | 8.1 to 8.4 |
+| model_law | 3 | 7.4 | 2.5 |
+| tia_dc | 15 | 7.4 | 0.4 to 0.6 |
+| recovery | 3 | 6.9 | 2.1 to 2.5 |
+| trim_sign | 3 | 5.3 | 1.6 to 1.9 |
+| tia_step | 3 | 4.0 | 1.3 to 1.5 |
+| bias_start | 3 | 3.5 | 1.1 to 1.3 |
+| tia_loop (both configurations) | 6 | 2.8 | 0.4 to 0.6 |
+| tia_noise, preamp_op, ladder_taps | 10 | 0.9 | under 0.2 |
+| all spec groups | 70 | 202 | |
+| faults (four, every corner) | | 15.2 | |
 
-The detector makes about 21,000 time points a run and core_ramp about 20,300. The whole CI run took
-57.0 minutes of wall time (3,419 s, the installs included) with nothing else running: the core's
-configuration about 11 minutes (spec group 585 s, fault 28 s), then the detector's configuration,
-whose spec group took 1,763 s and its faults 939 s. The faults group reruns the model bench at every
-corner for bias_long_trim_reference, which is most of its time. That is nearly twice the
-specification's 30-minute aim. The detector and offset runs, nearly two thirds of the CPU time,
-hold the locked samples at every corner and cannot be cut without cutting samples or resolution,
-and the model fault must run the model bench, because its row is a figure of the model.
+The offset bench's fine staircase ends at 2.1 mV, just past the specification's 2 mV residual, and
+calibration is given 12 cycles rather than 16, which cut its run from 114 to 92 clock cycles; a
+comparator left beyond 2.1 mV has no bracket and fails the run, the verdict its row would give.
+The model-moving fault now reruns model_law (2.7 CPU-minutes a corner) instead of the whole model
+bench. The detector makes about 21,300 time points a run and core_ramp about 20,400.
+
+The whole CI run took 42.6 minutes of wall time (2,554 s, the installs included) with nothing
+else running, and 225 CPU-minutes (user and system time of every process it started, from
+`/usr/bin/time`): the core's configuration first (spec group 631 s, fault 28 s), the
+front end's (spec group 56 s), then the detector's configuration, whose spec
+group took 1,438 s and its faults 283 s. That is within the 60-minute budget on this machine, and
+still over the specification's 30-minute aim; on two cores the same 225 CPU-minutes would take
+about 115 minutes, close to CI's 120-minute limit.
 
 ## Tools
 
