@@ -536,8 +536,11 @@ class Runner:
             raise BenchError(f"the LED loop's run failed (exit {status}): {log[-1] if log else 'no output'}")
         return read_led(self.folder / LED_OUT)
 
+    def cpu_seconds(self):
+        return sum(cpu for _, cpu, _ in self.cpu)
+
     def print_cpu(self):
-        total = sum(cpu for _, cpu, _ in self.cpu)
+        total = self.cpu_seconds()
         print("# CPU: " + ", ".join(f"{name} {cpu:.1f} s" for name, cpu, _ in self.cpu)
               + f"; {total:.1f} s ({total / 60:.2f} min) in all")
 

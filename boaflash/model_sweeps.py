@@ -35,12 +35,11 @@ class SweepError(RuntimeError):
 
 def blocks(folder, root):
     found = model_bench.block_parameters(folder, root, "python3 -m boaflash.model_sweeps blocks", untrimmed=True)
-    cpu = sum(seconds for _, seconds, _ in found.runner.cpu)
     found.runner.print_cpu()
     print(f"trim_range_mv = {model_bench.trim_range_mv(found.values):.3f}")
     print(f"untrimmed_mv = {offset.worst(found.untrimmed)[0] * 1e3:.4f}")
     print(f"residual_mv = {offset.worst(found.trimmed)[0] * 1e3:.4f}")
-    print(f"block_cpu_s = {cpu:.1f}")
+    print(f"block_cpu_s = {found.runner.cpu_seconds():.1f}")
 
 
 # Linearity of one parameter file

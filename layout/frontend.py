@@ -9,7 +9,7 @@ network's output end (tia_out) leave on the right edge, which faces the core.
 import re
 import sys
 
-from draw import (CASC_L, COL_GAP, COL_PITCH, LICON as LICON_, SD, TAIL_L, TAIL_W, UNIT_L, UNIT_W, Draw, cut, mcon_column, mim,
+from draw import (CASC_L, COL_GAP, COL_PITCH, LICON, SD, TAIL_L, TAIL_W, UNIT_L, UNIT_W, Draw, cut, mcon_column, mim,
                   mos, path, res_bar, spread, tap_strip, write_gds)
 
 # Devices as cells/tia.sp and cells/bias.sp size them: finger width, length, fingers
@@ -417,7 +417,7 @@ def vbt_diode(d, x0, y0):
             for xc in group:
                 d.box("diff", xc, yr, xc + UNIT_W, yr + SD, net(r))
                 for xl in spread(xc, xc + UNIT_W):
-                    d.centred("licon", xl, yc, LICON_, LICON_)
+                    d.centred("licon", xl, yc, LICON, LICON)
                 d.centred("mcon", xc + UNIT_W / 2, yc, 0.17, 0.17)
             if net(r) == "vbt":
                 d.box("li", xc0 - 0.45, yc - 0.085, right + 0.45, yc + 0.085, "vbt")
@@ -427,7 +427,7 @@ def vbt_diode(d, x0, y0):
             d.box("poly", xc0 - 0.53, ya, right + 0.13, yb, "vbt")
             ys = spread(yc - 2.0, yc + 2.0, margin=0.0)
             for yl in ys:
-                d.centred("licon", xc0 - 0.365, yl, LICON_, LICON_)
+                d.centred("licon", xc0 - 0.365, yl, LICON, LICON)
             d.box("npc", xc0 - 0.55, ys[0] - 0.185, xc0 - 0.18, ys[-1] + 0.185)
             # the stripe's contacts to the vbt row beside it
             yv = rows[s] + SD / 2 if s % 2 == 0 else rows[s + 1] + SD / 2
