@@ -21,7 +21,7 @@ import numpy as np
 
 from . import detector_post, finder, law, model_params, offset, staircase, wave
 
-COMPARATORS = model_params.COMPARATORS
+COMPARATORS = len(law.TRANSITIONS)
 BITS = model_params.BITS
 PERIOD = 1e-6
 STEP_DELAY = staircase.STEP_DELAY
@@ -629,7 +629,7 @@ def block_parameters(folder, root, command, untrimmed=False):
 
     runner.deck("model_tia", tia_include())
     tia_waves = runner.ngspice("model_tia")
-    values = tia_params(tia_waves)
+    values = {"comparators": COMPARATORS, **tia_params(tia_waves)}
     runner.deck("model_trim", trim_include())
     found, gains = trim_params(runner.ngspice("model_trim"), schematic=kinds["core"] == "schematic")
     values.update(found)

@@ -25,7 +25,8 @@ def write(path, vin, code):
             stream.write(f"{k},{v:.9g},{int(c)}\n")
 
 
-def read(path):
+def read(path, top=15):
+    """The record, whose codes run from 0 to top: 15 for the 4-bit variant, 31 for log5."""
     with open(path) as stream:
         text = stream.read()
     lines = text.split("\n")
@@ -50,7 +51,7 @@ def read(path):
             sample, v, c = int(fields[0]), float(fields[1]), int(fields[2])
         except ValueError:
             raise RecordError(f"{path}: line {number} is garbled: {line!r}") from None
-        if sample != len(vin) or not math.isfinite(v) or not 0 <= c <= 15:
+        if sample != len(vin) or not math.isfinite(v) or not 0 <= c <= top:
             raise RecordError(f"{path}: line {number} is out of order or out of range: {line!r}")
         vin.append(v)
         code.append(c)

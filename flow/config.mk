@@ -12,6 +12,10 @@ export VERILOG_FILES      = $(PROJECT_DIR)/rtl/boaflash_logic.sv \
 export SDC_FILE           = $(FLOW_DIR)/constraint.sdc
 export SYNTH_HDL_FRONTEND = slang
 
+# Comparator count, 15 or 31 (flow/run.py --comparators)
+COMPARATORS ?= 15
+export VERILOG_TOP_PARAMS = COMPARATORS $(COMPARATORS)
+
 # Synthesis
 #
 # ORFS reads the period from the SDC as picoseconds, but sky130hd's Liberty counts in

@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """boaflash_logic through the stock OpenROAD flow on sky130hd, timed at the slow and fast corners."""
 
+import argparse
 import json
 import math
 import os
@@ -13,12 +14,14 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 CONFIG = ROOT / "flow" / "config.mk"
 SDC = ROOT / "flow" / "constraint.sdc"
-WORK = ROOT / "build" / "flow"
 DESIGN = "boaflash_logic"
 PLATFORM = "sky130hd"
 CORNERS = ("slow", "fast")
 METRICS = ("finish__design__instance__count__stdcell", "finish__design__instance__area__stdcell",
            "finish__design__die__area")
+
+# Comparator count and the folder that the flow works in
+WORK = {15: ROOT / "build" / "flow", 31: ROOT / "build" / "flow_log"}
 
 # One session for each corner, on the routed design with parasitics extracted afresh
 STA_TCL = """\
@@ -117,28 +120,34 @@ def _read(path):
     return path.read_text(errors="replace")
 
 
-def main():
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--comparators", type=int, choices=sorted(WORK), default=15)
+    comparators = parser.parse_args(argv).comparators
+    work = WORK[comparators]
+
     flow_home = os.environ.get("FLOW_HOME")
     if not flow_home or not Path(flow_home, "Makefile").is_file():
         raise FlowError("FLOW_HOME does not point at the OpenROAD flow scripts")
 
     # The outer make's flags would change how the flow's own make runs.
     env = {key: value for key, value in os.environ.items() if key not in ("MAKEFLAGS", "MFLAGS", "MAKELEVEL")}
-    make = ["make", "-f", str(Path(flow_home, "Makefile")), f"DESIGN_CONFIG={CONFIG}", f"WORK_HOME={WORK}"]
+    make = ["make", "-f", str(Path(flow_home, "Makefile")), f"DESIGN_CONFIG={CONFIG}", f"WORK_HOME={work}",
+            f"COMPARATORS={comparators}"]
 
-    shutil.rmtree(WORK, ignore_errors=True)
-    WORK.mkdir(parents=True)
-    _run(make + ["finish"], WORK / "flow.log", WORK, env)
+    shutil.rmtree(work, ignore_errors=True)
+    work.mkdir(parents=True)
+    _run(make + ["finish"], work / "flow.log", work, env)
 
     variables = {}
-    _run(make + ["print-SLOW_LIB_FILES", "print-FAST_LIB_FILES", "print-RCX_RULES"], WORK / "vars.log", WORK, env)
-    for line in _read(WORK / "vars.log").splitlines():
+    _run(make + ["print-SLOW_LIB_FILES", "print-FAST_LIB_FILES", "print-RCX_RULES"], work / "vars.log", work, env)
+    for line in _read(work / "vars.log").splitlines():
         name, _, value = line.partition(": ")
         variables[name] = value.split()
 
-    results = WORK / "results" / PLATFORM / DESIGN / "base"
-    reports = WORK / "reports" / PLATFORM / DESIGN / "base"
-    logs = WORK / "logs" / PLATFORM / DESIGN / "base"
+    results = work / "results" / PLATFORM / DESIGN / "base"
+    reports = work / "reports" / PLATFORM / DESIGN / "base"
+    logs = work / "logs" / PLATFORM / DESIGN / "base"
     odb = results / "6_final.odb"
     if not odb.is_file():
         raise FlowError(f"missing {odb}")
@@ -150,11 +159,11 @@ def main():
         rcx_rules = variables.get("RCX_RULES", [])
         if len(liberty) != 1 or len(rcx_rules) != 1:
             raise FlowError(f"the flow names {liberty} for {corner} and {rcx_rules} for extraction")
-        script = WORK / f"sta_{corner}.tcl"
+        script = work / f"sta_{corner}.tcl"
         script.write_text(STA_TCL.format(liberty=liberty[0], odb=odb, sdc=SDC, rcx_rules=rcx_rules[0],
-                                         spef=WORK / f"sta_{corner}.spef"))
-        log = WORK / f"sta_{corner}.log"
-        _run(["openroad", "-exit", "-no_init", "-threads", "1", str(script)], log, WORK, env)
+                                         spef=work / f"sta_{corner}.spef"))
+        log = work / f"sta_{corner}.log"
+        _run(["openroad", "-exit", "-no_init", "-threads", "1", str(script)], log, work, env)
         per_corner[corner] = read_sta(_read(log))
 
     setup, hold, unrouted = worst(per_corner)
@@ -169,7 +178,7 @@ def main():
                    f"area {metrics['finish__design__instance__area__stdcell']:.0f} um2, "
                    f"die {metrics['finish__design__die__area']:.0f} um2, "
                    f"router's violations {violations}")
-    (WORK / "summary.txt").write_text("\n".join(summary) + "\n")
+    (work / "summary.txt").write_text("\n".join(summary) + "\n")
     print("\n".join(summary), file=sys.stderr)
 
     print(f"setup_slack_ns = {setup:.3f}")

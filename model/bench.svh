@@ -1,23 +1,34 @@
-// The model under the real logic, for the model's benches; BENCH names the bench in messages
+// The model under the real logic, for the model's benches; BENCH names the bench in messages, and
+// the bench's parameter COMPARATORS the variant and its law: 15 on the 1/I law, 31 (log5) on the
+// log law
 
   localparam realtime HALF_PERIOD = 500ns;
   localparam real     PERIOD      = 1e-6;
   localparam real     VREF_LAW    = 0.09;
   localparam int      CAL_LIMIT   = 32;
+  localparam int      CODE_BITS   = $clog2(COMPARATORS + 1);
+  localparam bit      LOG_LAW     = COMPARATORS == 31;
+  // Log law: transition 1 at 96 mV, each code a factor R_LAW = 15^(1/30) of photocurrent
+  localparam real     FIRST_LAW   = 0.096;
+  localparam real     R_LAW       = 15.0 ** (1.0 / 30.0);
 
-  bit          clk;
-  logic        rst_n;
-  real         iin;
-  logic [14:0] cmp;
-  logic [74:0] trim;
-  logic        cal;
-  logic        cal_done;
-  logic [3:0]  code;
-  real         tia_out;
+  if (COMPARATORS != 15 && COMPARATORS != 31) begin : g_no_law
+    $error("%s: no law for %0d comparators", BENCH, COMPARATORS);
+  end
 
-  boaflash_model model (.iin, .clk, .cal, .trim, .out(cmp), .tia_out);
+  bit                       clk;
+  logic                     rst_n;
+  real                      iin;
+  logic [COMPARATORS-1:0]   cmp;
+  logic [5*COMPARATORS-1:0] trim;
+  logic                     cal;
+  logic                     cal_done;
+  logic [CODE_BITS-1:0]     code;
+  real                      tia_out;
 
-  boaflash_logic logic_top (.clk, .rst_n, .cmp, .trim, .cal, .cal_done, .code);
+  boaflash_model #(.COMPARATORS(COMPARATORS)) model (.iin, .clk, .cal, .trim, .out(cmp), .tia_out);
+
+  boaflash_logic #(.COMPARATORS(COMPARATORS)) logic_top (.clk, .rst_n, .cmp, .trim, .cal, .cal_done, .code);
 
   always #(HALF_PERIOD) clk = ~clk;
 
@@ -34,9 +45,17 @@
     return fd;
   endfunction
 
-  // Ladder input at a position x in codes: 16 Vref / (16 - x)
+  // Ladder input at a position x in codes: 16 Vref / (16 - x), or 96 mV x 15^((x - 1)/30) for log5
   function automatic real position_v(real x);
+    if (LOG_LAW)
+      return FIRST_LAW * R_LAW ** (x - 1.0);
     return 16.0 * VREF_LAW / (16.0 - x);
+  endfunction
+
+  // Width of the code above transition n; the top transition takes the width of the code below
+  function automatic real local_step_v(int n);
+    int m = n < COMPARATORS ? n : COMPARATORS - 1;
+    return position_v(real'(m + 1)) - position_v(real'(m));
   endfunction
 
   // Reset released between edges; the rising edges until cal_done

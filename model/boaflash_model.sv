@@ -1,27 +1,29 @@
 // Real-number model of the TIA, ladder and comparators, with the transistor top's ports so that
-// the same boaflash_logic drives either. Its parameters are "name value" lines of a file named by
-// PARAMS, or by the plusarg +params=PATH when PARAMS is empty. The TIA settles with one time
+// the same boaflash_logic drives either: 15 comparators for the 4-bit variant, 31 for log5. Its
+// parameters are "name value" lines of a file named by PARAMS, or by the plusarg +params=PATH when
+// PARAMS is empty; the file's comparator count must be COMPARATORS. The TIA settles with one time
 // constant from each change of iin and is evaluated exactly at each falling clock edge, so there
 // is no time step.
 `timescale 1ns / 1ps
 
 module boaflash_model #(
+  parameter int    COMPARATORS = 15,
   parameter string PARAMS = ""
 ) (
-  input  real         iin,
-  input  logic        clk,
-  input  logic        cal,
-  input  logic [74:0] trim,
-  output logic [14:0] out,
-  output real         tia_out
+  input  real                      iin,
+  input  logic                     clk,
+  input  logic                     cal,
+  input  logic [5*COMPARATORS-1:0] trim,
+  output logic [COMPARATORS-1:0]   out,
+  output real                      tia_out
 );
 
   real vref;
   real tia_rt, tia_voff, tia_vmin, tia_vmax, tia_tau;
-  real ratio [1:15];
-  real vos   [1:15];
-  real step  [1:15][0:4];
-  real half  [1:15];
+  real ratio [1:COMPARATORS];
+  real vos   [1:COMPARATORS];
+  real step  [1:COMPARATORS][0:4];
+  real half  [1:COMPARATORS];
 
   string path;
   real   value [string];
@@ -105,16 +107,21 @@ module boaflash_model #(
   endfunction
 
   task automatic load();
+    real count;
+
     path = PARAMS;
     read_file();
 
+    count = get("comparators");
+    if (count != real'(COMPARATORS))
+      $fatal(1, "boaflash_model: %s is for %g comparators, the model has %0d", path, count, COMPARATORS);
     vref     = get("vref");
     tia_rt   = get("tia_rt");
     tia_voff = get("tia_voff");
     tia_vmin = get("tia_vmin");
     tia_vmax = get("tia_vmax");
     tia_tau  = get("tia_tau");
-    for (int n = 1; n <= 15; n++) begin
+    for (int n = 1; n <= COMPARATORS; n++) begin
       ratio[n] = get($sformatf("ratio_%0d", n));
       vos[n]   = get($sformatf("vos_%0d", n));
       half[n]  = get($sformatf("half_%0d", n));
@@ -162,7 +169,7 @@ module boaflash_model #(
   always @(negedge clk)
     if (loaded) begin
       tia_out = tia_at(now());
-      for (int n = 1; n <= 15; n++) begin
+      for (int n = 1; n <= COMPARATORS; n++) begin
         real tap, x, threshold;
         tap = ratio[n] * tia_out;
         x = cal ? 0.0 : tap - vref;

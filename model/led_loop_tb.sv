@@ -1,31 +1,44 @@
-// LED loop on the model: the LED DAC rescales its setting by (16 - code) / 4 once a pulse
+// LED loop on the model: once a pulse the LED DAC rescales its setting by (16 - code) / 4 (4-bit),
+// or steps it by 24 - code in steps of the log law's factor r (log5)
 `timescale 1ns / 1ps
 
-// The loop aims at code 12, so the rescale is a shift by two. An LED pulse lasts two clock
-// periods: the LED lights 100 ns after a rising edge, the comparators decide on the second
-// falling edge after it, the LED goes dark 100 ns later, and the code registered on the next
-// rising edge sets the following pulse. The TIA therefore starts every pulse from the dark and
-// has 1.4 us before the decision, past the time that the TIA needs from the dark (tia_step); the
-// decision in the middle of the pulse is not used. A pulse is on target when its settled
-// ladder-input voltage lies within one code of 12 by the law, so the TIA's lag shows up only in
-// the codes that the loop acts on.
-module led_loop_tb;
+// The 4-bit loop aims at code 12, so the rescale is a shift by two. The log5 loop aims at code 24
+// of 31: its DAC's setting is an index whose current goes as r^index, so adding (24 - code) lands
+// on target as the rescale does.
+//
+// An LED pulse lasts two clock periods: the LED lights 100 ns after a rising edge, the comparators
+// decide on the second falling edge after it, the LED goes dark 100 ns later, and the code
+// registered on the next rising edge sets the following pulse. The TIA therefore starts every pulse
+// from the dark and has 1.4 us before the decision, past the time that the TIA needs from the dark
+// (tia_step); the decision in the middle of the pulse is not used. A pulse is on target when its
+// settled ladder-input voltage lies within one code of the target by the law, so the TIA's lag
+// shows up only in the codes that the loop acts on.
+module led_loop_tb #(
+  parameter int COMPARATORS = 15
+);
 
-  localparam string BENCH         = "led_loop_tb";
-  localparam int    TARGET        = 12;
-  localparam int    DAC_MAX       = 4095;
-  localparam int    DAC_START     = 1024;
+  localparam string BENCH = "led_loop_tb";
+
+  `include "bench.svh"
+
+  // The log DAC spans the 4-bit DAC's 1 to 4095 (72 dB) in steps of r: index 0 to 92, r^92 = 4047.
+  // It starts at 68, so the largest correction in range, 23 steps up from code 1, stays within
+  // it, as the 4-bit DAC's start at 1024 leaves room for its largest, 15/4.
+  localparam int    TARGET        = LOG_LAW ? 24 : 12;
+  localparam int    DAC_MIN       = LOG_LAW ? 0 : 1;
+  localparam int    DAC_MAX       = LOG_LAW ? 92 : 4095;
+  localparam int    DAC_START     = LOG_LAW ? 68 : 1024;
   localparam int    STARTS        = 97;
-  // Starts out of range: the TIA clipped at code 15, and code 0 with the DAC at its lowest setting
+  // Starts out of range: the TIA clipped at the top code, and code 0 with the DAC at its lowest
+  // setting
   localparam int    RANGE_STARTS  = 3;
   localparam real   RANGE_UA [RANGE_STARTS] = '{40.0, 200.0, 0.2};
-  localparam int    RANGE_DAC [RANGE_STARTS] = '{DAC_START, DAC_START, 1};
-  localparam int    START_PULSES  = 16;
+  localparam int    RANGE_DAC [RANGE_STARTS] = '{DAC_START, DAC_START, DAC_MIN};
+  // A start still off target after as many pulses as there are codes reads that many
+  localparam int    START_PULSES  = COMPARATORS + 1;
   localparam real   TRAIN_SECONDS = 3.0;
   localparam int    TRACE_EVERY   = 250;
   localparam real   PULSE_PERIOD  = 2e-6;
-
-  `include "bench.svh"
 
   int out_file = open_file("out");
   int trace_file;
@@ -40,7 +53,7 @@ module led_loop_tb;
   function automatic int law_code(real current);
     real v = model.tia_rt * current + model.tia_voff;
     int  n = 0;
-    for (int k = 1; k <= 15; k++)
+    for (int k = 1; k <= COMPARATORS; k++)
       if (v >= position_v(real'(k)))
         n = k;
     return n;
@@ -51,10 +64,15 @@ module led_loop_tb;
     return n > TARGET ? n - TARGET : TARGET - n;
   endfunction
 
-  // LED DAC: rescale by (16 - code) / (16 - TARGET), a shift by two
+  // LED DAC: rescale by (16 - code) / (16 - TARGET), a shift by two, or step by TARGET - code
   function automatic int rescale(int setting, int n);
-    int next = (setting * (16 - n)) >>> 2;
-    return next < 1 ? 1 : next > DAC_MAX ? DAC_MAX : next;
+    int next = LOG_LAW ? setting + TARGET - n : (setting * (16 - n)) >>> 2;
+    return next < DAC_MIN ? DAC_MIN : next > DAC_MAX ? DAC_MAX : next;
+  endfunction
+
+  // LED current at a setting, in units of the lowest setting's
+  function automatic real dac_units(int setting);
+    return LOG_LAW ? R_LAW ** real'(setting) : real'(setting);
   endfunction
 
   // Start of a pulse: the code of the pulse before it, registered on this rising edge
@@ -75,7 +93,7 @@ module led_loop_tb;
   // the pulses until the photocurrent lies within one code of target, and keeps the worst miss
   // after that.
   task automatic start(real first, int first_setting, output int pulses);
-    real gain = first / real'(first_setting), current;
+    real gain = first / dac_units(first_setting), current;
     int  setting = first_setting, n;
 
     repeat (8) begin
@@ -87,7 +105,7 @@ module led_loop_tb;
       next_pulse(n);
       if (k > 0)
         setting = rescale(setting, n);
-      current = gain * real'(setting);
+      current = gain * dac_units(setting);
       light(current);
       if (pulses < 0 && miss(current) <= 1)
         pulses = k;
@@ -107,9 +125,10 @@ module led_loop_tb;
     range_pulses_max = 0;
     start_miss = 0;
 
-    // In range: midpoints of equal parts of the range in 1/V, by the model's own TIA
+    // In range: midpoints of equal parts of the range in codes (1/V, or log I for log5), by the
+    // model's own TIA
     for (int s = 0; s < STARTS; s++) begin
-      position = 1.0 + 14.0 * (real'(s) + 0.5) / real'(STARTS);
+      position = 1.0 + real'(COMPARATORS - 1) * (real'(s) + 0.5) / real'(STARTS);
       start((position_v(position) - model.tia_voff) / model.tia_rt, DAC_START, pulses);
       if (pulses > pulses_max)
         pulses_max = pulses;
@@ -122,9 +141,12 @@ module led_loop_tb;
     end
   endtask
 
-  // Synthetic pulse train: PPG at 1 then 2 Hz, pulsatile part 2 % then 0.5 % (perfusion
-  // step at 1 s), a 3:1 motion step at 2 s, and 0.3 uA of ambient light throughout
-  localparam real AMBIENT = 0.3e-6;
+  // Synthetic pulse train: PPG at 1 then 2 Hz, pulsatile part 2 % then 0.5 % (perfusion step
+  // at 1 s), a 3:1 motion step at 2 s, and 0.3 uA of ambient light throughout. The LED gives LED_UNIT of
+  // photocurrent at the DAC's lowest setting; log5 takes 5 nA, so that code 24 (5.3 uA) after the
+  // motion step still lies inside the DAC's range, as code 12 does in the 4-bit train.
+  localparam real AMBIENT  = 0.3e-6;
+  localparam real LED_UNIT = LOG_LAW ? 5.0e-9 : 2.0e-9;
 
   function automatic real photocurrent(real t, int setting);
     real rate = t < 1.5 ? 1.0 : 2.0;
@@ -132,8 +154,8 @@ module led_loop_tb;
     real motion = t < 2.0 ? 1.0 : 1.0 / 3.0;
     real phase = 2.0 * 3.14159265358979 * rate * t;
     real ppg = 0.8 * $sin(phase) + 0.2 * $sin(2.0 * phase + 1.0);
-    real gain = 2.0e-9 * (1.0 + depth * ppg) * motion;
-    return gain * real'(setting) + AMBIENT;
+    real gain = LED_UNIT * (1.0 + depth * ppg) * motion;
+    return gain * dac_units(setting) + AMBIENT;
   endfunction
 
   task automatic train();

@@ -1,13 +1,15 @@
 // The model's codes along the law at 64 samples a code, as a detector record, under the real logic
 `timescale 1ns / 1ps
 
-module linearity_tb;
+module linearity_tb #(
+  parameter int COMPARATORS = 15
+);
 
   localparam string BENCH     = "linearity_tb";
   localparam int    PER_CODE  = 64;
-  // Four samples above transition 15 reach 1/16 code over it, as the detector's top sample does.
+  // Four samples above the top transition reach 1/16 code over it, as the detector's top sample does.
   localparam int    ABOVE_TOP = 4;
-  localparam int    SAMPLES   = 15 * PER_CODE + ABOVE_TOP;
+  localparam int    SAMPLES   = COMPARATORS * PER_CODE + ABOVE_TOP;
 
   `include "bench.svh"
 

@@ -1,7 +1,9 @@
 // The model's transitions under the real logic, by bisection in photocurrent
 `timescale 1ns / 1ps
 
-module model_tb;
+module model_tb #(
+  parameter int COMPARATORS = 15
+);
 
   localparam string BENCH      = "model_tb";
   localparam real   RESOLUTION = 1e-5;
@@ -10,25 +12,21 @@ module model_tb;
 
   int  hold_cycles;
   int  cal_cycles;
-  real transition [1:15];
+  real transition [1:COMPARATORS];
 
   // "current N AMPS", "transition N VOLTS" (the model's ladder input there), "trim N CODE" and
   // "cal_cycles N"
   int  out_file = open_file("out");
 
-  // Law at the ladder input, with one more local step above transition 15
+  // Law at the ladder input, with one more local step above the top transition
   function automatic real law(int n);
-    if (n == 16)
-      return 2.0 * law_at(15) - law_at(14);
+    if (n == COMPARATORS + 1)
+      return 2.0 * law_at(COMPARATORS) - law_at(COMPARATORS - 1);
     return law_at(n);
   endfunction
 
   function automatic real law_at(int n);
     return position_v(real'(n));
-  endfunction
-
-  function automatic real local_step(int n);
-    return n == 15 ? law_at(15) - law_at(14) : law_at(n + 1) - law_at(n);
   endfunction
 
   // Code for a photocurrent, once the TIA has settled
@@ -54,7 +52,7 @@ module model_tb;
     if (found < n)
       $fatal(1, "model_tb: transition %0d not bracketed, code %0d at %.6g A", n, found, high);
 
-    while (high - low > RESOLUTION * local_step(n) / model.tia_rt) begin
+    while (high - low > RESOLUTION * local_step_v(n) / model.tia_rt) begin
       middle = 0.5 * (low + high);
       code_at(middle, found);
       if (found >= n)
@@ -70,14 +68,14 @@ module model_tb;
     #1ns hold_cycles = int'($ceil(30.0 * model.tia_tau / PERIOD)) + 1;
 
     calibrate(cal_cycles);
-    for (int n = 1; n <= 15; n++)
+    for (int n = 1; n <= COMPARATORS; n++)
       bisect(n);
 
-    for (int n = 1; n <= 15; n++)
+    for (int n = 1; n <= COMPARATORS; n++)
       $fdisplay(out_file, "current %0d %.9g", n, transition[n]);
-    for (int n = 1; n <= 15; n++)
+    for (int n = 1; n <= COMPARATORS; n++)
       $fdisplay(out_file, "transition %0d %.9g", n, model.tia_rt * transition[n] + model.tia_voff);
-    for (int n = 1; n <= 15; n++)
+    for (int n = 1; n <= COMPARATORS; n++)
       $fdisplay(out_file, "trim %0d %0d", n, trim[5 * (n - 1) +: 5]);
     $fdisplay(out_file, "cal_cycles %0d", cal_cycles);
     $fclose(out_file);

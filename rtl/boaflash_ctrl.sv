@@ -1,18 +1,24 @@
-// Start-up offset calibration: fifteen 5-bit successive-approximation searches run
-// in parallel while cal holds every comparator's inputs on the reference. Reset
-// leaves each trim at mid-scale (10000). After two settling cycles one bit a cycle is
-// decided from bit 4 down, kept when the comparator still reads 1 (threshold below
-// the reference). cal falls on the eighth edge after reset release and cal_done
-// rises one edge later, together with the encoder's first code from a normal-mode
-// sample. The trims hold until the next reset.
-module boaflash_ctrl (
-  input  logic        clk,
-  input  logic        rst_n,
-  input  logic [14:0] cmp,
-  output logic [74:0] trim,
-  output logic        cal,
-  output logic        cal_done
+// Start-up offset calibration: one 5-bit successive-approximation search a comparator
+// (15 or 31) runs in parallel while cal holds every comparator's inputs on the
+// reference. Reset leaves each trim at mid-scale (10000). After two settling cycles
+// one bit a cycle is decided from bit 4 down, kept when the comparator still reads 1
+// (threshold below the reference). cal falls on the eighth edge after reset release
+// and cal_done rises one edge later, together with the encoder's first code from a
+// normal-mode sample. The trims hold until the next reset.
+module boaflash_ctrl #(
+  parameter int COMPARATORS = 15
+) (
+  input  logic                     clk,
+  input  logic                     rst_n,
+  input  logic [COMPARATORS-1:0]   cmp,
+  output logic [5*COMPARATORS-1:0] trim,
+  output logic                     cal,
+  output logic                     cal_done
 );
+
+  if (COMPARATORS != 15 && COMPARATORS != 31) begin : g_count
+    $fatal(1, "boaflash_ctrl takes 15 or 31 comparators");
+  end
 
   localparam logic [3:0] FIRST_DECISION = 4'd3;
   localparam logic [3:0] LAST_DECISION  = 4'd7;
@@ -35,7 +41,7 @@ module boaflash_ctrl (
       probe = '0;
 
   // Decide the bit under test, set the next one
-  for (genvar n = 0; n < 15; n++) begin : g_search
+  for (genvar n = 0; n < COMPARATORS; n++) begin : g_search
     always_ff @(posedge clk or negedge rst_n)
       if (!rst_n)
         trim[5*n +: 5] <= 5'b10000;

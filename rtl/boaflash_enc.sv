@@ -1,18 +1,26 @@
 // Thermometer to binary by counting ones, so a bubble costs at most one code
-module boaflash_enc (
-  input  logic        clk,
-  input  logic        rst_n,
-  input  logic        cal,
-  input  logic [14:0] cmp,
-  output logic [3:0]  code
+module boaflash_enc #(
+  parameter int COMPARATORS = 15
+) (
+  input  logic                             clk,
+  input  logic                             rst_n,
+  input  logic                             cal,
+  input  logic [COMPARATORS-1:0]           cmp,
+  output logic [$clog2(COMPARATORS+1)-1:0] code
 );
 
-  logic [3:0] ones;
+  localparam int CODE_BITS = $clog2(COMPARATORS + 1);
+
+  if (COMPARATORS != 15 && COMPARATORS != 31) begin : g_count
+    $fatal(1, "boaflash_enc takes 15 or 31 comparators");
+  end
+
+  logic [CODE_BITS-1:0] ones;
 
   always_comb begin
     ones = '0;
-    for (int n = 0; n < 15; n++)
-      ones = ones + {3'b000, cmp[n]};
+    for (int n = 0; n < COMPARATORS; n++)
+      ones = ones + CODE_BITS'(cmp[n]);
   end
 
   // Hold the code at 0 through calibration, because the comparators read the reference then

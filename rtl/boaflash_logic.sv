@@ -1,12 +1,14 @@
 // Calibration controller and encoder behind one reset synchroniser
-module boaflash_logic (
-  input  logic        clk,
-  input  logic        rst_n,
-  input  logic [14:0] cmp,
-  output logic [74:0] trim,
-  output logic        cal,
-  output logic        cal_done,
-  output logic [3:0]  code
+module boaflash_logic #(
+  parameter int COMPARATORS = 15
+) (
+  input  logic                             clk,
+  input  logic                             rst_n,
+  input  logic [COMPARATORS-1:0]           cmp,
+  output logic [5*COMPARATORS-1:0]         trim,
+  output logic                             cal,
+  output logic                             cal_done,
+  output logic [$clog2(COMPARATORS+1)-1:0] code
 );
 
   logic [1:0] rst_sync;
@@ -21,7 +23,7 @@ module boaflash_logic (
 
   assign rst_sync_n = rst_sync[1];
 
-  boaflash_ctrl ctrl (
+  boaflash_ctrl #(.COMPARATORS(COMPARATORS)) ctrl (
     .clk,
     .rst_n   (rst_sync_n),
     .cmp,
@@ -30,7 +32,7 @@ module boaflash_logic (
     .cal_done
   );
 
-  boaflash_enc enc (
+  boaflash_enc #(.COMPARATORS(COMPARATORS)) enc (
     .clk,
     .rst_n (rst_sync_n),
     .cal,

@@ -94,3 +94,50 @@ def test_worst_in_both_orders():
 def test_worst_missing_corner_fails():
     with pytest.raises(flow.FlowError):
         flow.worst({"slow": (5.0, 0.3, 0)})
+
+
+# Comparator count
+
+def _flow_command(monkeypatch, tmp_path, argv):
+    """The first make command that run.py gives the flow, stopped there."""
+    (tmp_path / "Makefile").write_text("")
+    monkeypatch.setenv("FLOW_HOME", str(tmp_path))
+    monkeypatch.setattr(flow, "WORK", {15: tmp_path / "flow", 31: tmp_path / "flow_log"})
+    commands = []
+
+    def stop(command, log, cwd, env):
+        commands.append(command)
+        raise flow.FlowError("stopped")
+
+    monkeypatch.setattr(flow, "_run", stop)
+    with pytest.raises(flow.FlowError):
+        flow.main(argv)
+    return commands[0]
+
+
+def test_count_default_is_15(monkeypatch, tmp_path):
+    command = _flow_command(monkeypatch, tmp_path, [])
+    assert f"WORK_HOME={tmp_path / 'flow'}" in command and "COMPARATORS=15" in command
+
+
+def test_count_31_in_its_own_folder(monkeypatch, tmp_path):
+    command = _flow_command(monkeypatch, tmp_path, ["--comparators", "31"])
+    assert f"WORK_HOME={tmp_path / 'flow_log'}" in command and "COMPARATORS=31" in command
+
+
+def test_real_folders():
+    assert flow.WORK == {15: ROOT / "build" / "flow", 31: ROOT / "build" / "flow_log"}
+
+
+def test_config_passes_count_to_synthesis():
+    lines = (ROOT / "flow" / "config.mk").read_text().splitlines()
+    assert "export VERILOG_TOP_PARAMS = COMPARATORS $(COMPARATORS)" in lines
+
+
+@pytest.mark.parametrize("argv", [["--comparators", "16"], ["--comparators", "x"], ["--comparators"]])
+def test_other_count_fails(monkeypatch, tmp_path, argv):
+    monkeypatch.setattr(flow, "WORK", {15: tmp_path / "flow", 31: tmp_path / "flow_log"})
+    with pytest.raises(SystemExit) as error:
+        flow.main(argv)
+    assert error.value.code != 0
+    assert not (tmp_path / "flow").exists()

@@ -5,7 +5,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from boaflash import finder, model_bench, model_params
+from boaflash import finder, law_log, model_bench, model_params
 
 CASES = Path(__file__).parent / "cases"
 VDD = 1.8
@@ -20,11 +20,11 @@ def step(n):
     return law(n + 1) - law(n)
 
 
-def values():
-    found = {"vref": 0.09, "tia_rt": 144e3, "tia_voff": 1e-3, "tia_vmin": 4e-3, "tia_vmax": 1.7,
-             "tia_tau": 150e-9}
-    for n in range(1, 16):
-        found[f"ratio_{n}"] = (16 - n) / 16
+def values(count=15):
+    found = {"comparators": count, "vref": 0.09, "tia_rt": 144e3, "tia_voff": 1e-3, "tia_vmin": 4e-3,
+             "tia_vmax": 1.7, "tia_tau": 150e-9}
+    for n in range(1, count + 1):
+        found[f"ratio_{n}"] = (16 - n) / 16 if count == 15 else float(law_log.tap_fraction(n))
         found[f"vos_{n}"] = -15.5e-3 + n * 1e-4
         found[f"half_{n}"] = 0.5e-3
         for k in range(5):
@@ -34,12 +34,56 @@ def values():
 
 # Parameter file
 
-def test_parameters_round_trip(tmp_path):
-    written = values()
+@pytest.mark.parametrize("count", [15, 31])
+def test_parameters_round_trip(tmp_path, count):
+    written = values(count)
     model_params.write(tmp_path / "p.txt", written, ["at tt, for the test"])
     text = (tmp_path / "p.txt").read_text()
-    assert text.startswith("# at tt, for the test\nvref 0.09\n")
-    assert model_params.read(tmp_path / "p.txt") == pytest.approx(written, rel=1e-9)
+    assert text.startswith(f"# at tt, for the test\ncomparators {count}\nvref 0.09\n")
+    found = model_params.read(tmp_path / "p.txt")
+    # nine significant digits
+    assert found == pytest.approx(written, rel=1e-8)
+    assert found["comparators"] == count and isinstance(found["comparators"], int)
+
+
+def test_case_files_carry_their_count():
+    for name, count in [("ideal", 15), ("shifted", 15), ("log5_ideal", 31), ("log5_rounding", 31)]:
+        assert model_params.read(CASES / f"model_params_{name}.txt")["comparators"] == count
+
+
+@pytest.mark.parametrize("damage, message", [
+    (lambda text: text.replace("comparators 31\n", "comparators 15\n"), "unknown name ratio_16 for 15"),
+    (lambda text: text.replace("comparators 31\n", ""), "no value for comparators"),
+    (lambda text: text.replace("comparators 31\n", "comparators 16\n"), "comparators is 16.0, not one of"),
+    (lambda text: text.replace("comparators 31\n", "comparators 31.5\n"), "comparators is 31.5"),
+    (lambda text: "\n".join(line for line in text.split("\n") if not line.startswith("ratio_31 ")),
+     r"no value for ratio_31 \(31 comparators\)"),
+], ids=["count 15 over 31 names", "no count", "unknown count", "count not whole", "missing ratio_31"])
+def test_reader_holds_the_names_to_the_count(tmp_path, damage, message):
+    model_params.write(tmp_path / "p.txt", values(31))
+    (tmp_path / "p.txt").write_text(damage((tmp_path / "p.txt").read_text()))
+    with pytest.raises(model_params.ParamsError, match=message):
+        model_params.read(tmp_path / "p.txt")
+
+
+def test_fifteen_names_under_a_count_of_31_fail(tmp_path):
+    model_params.write(tmp_path / "p.txt", values(15))
+    text = (tmp_path / "p.txt").read_text().replace("comparators 15\n", "comparators 31\n")
+    (tmp_path / "p.txt").write_text(text)
+    with pytest.raises(model_params.ParamsError, match="no value for ratio_16"):
+        model_params.read(tmp_path / "p.txt")
+
+
+@pytest.mark.parametrize("change", [
+    lambda found: found.pop("comparators"),
+    lambda found: found.update(comparators=31),
+    lambda found: found.update(comparators=16),
+], ids=["no count", "count 31 over 15 names", "unknown count"])
+def test_writer_holds_the_names_to_the_count(tmp_path, change):
+    found = values()
+    change(found)
+    with pytest.raises(model_params.ParamsError, match="comparators"):
+        model_params.write(tmp_path / "p.txt", found)
 
 
 def test_writer_refuses_a_missing_parameter(tmp_path):

@@ -1,18 +1,22 @@
 // Reset test: no output of the logic may stay unknown after reset
 `timescale 1ns / 1ps
 
-module reset_tb;
+module reset_tb #(
+  parameter int COMPARATORS = 15
+);
 
-  localparam int OUTPUTS = 81;
+  localparam int TRIMS     = 5 * COMPARATORS;
+  localparam int CODE_BITS = $clog2(COMPARATORS + 1);
+  localparam int OUTPUTS   = TRIMS + CODE_BITS + 2;
   localparam realtime HALF_PERIOD = 500ns;
 
-  logic        clk;
-  logic        rst_n;
-  logic [14:0] cmp;
-  logic [74:0] trim;
-  logic        cal;
-  logic        cal_done;
-  logic [3:0]  code;
+  logic                   clk;
+  logic                   rst_n;
+  logic [COMPARATORS-1:0] cmp;
+  logic [TRIMS-1:0]       trim;
+  logic                   cal;
+  logic                   cal_done;
+  logic [CODE_BITS-1:0]   code;
 
   logic [OUTPUTS-1:0] seen_unknown;
   bit                 running;
@@ -20,16 +24,16 @@ module reset_tb;
   int                 code_failures = 0;
   int                 codes_checked = 0;
 
-  boaflash_logic dut (.*);
+  boaflash_logic #(.COMPARATORS(COMPARATORS)) dut (.*);
 
   function automatic logic [OUTPUTS-1:0] outputs();
     return {cal, cal_done, code, trim};
   endfunction
 
   function automatic string name(int i);
-    if (i == 80) return "cal";
-    if (i == 79) return "cal_done";
-    if (i >= 75) return $sformatf("code[%0d]", i - 75);
+    if (i == OUTPUTS - 1) return "cal";
+    if (i == OUTPUTS - 2) return "cal_done";
+    if (i >= TRIMS) return $sformatf("code[%0d]", i - TRIMS);
     return $sformatf("trim[%0d]", i);
   endfunction
 
@@ -46,7 +50,7 @@ module reset_tb;
   task automatic check_code(string when);
     if (cal_done === 1'b1) begin
       codes_checked++;
-      if (code !== 4'($countones(cmp))) begin
+      if (code !== CODE_BITS'($countones(cmp))) begin
         code_failures++;
         $display("code %b with cal_done, comparators %b, %s at %0t", code, cmp, when, $realtime);
       end
@@ -63,7 +67,7 @@ module reset_tb;
 
   always @(negedge clk)
     if (rst_n === 1'b1)
-      cmp <= 15'($random(seed));
+      cmp <= COMPARATORS'($random(seed));
 
   initial begin
     $timeformat(-9, 0, " ns", 0);
@@ -95,7 +99,7 @@ module reset_tb;
     #10ns check("in second reset");
     repeat (3) @(posedge clk) #10ns check("in second reset");
     #321ns rst_n = 1'b1;
-    @(negedge clk) cmp = 15'($random(seed));
+    @(negedge clk) cmp = COMPARATORS'($random(seed));
     repeat (20) begin
       @(posedge clk) #10ns check("after second release");
       check_code("after second release");
