@@ -2,19 +2,23 @@
 
 RTL      := rtl/boaflash_logic.sv rtl/boaflash_ctrl.sv rtl/boaflash_enc.sv
 COSIM_SO := build/cosim/boaflash_cosim.so
+COSIM_LOG_SO := build/cosim/boaflash_cosim_log.so
 CHECK    := build/logic/check/check_tb
 RESET    := build/logic/reset.vvp
 NETLIST  := build/logic/boaflash_logic.json
+CHECK_LOG   := build/logic/log5/check/check_tb
+RESET_LOG   := build/logic/log5/reset.vvp
+NETLIST_LOG := build/logic/log5/boaflash_logic.json
 CORE_CELLS := cells/core.sp cells/ladder.sp cells/slice.sp cells/preamp.sp cells/trimdac.sp cells/latch.sp
 FRONTEND_CELLS := cells/frontend.sp cells/tia.sp cells/bias.sp
 
-.PHONY: all cosim includes logic-check logic-reset logic-synth pytest test detector clean layout
+.PHONY: all cosim includes logic-check logic-reset logic-reset-log logic-synth pytest test detector clean layout
 
-all: cosim includes $(CHECK) $(RESET) $(NETLIST) layout
+all: cosim includes $(CHECK) $(RESET) $(NETLIST) $(CHECK_LOG) $(RESET_LOG) $(NETLIST_LOG) layout
 
 # Bench includes, committed and compared with these copies by signoff's rebuilt check
 includes: build/benches/detector_staircase.inc build/benches/offset_staircase.inc \
-	build/benches/core_ramp_staircase.inc
+	build/benches/core_ramp_staircase.inc build/benches/log5_staircase.inc
 
 build/benches/detector_staircase.inc: boaflash/staircase.py boaflash/law.py
 	mkdir -p $(@D)
@@ -27,6 +31,10 @@ build/benches/offset_staircase.inc: boaflash/offset.py
 build/benches/core_ramp_staircase.inc: boaflash/core_ramp.py boaflash/staircase.py boaflash/law.py
 	mkdir -p $(@D)
 	python3 -m boaflash.core_ramp --include $@
+
+build/benches/log5_staircase.inc: boaflash/log5.py boaflash/law_log.py boaflash/staircase.py
+	mkdir -p $(@D)
+	python3 -m boaflash.log5 --include $@
 
 # Tests: the package's own, the logic bench, then the whole sign-off of the core, the front end
 # and the detector
@@ -60,25 +68,40 @@ model: all model-tb
 		for corner in $$(echo $(MODEL_CORNERS) | tr , ' '); do \
 		cat $(MODEL_OUT)/spec/$$bench/$$corner/command.log; done; done; exit $$status
 
-# Logic for d_cosim
+# Logic for d_cosim, 15 comparators (boaflash_cosim) and 31 (boaflash_cosim_log)
 #
 # vlnggen names its library after the first argument that ends in .v, so the wrapper
 # is linked in under that name. It also exits with 0 when the build fails, so the
-# library is checked for, and so is the output word order that the decks rely on.
+# library is checked for, and so is the word order of the ports that the decks rely on.
 # --x-initial-edge lets the time-zero reset take effect in the first time step
 # rather than at the first clock edge.
-cosim: $(COSIM_SO)
+cosim: $(COSIM_SO) $(COSIM_LOG_SO)
+
+# $(call vlnggen,wrapper,log): the wrapper's library in build/cosim
+define vlnggen
+	mkdir -p build/cosim
+	rm -rf build/cosim/$(1).so build/cosim/$(1).v build/cosim/$(1)_obj_dir
+	ln -s ../../rtl/$(1).sv build/cosim/$(1).v
+	cd build/cosim && ngspice vlnggen -- --x-initial-edge --top-module $(1) \
+		$(1).v $(addprefix ../../,$(RTL)) > $(2) 2>&1
+	test -f $@ || { cat build/cosim/$(2); exit 1; }
+endef
+
+# $(call word_order,wrapper,header,ports): the generated header lists the ports in this order
+define word_order
+	test "$$(cut -d, -f2 build/cosim/$(1)_obj_dir/$(2) | tr '\n' ' ')" \
+		= "/* Generated code: do not edit. */ $(3) " \
+		|| { echo "vlnggen changed the word order in $(2)"; rm -f $@; exit 1; }
+endef
 
 $(COSIM_SO): rtl/boaflash_cosim.sv $(RTL)
-	rm -rf build/cosim
-	mkdir -p build/cosim
-	ln -s ../../rtl/boaflash_cosim.sv build/cosim/boaflash_cosim.v
-	cd build/cosim && ngspice vlnggen -- --x-initial-edge --top-module boaflash_cosim \
-		boaflash_cosim.v $(addprefix ../../,$(RTL)) > vlnggen.log 2>&1
-	test -f $@ || { cat build/cosim/vlnggen.log; exit 1; }
-	test "$$(cut -d, -f2 build/cosim/boaflash_cosim_obj_dir/outputs.h | tr '\n' ' ')" \
-		= "/* Generated code: do not edit. */ out_word0 out_word1 out_word2 " \
-		|| { echo "vlnggen changed the output word order"; rm -f $@; exit 1; }
+	$(call vlnggen,boaflash_cosim,vlnggen.log)
+	$(call word_order,boaflash_cosim,outputs.h,out_word0 out_word1 out_word2)
+
+$(COSIM_LOG_SO): rtl/boaflash_cosim_log.sv $(RTL)
+	$(call vlnggen,boaflash_cosim_log,vlnggen_log.log)
+	$(call word_order,boaflash_cosim_log,inputs.h,in_word0 in_word1 in_word2)
+	$(call word_order,boaflash_cosim_log,outputs.h,out_word0 out_word1 out_word2 out_word3 out_word4 out_word5)
 
 # Real-number model, its transitions under the logic, and the logic's bench around it
 MODEL    := model/boaflash_model.sv
@@ -109,35 +132,77 @@ logic: $(LOGIC_TB) $(RESET)
 		&& test $$reset -eq 0 && grep -q '^reset_unknowns = [0-9]' build/logic/reset.log \
 		&& grep -q '^reset_code_failures = 0$$' build/logic/reset.log
 
-# Self-checking bench of the controller and encoder
+# The same for the log5 variant: the bench for 31 comparators on the log law, then the
+# 31-comparator reset test.
+LOGIC_TB_LOG := build/logic/log5/bench/logic_tb
+
+.PHONY: logic-log
+
+$(LOGIC_TB_LOG): tests/logic/logic_tb.sv $(MODEL) $(RTL)
+	mkdir -p $(@D)
+	verilator --binary --timing -j 1 -GCOMPARATORS=31 --top-module logic_tb --Mdir $(@D) -o logic_tb $^ \
+		> $(@D)/build.log 2>&1 || { cat $(@D)/build.log; exit 1; }
+
+logic-log: $(LOGIC_TB_LOG) $(RESET_LOG)
+	@$(LOGIC_TB_LOG) +verilator+quiet > build/logic/log5/bench.log; bench=$$?; cat build/logic/log5/bench.log; \
+	vvp -n $(RESET_LOG) > build/logic/log5/reset.log; reset=$$?; cat build/logic/log5/reset.log; \
+	test $$bench -eq 0 && grep -q '^failures = [0-9]' build/logic/log5/bench.log \
+		&& test $$reset -eq 0 && grep -q '^reset_unknowns = [0-9]' build/logic/log5/reset.log \
+		&& grep -q '^reset_code_failures = 0$$' build/logic/log5/reset.log
+
+# Self-checking bench of the controller and encoder, for 15 comparators and for 31 (log5)
 $(CHECK): tests/logic/check_tb.sv $(RTL)
 	mkdir -p $(@D)
 	verilator --binary --timing -j 1 --top-module check_tb --Mdir $(@D) -o check_tb $^ \
 		> build/logic/check_build.log 2>&1 || { cat build/logic/check_build.log; exit 1; }
 
-logic-check: $(CHECK)
-	@$(CHECK) +verilator+quiet > build/logic/check.log; status=$$?; cat build/logic/check.log; \
-		test $$status -eq 0 && grep -q '^failures = [0-9]' build/logic/check.log
+$(CHECK_LOG): tests/logic/check_tb.sv $(RTL)
+	mkdir -p $(@D)
+	verilator --binary --timing -j 1 -GCOMPARATORS=31 --top-module check_tb --Mdir $(@D) -o check_tb $^ \
+		> build/logic/log5/check_build.log 2>&1 || { cat build/logic/log5/check_build.log; exit 1; }
 
-# Reset test
+# Both counts run even when one fails, and a failure in either fails the target.
+logic-check: $(CHECK) $(CHECK_LOG)
+	@echo "15 comparators"; $(CHECK) +verilator+quiet > build/logic/check.log; status=$$?; \
+	cat build/logic/check.log; \
+	echo "31 comparators"; $(CHECK_LOG) +verilator+quiet > build/logic/log5/check.log; status_log=$$?; \
+	cat build/logic/log5/check.log; \
+	test $$status -eq 0 && grep -q '^failures = 0$$' build/logic/check.log \
+		&& test $$status_log -eq 0 && grep -q '^failures = 0$$' build/logic/log5/check.log
+
+# Reset test, for 15 comparators and for 31 (log5). The log5 target has no row to judge its
+# figures yet, so it fails on any unknown output or wrong code itself.
 $(RESET): tests/logic/reset_tb.sv $(RTL)
 	mkdir -p $(@D)
 	iverilog -g2012 -Wall -Wno-timescale -s reset_tb -o $@ $^
+
+$(RESET_LOG): tests/logic/reset_tb.sv $(RTL)
+	mkdir -p $(@D)
+	iverilog -g2012 -Wall -Wno-timescale -s reset_tb -Preset_tb.COMPARATORS=31 -o $@ $^
 
 logic-reset: $(RESET)
 	@vvp -n $(RESET) > build/logic/reset.log; status=$$?; cat build/logic/reset.log; \
 		test $$status -eq 0 && grep -q '^reset_unknowns = [0-9]' build/logic/reset.log
 
-# Synthesis, no latch allowed
-SYNTH := read_slang $(RTL); synth -top boaflash_logic; \
-	select -assert-none t:$$_DLATCH* t:$$_SR_* t:$$dlatch t:$$adlatch t:$$sr; \
-	tee -q -o build/logic/synth_stat.txt stat; write_json $(NETLIST)
+logic-reset-log: $(RESET_LOG)
+	@vvp -n $(RESET_LOG) > build/logic/log5/reset_test.log; status=$$?; cat build/logic/log5/reset_test.log; \
+		test $$status -eq 0 && grep -q '^reset_unknowns = 0$$' build/logic/log5/reset_test.log \
+		&& grep -q '^reset_code_failures = 0$$' build/logic/log5/reset_test.log
 
-logic-synth: $(NETLIST)
+# Synthesis, no latch allowed: $(call synth,read_slang options,folder)
+synth = read_slang $(1) $(RTL); synth -top boaflash_logic; \
+	select -assert-none t:$$_DLATCH* t:$$_SR_* t:$$dlatch t:$$adlatch t:$$sr; \
+	tee -q -o $(2)/synth_stat.txt stat; write_json $(2)/boaflash_logic.json
+
+logic-synth: $(NETLIST) $(NETLIST_LOG)
 
 $(NETLIST): $(RTL)
 	mkdir -p $(@D)
-	yosys -q -l build/logic/synth.log -p '$(SYNTH)'
+	yosys -q -l $(@D)/synth.log -p '$(call synth,,$(@D))'
+
+$(NETLIST_LOG): $(RTL)
+	mkdir -p $(@D)
+	yosys -q -l $(@D)/synth.log -p '$(call synth,-G COMPARATORS=31,$(@D))'
 
 clean:
 	rm -rf build
@@ -206,11 +271,15 @@ VSS_DROP_OUT ?= build/signoff/vss_drop
 vss-drop: layout
 	signoff sim layout/core_rc.toml ladder_taps --corner tt --samples 0 --out $(VSS_DROP_OUT)
 
-# The logic through the stock OpenROAD flow into build/flow, timed at the slow and fast corners
-.PHONY: flow
+# The logic through the stock OpenROAD flow into build/flow (15 comparators) or build/flow_log
+# (31), timed at the slow and fast corners
+.PHONY: flow flow-log
 
 flow:
 	python3 flow/run.py
+
+flow-log:
+	python3 flow/run.py --comparators 31
 
 # LED loop on the model
 #
@@ -271,3 +340,31 @@ model-sweeps: all $(LINEARITY_TB)
 		-j $(SWEEPS_JOBS) --out $(SWEEPS_OUT); status=$$?; \
 	python3 -m boaflash.model_sweeps tables $(SWEEPS_OUT) --corners $(SWEEPS_CORNERS) \
 		--samples $(SWEEPS_SAMPLES) && test $$status -eq 0
+
+# The log5 variant's model benches: the same sources for 31 comparators on the log law. The LED
+# loop runs by default on the ideal 31-comparator case, since no bench writes the variant's
+# parameters from block simulations yet.
+MODEL_LOG_DIR  := build/model/log5
+MODEL_TB_LOG   := $(MODEL_LOG_DIR)/model_tb
+LINEARITY_TB_LOG := $(MODEL_LOG_DIR)/linearity_tb
+LED_TB_LOG     := $(MODEL_LOG_DIR)/led_loop_tb
+LED_LOG_PARAMS ?= tests/cases/model_params_log5_ideal.txt
+LED_LOG_OUT    ?= build/led_loop_log
+
+.PHONY: model-tb-log linearity-tb-log led-loop-tb-log led-loop-log
+
+model-tb-log: $(MODEL_TB_LOG)
+linearity-tb-log: $(LINEARITY_TB_LOG)
+led-loop-tb-log: $(LED_TB_LOG)
+
+$(MODEL_LOG_DIR)/%: model/%.sv model/bench.svh $(MODEL) $(RTL)
+	mkdir -p $(@D)
+	verilator --binary --timing -j 1 -GCOMPARATORS=31 --top-module $* --Mdir $(@D)/$*_obj -o ../$* -Imodel \
+		$(filter %.sv,$^) > $(@D)/$*_build.log 2>&1 || { cat $(@D)/$*_build.log; exit 1; }
+
+led-loop-log: $(LED_TB_LOG)
+	test -f $(LED_LOG_PARAMS) || { echo "no model parameters at $(LED_LOG_PARAMS)"; exit 1; }
+	mkdir -p $(LED_LOG_OUT)
+	$(LED_TB_LOG) +verilator+quiet +params=$(LED_LOG_PARAMS) +out=$(LED_LOG_OUT)/led_loop.txt \
+		+trace=$(LED_LOG_OUT)/trace.csv
+	grep -v '^start ' $(LED_LOG_OUT)/led_loop.txt

@@ -12,7 +12,7 @@ WAVES = "detector_waves.txt"
 RECORD = "detector_record.csv"
 
 
-def sample(waves, vdd, times=None, node="tia_out"):
+def sample(waves, vdd, times=None, node="tia_out", code_bits=4):
     """The ladder input at each falling edge, and the code that the logic registers for it.
 
     The code for a sample is registered on the next rising edge, so it is read just before the
@@ -21,7 +21,7 @@ def sample(waves, vdd, times=None, node="tia_out"):
     times = staircase.sample_times() if times is None else times
     vin = wave.at(waves, node, times)
     code_times = times + 0.9 * staircase.PERIOD
-    bits = [wave.at(waves, f"code{k}", code_times) > vdd / 2 for k in range(4)]
+    bits = [wave.at(waves, f"code{k}", code_times) > vdd / 2 for k in range(code_bits)]
     code = sum(bit.astype(int) << k for k, bit in enumerate(bits))
     # cal_done rises with the first code, on the rising edge after the first sample with cal low
     done = wave.at(waves, "cal_done", code_times[:1])[0] > vdd / 2
@@ -30,7 +30,7 @@ def sample(waves, vdd, times=None, node="tia_out"):
     return vin, code
 
 
-def report(found, kept):
+def report(found, kept, law=law):
     print(f"{'n':>3} {'law mV':>9} {'below mV':>9} {'above mV':>9} {'offset steps':>13} {'error steps':>12}")
     for transition in found:
         print(f"{transition.n:>3} {transition.law_v * 1e3:9.2f} {transition.below_v * 1e3:9.2f} "

@@ -23,6 +23,7 @@ class Transition:
     law_v: float
     below_v: float
     above_v: float
+    law: object = law
 
     @property
     def middle_v(self):
@@ -35,11 +36,11 @@ class Transition:
     @property
     def offset_steps(self):
         """Signed distance of the bracket midpoint from the law."""
-        return (self.middle_v - self.law_v) / law.local_step_v(self.n)
+        return (self.middle_v - self.law_v) / self.law.local_step_v(self.n)
 
     @property
     def error_steps(self):
-        return (abs(self.middle_v - self.law_v) + self.half_bracket_v) / law.local_step_v(self.n)
+        return (abs(self.middle_v - self.law_v) + self.half_bracket_v) / self.law.local_step_v(self.n)
 
 
 def bracket(level, high, what):
@@ -50,17 +51,18 @@ def bracket(level, high, what):
     return float(below.max()), float(above.min())
 
 
-def transitions(record):
+def transitions(record, law=law, numbers=None):
+    """Every transition of the law, or those numbered, against a record that must span each."""
     vin, code = record.vin, record.code
     if len(vin) == 0:
         raise FinderError("the record has no samples")
     found = []
-    for n in law.TRANSITIONS:
+    for n in law.TRANSITIONS if numbers is None else numbers:
         edge = float(law.transition_v(n))
         if not vin.min() < edge <= vin.max():
             raise FinderError(f"transition {n} ({edge * 1e3:.2f} mV) lies outside the ramp, "
                               f"{vin.min() * 1e3:.2f} to {vin.max() * 1e3:.2f} mV")
-        found.append(Transition(n, edge, *bracket(vin, code >= n, f"transition {n}")))
+        found.append(Transition(n, edge, *bracket(vin, code >= n, f"transition {n}"), law))
     return found
 
 
@@ -68,5 +70,5 @@ def worst_error_steps(found):
     return max(transition.error_steps for transition in found)
 
 
-def code_error_max(record):
+def code_error_max(record, law=law):
     return int(np.max(np.abs(record.code - law.law_code(record.vin))))

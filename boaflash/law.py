@@ -16,6 +16,11 @@ def position_v(x):
     return SEGMENTS * VREF / (SEGMENTS - np.asarray(x, dtype=float))
 
 
+def tap_fraction(n):
+    """Share of the ladder input at tap n: the tap meets the reference at transition n."""
+    return (SEGMENTS - np.asarray(n, dtype=float)) / SEGMENTS
+
+
 def local_step_v(n):
     """Width of the code above transition n; transition 15 takes code 14's width."""
     n = min(int(n), SEGMENTS - 2)

@@ -52,7 +52,7 @@ def test_worst_is_the_larger_in_either_order(tmp_path, monkeypatch, capsys, firs
         values[n - 1] = 0.09 * VIN / (1.44 / (16 - n) + steps * step)
     write(tmp_path / ladder_taps.TAPS, VIN, values)
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    ladder_taps.main()
+    ladder_taps.main([])
     out = capsys.readouterr().out
     assert f"ladder_worst_transition = {worst}\n" in out
     assert out.endswith("ladder_error_steps = 0.04000\n")
@@ -85,4 +85,4 @@ def test_garbled_line_fails(tmp_path, damage):
 def test_missing_file_fails(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     with pytest.raises(SystemExit, match="can't be read"):
-        ladder_taps.main()
+        ladder_taps.main([])
