@@ -36,8 +36,8 @@ build/benches/log5_staircase.inc: boaflash/log5.py boaflash/law_log.py boaflash/
 	mkdir -p $(@D)
 	python3 -m boaflash.log5 --include $@
 
-# Tests: the package's own, the logic bench, then the whole sign-off of the core, the front end
-# and the detector
+# Tests: the package's own, the logic bench, then the whole sign-off of the core, the front end,
+# the detector and the log5 variant
 pytest:
 	python3 -m pytest -q tests
 
@@ -47,6 +47,7 @@ test: all pytest logic-check
 	signoff run signoff/core.toml || status=1; \
 	signoff run signoff/frontend.toml || status=1; \
 	signoff run signoff/boaflash.toml || status=1; \
+	signoff run signoff/log5.toml || status=1; \
 	exit $$status
 
 # Main job: the detector at typical, with the samples' codes and the transitions
@@ -67,6 +68,19 @@ model: all model-tb
 		--out $(MODEL_OUT); status=$$?; for bench in model model_law; do \
 		for corner in $$(echo $(MODEL_CORNERS) | tr , ' '); do \
 		cat $(MODEL_OUT)/spec/$$bench/$$corner/command.log; done; done; exit $$status
+
+# The log5 model bench at each corner, outside CI with its transistor ramp about every transition
+# (MODEL_LOG_TRANSITIONS=1,8,16,24,31 gives CI's ramp), with every table printed
+MODEL_LOG_OUT ?= build/signoff/model_log
+MODEL_LOG_TRANSITIONS ?= all
+
+.PHONY: model-log
+
+model-log: all
+	MODEL_RAMP_TRANSITIONS=$(MODEL_LOG_TRANSITIONS) signoff sim signoff/log5.toml log5_model \
+		--corner $(MODEL_CORNERS) --samples 0 -j $(JOBS) --out $(MODEL_LOG_OUT); status=$$?; \
+		for corner in $$(echo $(MODEL_CORNERS) | tr , ' '); do \
+		cat $(MODEL_LOG_OUT)/spec/log5_model/$$corner/command.log; done; exit $$status
 
 # Logic for d_cosim, 15 comparators (boaflash_cosim) and 31 (boaflash_cosim_log)
 #
@@ -235,6 +249,26 @@ mismatch: all
 		&& python3 -m boaflash.values comparators $(MISMATCH_OUT)/spec/values.csv; } \
 		> $(MISMATCH_OUT)/tables.txt && cat $(MISMATCH_OUT)/tables.txt && test $$status -eq 0
 
+# Records of the log5 variant outside CI: the full detector (four samples a code) at every
+# corner, and its short bench on a few fixed mismatch draws a corner
+DETECTOR_LOG_OUT ?= build/signoff/detector_log
+MISMATCH_LOG_OUT ?= build/signoff/mismatch_log
+MISMATCH_LOG_SAMPLES ?= 3
+LOG_CORNERS ?= tt,ss_cold,ff_hot
+
+.PHONY: detector-log mismatch-log
+
+detector-log: all
+	signoff sim records/log5.toml detector_log --corner $(LOG_CORNERS) --samples 0 -j $(JOBS) \
+		--out $(DETECTOR_LOG_OUT); status=$$?; for corner in $$(echo $(LOG_CORNERS) | tr , ' '); do \
+		cat $(DETECTOR_LOG_OUT)/spec/detector_log/$$corner/command.log; done; exit $$status
+
+mismatch-log: all
+	signoff sim records/log5.toml log5 --samples $(MISMATCH_LOG_SAMPLES) -j $(JOBS) \
+		--out $(MISMATCH_LOG_OUT); status=$$?; \
+	python3 -m boaflash.values spread $(MISMATCH_LOG_OUT)/spec/values.csv > $(MISMATCH_LOG_OUT)/tables.txt \
+		&& cat $(MISMATCH_LOG_OUT)/tables.txt && test $$status -eq 0
+
 # Comparator core and front end layouts, and the netlists that the benches simulate
 #
 # signoff's extraction (Magic, capacitance only) writes every finger as a device and every pair
@@ -314,17 +348,35 @@ plots:
 	python3 -m pip install --quiet --disable-pip-version-check matplotlib==3.11.2
 	python3 -m boaflash.plots --detector $(PLOT_RUN) --tia $(PLOT_RUN) --led $(PLOT_LED) --out doc
 
+# The log5 datasheet plots from `make detector-log`
+PLOT_LOG ?= $(DETECTOR_LOG_OUT)
+
+.PHONY: plots-log
+
+plots-log:
+	python3 -m pip install --quiet --disable-pip-version-check matplotlib==3.11.2
+	python3 -m boaflash.plots --detector-log $(PLOT_LOG) --out doc
+
 # The model's benches are built with everything else, for the model and logic benches under signoff
 all: $(MODEL_TB) $(LOGIC_TB) $(LED_TB)
 
 # Model sweeps: the model bench's block simulations with mismatch, and the model's linearity on
-# each draw's parameters (outside CI). The tables are written even when a simulation failed, and
-# the target then fails.
+# each draw's parameters (outside CI), for the 4-bit detector (model/sweeps.toml) and for log5
+# (model/sweeps_log.toml); SWEEPS_VARIANTS=log5 runs one. The tables are written even when a
+# simulation failed, and the target then fails.
 LINEARITY_TB  := build/model/linearity_tb
 SWEEPS_OUT    ?= build/signoff/model_sweeps
+SWEEPS_LOG_OUT ?= build/signoff/model_sweeps_log
 SWEEPS_SAMPLES ?= 20
 SWEEPS_CORNERS ?= tt,ss_cold,ff_hot
 SWEEPS_JOBS   ?= 5
+SWEEPS_VARIANTS ?= boaflash log5
+
+# $(call sweep,config,out,variant): the draws' block simulations, then their tables
+sweep = signoff sim $(1) model_blocks --corner $(SWEEPS_CORNERS) --samples $(SWEEPS_SAMPLES) \
+	-j $(SWEEPS_JOBS) --out $(2) || status=1; \
+	python3 -m boaflash.model_sweeps tables $(2) --variant $(3) --corners $(SWEEPS_CORNERS) \
+	--samples $(SWEEPS_SAMPLES) || status=1;
 
 .PHONY: linearity-tb model-sweeps
 
@@ -336,14 +388,14 @@ $(LINEARITY_TB): model/linearity_tb.sv model/bench.svh $(MODEL) $(RTL)
 		> $(@D)/linearity_build.log 2>&1 || { cat $(@D)/linearity_build.log; exit 1; }
 
 model-sweeps: all $(LINEARITY_TB)
-	signoff sim model/sweeps.toml model_blocks --corner $(SWEEPS_CORNERS) --samples $(SWEEPS_SAMPLES) \
-		-j $(SWEEPS_JOBS) --out $(SWEEPS_OUT); status=$$?; \
-	python3 -m boaflash.model_sweeps tables $(SWEEPS_OUT) --corners $(SWEEPS_CORNERS) \
-		--samples $(SWEEPS_SAMPLES) && test $$status -eq 0
+	status=0; \
+	$(if $(filter boaflash,$(SWEEPS_VARIANTS)),$(call sweep,model/sweeps.toml,$(SWEEPS_OUT),boaflash)) \
+	$(if $(filter log5,$(SWEEPS_VARIANTS)),$(call sweep,model/sweeps_log.toml,$(SWEEPS_LOG_OUT),log5)) \
+	exit $$status
 
-# The log5 variant's model benches: the same sources for 31 comparators on the log law. The LED
-# loop runs by default on the ideal 31-comparator case, since no bench writes the variant's
-# parameters from block simulations yet.
+# The log5 variant's model benches: the same sources for 31 comparators on the log law, built with
+# everything else for log5_model. The LED loop runs by default on the ideal 31-comparator case;
+# LED_LOG_PARAMS takes the parameters that a log5_model run wrote.
 MODEL_LOG_DIR  := build/model/log5
 MODEL_TB_LOG   := $(MODEL_LOG_DIR)/model_tb
 LINEARITY_TB_LOG := $(MODEL_LOG_DIR)/linearity_tb
@@ -356,6 +408,8 @@ LED_LOG_OUT    ?= build/led_loop_log
 model-tb-log: $(MODEL_TB_LOG)
 linearity-tb-log: $(LINEARITY_TB_LOG)
 led-loop-tb-log: $(LED_TB_LOG)
+all: $(MODEL_TB_LOG) $(LED_TB_LOG)
+model-sweeps: $(LINEARITY_TB_LOG)
 
 $(MODEL_LOG_DIR)/%: model/%.sv model/bench.svh $(MODEL) $(RTL)
 	mkdir -p $(@D)

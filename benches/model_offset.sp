@@ -45,20 +45,10 @@ rvcal vcal_source vcal 1k
 cvcal vcal 0 100p
 
 vcalhold calhold 0 {vdd}
-xcore in vref vcal calhold cal clk vbp vbpc vbn vbt vdd 0
-+ trim0 trim1 trim2 trim3 trim4 trim5 trim6 trim7 trim8 trim9 trim10 trim11 trim12 trim13 trim14
-+ trim15 trim16 trim17 trim18 trim19 trim20 trim21 trim22 trim23 trim24 trim25 trim26 trim27 trim28 trim29
-+ trim30 trim31 trim32 trim33 trim34 trim35 trim36 trim37 trim38 trim39 trim40 trim41 trim42 trim43 trim44
-+ trim45 trim46 trim47 trim48 trim49 trim50 trim51 trim52 trim53 trim54 trim55 trim56 trim57 trim58 trim59
-+ trim60 trim61 trim62 trim63 trim64 trim65 trim66 trim67 trim68 trim69 trim70 trim71 trim72 trim73 trim74
-+ out1 out2 out3 out4 out5 out6 out7 out8 out9 out10 out11 out12 out13 out14 out15 core
-
-* the code's bits and cal_done, loaded as the LED DAC's inputs would load them
-ccode0 code0 0 10f
-ccode1 code1 0 10f
-ccode2 code2 0 10f
-ccode3 code3 0 10f
-ccaldone cal_done 0 10f
+* the core (model_offset_core.inc): inputs on vcal, half-unit cells and trims from the logic, its
+* clock on clk, or on clk_core (model_offset.inc) where it waits in precharge for the search, and
+* the code's loads; it sets $bench_vectors, the vectors that the bench reads
+.include model_offset_core.inc
 
 * KLU takes the same time points as the default solver at 10 to 20 % less CPU
 .options klu
@@ -66,33 +56,14 @@ ccaldone cal_done 0 10f
 
 .control
 set num_threads=1
-save v(vcal) v(vref) v(cal_done) v(out1) v(out2) v(out3) v(out4) v(out5) v(out6) v(out7) v(out8)
-+ v(out9) v(out10) v(out11) v(out12) v(out13) v(out14) v(out15) v(trim0) v(trim1) v(trim2) v(trim3)
-+ v(trim4) v(trim5) v(trim6) v(trim7) v(trim8) v(trim9) v(trim10) v(trim11) v(trim12) v(trim13)
-+ v(trim14) v(trim15) v(trim16) v(trim17) v(trim18) v(trim19) v(trim20) v(trim21) v(trim22)
-+ v(trim23) v(trim24) v(trim25) v(trim26) v(trim27) v(trim28) v(trim29) v(trim30) v(trim31)
-+ v(trim32) v(trim33) v(trim34) v(trim35) v(trim36) v(trim37) v(trim38) v(trim39) v(trim40)
-+ v(trim41) v(trim42) v(trim43) v(trim44) v(trim45) v(trim46) v(trim47) v(trim48) v(trim49)
-+ v(trim50) v(trim51) v(trim52) v(trim53) v(trim54) v(trim55) v(trim56) v(trim57) v(trim58)
-+ v(trim59) v(trim60) v(trim61) v(trim62) v(trim63) v(trim64) v(trim65) v(trim66) v(trim67)
-+ v(trim68) v(trim69) v(trim70) v(trim71) v(trim72) v(trim73) v(trim74)
+save $bench_vectors
 run
 let time_points = length(time)
 print time_points
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
-wrdata model_offset_waves.txt v(vcal) v(vref) v(cal_done) v(out1) v(out2) v(out3) v(out4) v(out5)
-+ v(out6) v(out7) v(out8) v(out9) v(out10) v(out11) v(out12) v(out13) v(out14) v(out15) v(trim0)
-+ v(trim1) v(trim2) v(trim3) v(trim4) v(trim5) v(trim6) v(trim7) v(trim8) v(trim9) v(trim10)
-+ v(trim11) v(trim12) v(trim13) v(trim14) v(trim15) v(trim16) v(trim17) v(trim18) v(trim19)
-+ v(trim20) v(trim21) v(trim22) v(trim23) v(trim24) v(trim25) v(trim26) v(trim27) v(trim28)
-+ v(trim29) v(trim30) v(trim31) v(trim32) v(trim33) v(trim34) v(trim35) v(trim36) v(trim37)
-+ v(trim38) v(trim39) v(trim40) v(trim41) v(trim42) v(trim43) v(trim44) v(trim45) v(trim46)
-+ v(trim47) v(trim48) v(trim49) v(trim50) v(trim51) v(trim52) v(trim53) v(trim54) v(trim55)
-+ v(trim56) v(trim57) v(trim58) v(trim59) v(trim60) v(trim61) v(trim62) v(trim63) v(trim64)
-+ v(trim65) v(trim66) v(trim67) v(trim68) v(trim69) v(trim70) v(trim71) v(trim72) v(trim73)
-+ v(trim74)
+wrdata model_offset_waves.txt $bench_vectors
 rusage time
 quit
 .endc

@@ -30,11 +30,9 @@ vlo lo_s vss 0
 rlo lo_s lo 1k
 vclk clk_s vss {vdd}
 rclk clk_s clk 1k
-xcore out vref vref lo lo clk vbp vbpc vbn vbt vdd vss
-+ lo lo lo lo hi lo lo lo lo hi lo lo lo lo hi lo lo lo lo hi lo lo lo lo hi
-+ lo lo lo lo hi lo lo lo lo hi lo lo lo lo hi lo lo lo lo hi lo lo lo lo hi
-+ lo lo lo lo hi lo lo lo lo hi lo lo lo lo hi lo lo lo lo hi lo lo lo lo hi
-+ c1 c2 c3 c4 c5 c6 c7 c8 c9 c10 c11 c12 c13 c14 c15 core
+* the core as the TIA's load (model_tia_core.inc): its input on out, vcal on vref, cal and the
+* half-unit cells off, every trim at 10000
+.include model_tia_core.inc
 
 .options klu
 .tran 2n {tstop} 0 {tmax}

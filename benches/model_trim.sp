@@ -29,11 +29,9 @@ rin in_source in 1k
 
 * input switches on vcal, clock high; vcal, t0..t4 and half are in the include
 vhi hi 0 {vdd}
-xcore in vref vcal hi half hi vbp vbpc vbn vbt vdd 0
-+ t0 t1 t2 t3 t4 t0 t1 t2 t3 t4 t0 t1 t2 t3 t4 t0 t1 t2 t3 t4 t0 t1 t2 t3 t4
-+ t0 t1 t2 t3 t4 t0 t1 t2 t3 t4 t0 t1 t2 t3 t4 t0 t1 t2 t3 t4 t0 t1 t2 t3 t4
-+ t0 t1 t2 t3 t4 t0 t1 t2 t3 t4 t0 t1 t2 t3 t4 t0 t1 t2 t3 t4 t0 t1 t2 t3 t4
-+ out1 out2 out3 out4 out5 out6 out7 out8 out9 out10 out11 out12 out13 out14 out15 core
+* the core (model_trim_core.inc): cal and clock on hi, the half-unit cells on half, t0..t4 in every
+* slice; it sets $bench_vectors, the ladder input, its taps and every preamp's outputs
+.include model_trim_core.inc
 
 * Each condition is a short transient rather than an operating point: with the kit's models every
 * operating point of the core needs gmin stepping, about 4 s at ss_cold, while the transient
@@ -43,28 +41,14 @@ xcore in vref vcal hi half hi vbp vbpc vbn vbt vdd 0
 
 .control
 set num_threads=1
-save v(in) v(vref) v(vcal)
-+ v(xcore.tap1) v(xcore.tap2) v(xcore.tap3) v(xcore.tap4) v(xcore.tap5) v(xcore.tap6) v(xcore.tap7) v(xcore.tap8)
-+ v(xcore.tap9) v(xcore.tap10) v(xcore.tap11) v(xcore.tap12) v(xcore.tap13) v(xcore.tap14) v(xcore.tap15)
-+ v(xcore.xs1_pp) v(xcore.xs1_pn) v(xcore.xs2_pp) v(xcore.xs2_pn) v(xcore.xs3_pp) v(xcore.xs3_pn)
-+ v(xcore.xs4_pp) v(xcore.xs4_pn) v(xcore.xs5_pp) v(xcore.xs5_pn) v(xcore.xs6_pp) v(xcore.xs6_pn)
-+ v(xcore.xs7_pp) v(xcore.xs7_pn) v(xcore.xs8_pp) v(xcore.xs8_pn) v(xcore.xs9_pp) v(xcore.xs9_pn)
-+ v(xcore.xs10_pp) v(xcore.xs10_pn) v(xcore.xs11_pp) v(xcore.xs11_pn) v(xcore.xs12_pp) v(xcore.xs12_pn)
-+ v(xcore.xs13_pp) v(xcore.xs13_pn) v(xcore.xs14_pp) v(xcore.xs14_pn) v(xcore.xs15_pp) v(xcore.xs15_pn)
+save $bench_vectors
 run
 let time_points = length(time)
 print time_points
 set wr_singlescale
 set wr_vecnames
 option numdgt=9
-wrdata model_trim_waves.txt v(in) v(vref) v(vcal)
-+ v(xcore.tap1) v(xcore.tap2) v(xcore.tap3) v(xcore.tap4) v(xcore.tap5) v(xcore.tap6) v(xcore.tap7) v(xcore.tap8)
-+ v(xcore.tap9) v(xcore.tap10) v(xcore.tap11) v(xcore.tap12) v(xcore.tap13) v(xcore.tap14) v(xcore.tap15)
-+ v(xcore.xs1_pp) v(xcore.xs1_pn) v(xcore.xs2_pp) v(xcore.xs2_pn) v(xcore.xs3_pp) v(xcore.xs3_pn)
-+ v(xcore.xs4_pp) v(xcore.xs4_pn) v(xcore.xs5_pp) v(xcore.xs5_pn) v(xcore.xs6_pp) v(xcore.xs6_pn)
-+ v(xcore.xs7_pp) v(xcore.xs7_pn) v(xcore.xs8_pp) v(xcore.xs8_pn) v(xcore.xs9_pp) v(xcore.xs9_pn)
-+ v(xcore.xs10_pp) v(xcore.xs10_pn) v(xcore.xs11_pp) v(xcore.xs11_pn) v(xcore.xs12_pp) v(xcore.xs12_pn)
-+ v(xcore.xs13_pp) v(xcore.xs13_pn) v(xcore.xs14_pp) v(xcore.xs14_pn) v(xcore.xs15_pp) v(xcore.xs15_pn)
+wrdata model_trim_waves.txt $bench_vectors
 rusage time
 quit
 .endc

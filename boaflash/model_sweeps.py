@@ -1,10 +1,11 @@
 """Model sweeps: the model bench's block simulations per mismatch draw, and the model's linearity on each.
 
-`blocks` runs under signoff (model/sweeps.toml, one run per corner and draw): the TIA, trim and
-offset decks of the model bench, which write the draw's model_params.txt. `tables` then runs
-model/linearity_tb.sv on every draw's parameters, finds each transition of its 64-samples-a-code
-record as the detector's post does, and writes the tables of the corners over their draws. A draw
-whose simulation failed or whose record can't be read is listed and fails the command.
+`blocks` runs under signoff (model/sweeps.toml, or model/sweeps_log.toml for log5; one run per
+corner and draw): the TIA, trim and offset decks of the model bench, which write the draw's
+model_params.txt. `tables` then runs model/linearity_tb.sv (built for the variant's comparator
+count) on every draw's parameters, finds each transition of its 64-samples-a-code record against
+the variant's law as the detector's post does, and writes the tables of the corners over their
+draws. A draw whose simulation failed or whose record can't be read is listed and fails the command.
 """
 
 import argparse
@@ -17,10 +18,11 @@ from pathlib import Path
 
 import numpy as np
 
-from . import finder, law, model_bench, model_params, offset, record, wave
+from . import finder, model_bench, model_params, offset, record, wave
 
 PARAMS = model_bench.PARAMS
 LINEARITY_TB = Path("build/model/linearity_tb")
+VARIANTS = {"boaflash": model_bench.BOAFLASH, "log5": model_bench.LOG5}
 RECORD = "linearity_record.csv"
 TABLES = "tables.txt"
 BENCH = "model_blocks"
@@ -33,8 +35,10 @@ class SweepError(RuntimeError):
 
 # Block simulations, under signoff
 
-def blocks(folder, root):
-    found = model_bench.block_parameters(folder, root, "python3 -m boaflash.model_sweeps blocks", untrimmed=True)
+def blocks(folder, root, variant=model_bench.BOAFLASH):
+    command = "python3 -m boaflash.model_sweeps blocks" + ("" if variant is model_bench.BOAFLASH else
+                                                           f" --variant {variant.name}")
+    found = model_bench.block_parameters(folder, root, command, untrimmed=True, variant=variant)
     found.runner.print_cpu()
     print(f"trim_range_mv = {model_bench.trim_range_mv(found.values):.3f}")
     print(f"untrimmed_mv = {offset.worst(found.untrimmed)[0] * 1e3:.4f}")
@@ -51,28 +55,28 @@ class Linearity:
     code_error: int
 
 
-def linearity(tb, params, out):
+def linearity(tb, params, out, variant=model_bench.BOAFLASH):
     """Run the linearity bench on a parameter file and find its transitions in the record it writes."""
     if not Path(tb).exists():
-        raise SweepError(f"{tb} is missing; `make linearity-tb` builds it")
+        raise SweepError(f"{tb} is missing; `make linearity-tb` (or `make linearity-tb-log`) builds it")
     status = subprocess.run([str(tb), "+verilator+quiet", f"+params={params}", f"+out={out}"],
                             capture_output=True, text=True)
     if status.returncode != 0:
         lines = (status.stdout + status.stderr).strip().splitlines()
         raise SweepError(f"the linearity bench failed on {params} (exit {status.returncode}): "
                          f"{lines[-1] if lines else 'no output'}")
-    return transitions(out)
+    return transitions(out, variant)
 
 
-def transitions(path):
+def transitions(path, variant=model_bench.BOAFLASH):
     """Each transition's error and signed offset in local steps, and the largest code error, of a record."""
     try:
-        kept = record.read(path)
+        kept = record.read(path, top=variant.count)
     except OSError as error:
         raise SweepError(f"{path}: can't be read: {error}") from None
-    found = finder.transitions(kept)
+    found = finder.transitions(kept, variant.law)
     return Linearity(np.array([t.error_steps for t in found]), np.array([t.offset_steps for t in found]),
-                     finder.code_error_max(kept))
+                     finder.code_error_max(kept, variant.law))
 
 
 # Draws of a signoff run
@@ -143,7 +147,7 @@ def block_cpu(path):
     return float(match.group(1)) if match else float("nan")
 
 
-def collect(out, corners, samples, tb):
+def collect(out, corners, samples, tb, variant=model_bench.BOAFLASH):
     """Every expected draw, with its linearity or the reason it has none."""
     folders = run_folders(out)
     draws = []
@@ -161,7 +165,7 @@ def collect(out, corners, samples, tb):
                 draw.cpu_s = block_cpu(folder / "command.log")
                 values = model_params.read(folder / PARAMS)
                 draw.trim_range_mv = model_bench.trim_range_mv(values)
-                draw.linearity = linearity(tb, folder / PARAMS, folder / RECORD)
+                draw.linearity = linearity(tb, folder / PARAMS, folder / RECORD, variant)
             except (model_params.ParamsError, SweepError, record.RecordError, finder.FinderError) as error:
                 draw.problem = str(error)
     return draws
@@ -191,7 +195,7 @@ def summary(draws):
     return rows
 
 
-def tables(draws):
+def tables(draws, variant=model_bench.BOAFLASH):
     rows = summary(draws)
     lines = ["Model linearity over the mismatch draws (transition error in local steps: bracket midpoint",
              "against the law plus half the bracket, 64 samples a code). Worst, mean and sigma are of each",
@@ -211,7 +215,7 @@ def tables(draws):
     lines += ["", "Worst transition error over the draws, per transition n (steps)", ""]
     done = [row for row in rows if row["draws"]]
     lines.append(f"{'n':>3} " + " ".join(f"{row['corner']:>8}" for row in done))
-    for n in law.TRANSITIONS:
+    for n in variant.law.TRANSITIONS:
         lines.append(f"{n:>3} " + " ".join(f"{row['per_n'][n - 1]:8.4f}" for row in done))
     lines += ["", "Worst transition error of each draw (steps), nominal first", ""]
     for corner in dict.fromkeys(draw.corner for draw in draws):
@@ -232,9 +236,9 @@ def tables(draws):
     return "\n".join(lines) + "\n", failed
 
 
-def sweep_tables(out, corners, samples, tb):
-    draws = collect(out, corners, samples, tb)
-    text, failed = tables(draws)
+def sweep_tables(out, corners, samples, tb, variant=model_bench.BOAFLASH):
+    draws = collect(out, corners, samples, tb, variant)
+    text, failed = tables(draws, variant)
     (Path(out) / TABLES).write_text(text)
     print(text, end="")
     return not failed
@@ -244,25 +248,29 @@ def main(argv=None):
     sys.stdout.reconfigure(line_buffering=True)
     parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
     commands = parser.add_subparsers(dest="command", required=True)
-    commands.add_parser("blocks", help="block simulations of one draw, under signoff")
+    block = commands.add_parser("blocks", help="block simulations of one draw, under signoff")
     table = commands.add_parser("tables", help="linearity of every draw of a run, and the tables")
     table.add_argument("out", help="the run's folder, signoff sim's --out")
     table.add_argument("--corners", default="tt,ss_cold,ff_hot")
     table.add_argument("--samples", type=int, default=20)
-    table.add_argument("--tb", default=str(LINEARITY_TB))
     one = commands.add_parser("linearity", help="linearity of one parameter file")
     one.add_argument("params")
     one.add_argument("record")
-    one.add_argument("--tb", default=str(LINEARITY_TB))
+    for command in (block, table, one):
+        command.add_argument("--variant", choices=list(VARIANTS), default="boaflash")
+    for command in (table, one):
+        command.add_argument("--tb", help="the linearity bench (default: the variant's, as `make` builds it)")
     arguments = parser.parse_args(argv)
+    variant = VARIANTS[arguments.variant]
+    tb = getattr(arguments, "tb", None) or str(variant.testbenches / LINEARITY_TB.name)
     try:
         if arguments.command == "blocks":
-            blocks(Path(os.environ.get("SIGNOFF_DIR", ".")), Path.cwd())
+            blocks(Path(os.environ.get("SIGNOFF_DIR", ".")), Path.cwd(), variant)
         elif arguments.command == "tables":
-            if not sweep_tables(arguments.out, arguments.corners.split(","), arguments.samples, arguments.tb):
+            if not sweep_tables(arguments.out, arguments.corners.split(","), arguments.samples, tb, variant):
                 sys.exit("model sweeps: some draws have no figure")
         else:
-            found = linearity(arguments.tb, arguments.params, arguments.record)
+            found = linearity(tb, arguments.params, arguments.record, variant)
             for n, (error, offset) in enumerate(zip(found.errors, found.offsets), start=1):
                 print(f"{n:>3} {offset:8.4f} {error:8.4f}")
             print(f"transition_error_steps = {found.errors.max():.4f}")

@@ -63,11 +63,11 @@ def include_text(vref=0.09):
     return "\n".join(lines) + "\n"
 
 
-def thresholds(waves, times, vdd, phase):
+def thresholds(waves, times, vdd, phase, count=COMPARATORS):
     """Each comparator's threshold bracket, in volts of vcal - vref, from its decisions at the sample times."""
     delta = wave.at(waves, "vcal", times) - wave.at(waves, "vref", times)
     found = []
-    for n in range(1, COMPARATORS + 1):
+    for n in range(1, count + 1):
         high = wave.at(waves, f"out{n}", times + 0.9 * PERIOD) > vdd / 2
         found.append(finder.bracket(delta, high, f"the {phase} threshold of comparator {n}"))
     return np.array(found)

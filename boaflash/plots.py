@@ -1,10 +1,12 @@
 """The datasheet's plots, from the folders that signoff's runs and the LED loop leave behind.
 
     python3 -m boaflash.plots --detector build/signoff/boaflash --tia RUN --led build/led_loop --out doc
+    python3 -m boaflash.plots --detector-log build/signoff/detector_log --out doc
 """
 
 import argparse
 import csv
+import dataclasses
 import sys
 from pathlib import Path
 
@@ -14,7 +16,7 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
-from . import law, record, wave  # noqa: E402
+from . import law, law_log, record, wave  # noqa: E402
 
 CORNERS = ("tt", "ss_cold", "ff_hot")
 COLOURS = {"tt": "tab:blue", "ss_cold": "tab:green", "ff_hot": "tab:red"}
@@ -24,6 +26,20 @@ DPI = 100
 
 class PlotError(ValueError):
     pass
+
+
+@dataclasses.dataclass(frozen=True)
+class Detector:
+    """Where a variant's detector runs leave their records and transition tables, and its plots' names."""
+    law: object
+    bench: str
+    record: str
+    post_log: str
+    suffix: str
+
+
+FOUR_BIT = Detector(law, "detector", "detector_record.csv", "post.log", "")
+LOG5 = Detector(law_log, "detector_log", "log5_record.csv", "command.log", "_log5")
 
 
 def run_folder(root, bench, corner):
@@ -40,55 +56,57 @@ def save(figure, path):
     print(f"wrote {path}")
 
 
-def transfer(root, out):
+def transfer(root, out, detector=FOUR_BIT):
     """Code against ladder-input voltage at each corner, with the law."""
     figure, axes = plt.subplots(figsize=SIZE)
-    grid = np.geomspace(0.088, 1.6, 2000)
-    axes.step(grid * 1e3, law.law_code(grid), where="post", color="0.6", linewidth=3, label="law")
+    grid = np.geomspace(0.085, 1.6, 2000)
+    top = len(detector.law.TRANSITIONS)
+    axes.step(grid * 1e3, detector.law.law_code(grid), where="post", color="0.6", linewidth=3, label="law")
     for corner in CORNERS:
-        taken = record.read(run_folder(root, "detector", corner) / "detector_record.csv")
+        taken = record.read(run_folder(root, detector.bench, corner) / detector.record, top=top)
         axes.step(taken.vin * 1e3, taken.code, where="post", color=COLOURS[corner], linewidth=1, label=corner)
     axes.set_xscale("log")
     axes.set_xlabel("ladder input (mV)")
     axes.set_ylabel("code")
-    axes.set_yticks(range(0, 16, 3))
+    axes.set_yticks(range(0, top + 1, 3 if top < 20 else 5))
     axes.legend(loc="upper left", fontsize=8)
     axes.grid(True, which="both", alpha=0.3)
-    save(figure, out / "transfer.png")
+    save(figure, out / f"transfer{detector.suffix}.png")
 
 
-def transition_errors(post_log):
+def transition_errors(post_log, law=law):
     """Each transition's error in local steps (upper bound) from the detector's post log."""
     errors = {}
     for line in Path(post_log).read_text().splitlines():
         fields = line.split()
-        if len(fields) == 6 and fields[0].isdigit() and 1 <= int(fields[0]) <= 15:
+        if len(fields) == 6 and fields[0].isdigit() and int(fields[0]) in law.TRANSITIONS:
             errors[int(fields[0])] = float(fields[5])
     if sorted(errors) != list(law.TRANSITIONS):
         raise PlotError(f"{post_log}: the transition table is not complete")
     return errors
 
 
-def transition_error(root, out):
+def transition_error(root, out, detector=FOUR_BIT):
     """Transition error per comparator at each corner and mismatch sample."""
     figure, axes = plt.subplots(figsize=SIZE)
     for corner in CORNERS:
-        folders = sorted((Path(root) / "spec" / "detector").glob(f"{corner}*"))
+        folders = sorted((Path(root) / "spec" / detector.bench).glob(f"{corner}*"))
         if not folders:
-            raise PlotError(f"{root}: no detector run at {corner}")
+            raise PlotError(f"{root}: no {detector.bench} run at {corner}")
         for k, folder in enumerate(folders):
-            errors = transition_errors(folder / "post.log")
+            errors = transition_errors(folder / detector.post_log, detector.law)
             axes.plot(list(errors), list(errors.values()), "o-" if k == 0 else ".:", color=COLOURS[corner],
                       markersize=4, linewidth=1, label=corner if k == 0 else None)
     axes.axhline(0.5, color="k", linewidth=1)
     axes.axhline(0.25, color="k", linewidth=1, linestyle="--")
     axes.set_xlabel("transition n")
     axes.set_ylabel("error (local steps)")
-    axes.set_xticks(range(1, 16))
+    top = len(detector.law.TRANSITIONS)
+    axes.set_xticks(range(1, top + 1, 1 if top < 20 else 2))
     axes.set_ylim(0, 0.55)
     axes.legend(fontsize=8, title="solid nominal, dotted mismatch", title_fontsize=7)
     axes.grid(True, alpha=0.3)
-    save(figure, out / "transition_error.png")
+    save(figure, out / f"transition_error{detector.suffix}.png")
 
 
 def loop_gain(path):
@@ -156,17 +174,28 @@ def led_loop(folder, out):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
-    parser.add_argument("--detector", required=True, help="a signoff folder with detector runs at the three corners")
-    parser.add_argument("--tia", required=True, help="a signoff folder with tia_step and tia_loop runs at the three corners")
-    parser.add_argument("--led", required=True, help="the LED loop's output folder (make led-loop)")
+    parser.add_argument("--detector", help="a signoff folder with detector runs at the three corners")
+    parser.add_argument("--tia", help="a signoff folder with tia_step and tia_loop runs at the three corners")
+    parser.add_argument("--led", help="the LED loop's output folder (make led-loop)")
+    parser.add_argument("--detector-log", help="a signoff folder with detector_log runs at the three corners "
+                        "(make detector-log)")
     parser.add_argument("--out", default="doc")
     arguments = parser.parse_args(argv)
+    four_bit = (arguments.detector, arguments.tia, arguments.led)
+    if any(four_bit) and not all(four_bit):
+        parser.error("the 4-bit plots need --detector, --tia and --led together")
+    if not any(four_bit) and not arguments.detector_log:
+        parser.error("nothing to plot")
     out = Path(arguments.out)
     try:
-        transfer(arguments.detector, out)
-        transition_error(arguments.detector, out)
-        tia(arguments.tia, out)
-        led_loop(arguments.led, out)
+        if all(four_bit):
+            transfer(arguments.detector, out)
+            transition_error(arguments.detector, out)
+            tia(arguments.tia, out)
+            led_loop(arguments.led, out)
+        if arguments.detector_log:
+            transfer(arguments.detector_log, out, LOG5)
+            transition_error(arguments.detector_log, out, LOG5)
     except (PlotError, record.RecordError, wave.WaveError, OSError, KeyError) as error:
         sys.exit(f"plots: {error}")
 

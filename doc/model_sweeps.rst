@@ -126,3 +126,37 @@ the residual after trim is at most 0.7 mV.
 The block simulations took 240 to 254 s of CPU time a run on average (at most 298 s) with five
 runs sharing the eight cores: 15,500 CPU-seconds, 4.3 CPU-hours, and 56 minutes of wall time on
 five cores. The linearity bench takes about 10 ms a draw.
+
+The log5 variant
+----------------
+
+``make model-sweeps`` runs the same for log5 from model/sweeps_log.toml, which includes
+signoff/log5.toml: the block simulations of the extracted front end and the log5 core schematic,
+with the untrimmed staircase and the 4-bit's trimmed one (-1.2 to +1.2 mV, wider than the log5
+bench's -0.6 to +0.6 mV for the draws' residuals), and linearity_tb built for 31 comparators, its
+transitions found against 96 mV x 15^((n - 1)/30). The tables land in
+build/signoff/model_sweeps_log/tables.txt.
+
+.. code-block:: sh
+
+   make model-sweeps SWEEPS_VARIANTS=log5
+   signoff sim model/sweeps_log.toml model_blocks --corner tt,ss_cold,ff_hot --samples 20 -j 5 \
+       --out build/signoff/model_sweeps_log
+   python3 -m boaflash.model_sweeps tables build/signoff/model_sweeps_log --variant log5 \
+       --corners tt,ss_cold,ff_hot --samples 20
+
+The 20-draw run has not been made. A run of two draws at tt, with the nominal run, read:
+
+=========  ==================  =========  ==============  ============  ================
+run        worst transition    trim mV    untrimmed mV    residual mV   block CPU (s)
+=========  ==================  =========  ==============  ============  ================
+nominal    0.041               18.57      2.0             0.3           483
+seed 1     0.111 (n = 11)      18.04      6.0             0.8           612
+seed 2     0.082               17.37      8.0             0.7           607
+=========  ==================  =========  ==============  ============  ================
+
+A residual offset moves its transition by 0.118 local step a mV at every n on the log law, so
+seed 1's 0.8 mV is worth 0.094 step wherever it lies. The three runs shared the eight cores with
+other simulations, so their CPU time reads high; the offset run, with its 17 untrimmed samples and
+25 trimmed ones, is 80 % of each. The full run is 63 such runs, about 10 CPU-hours, or two hours
+of wall time at five runs at once.

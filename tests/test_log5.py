@@ -27,28 +27,41 @@ def test_law_code_counts_transitions_at_or_below():
     assert law_log.law_code(2.0) == 31
 
 
-def test_walk_meets_every_transition_from_both_sides():
-    levels = log5.levels()
-    assert len(levels) == len(log5.TRANSITIONS) * (len(log5.UP) + len(log5.DOWN))
-    half = len(log5.TRANSITIONS) * len(log5.UP)
-    assert np.all(np.diff(levels[:half]) > 0)
-    assert np.all(np.diff(levels[half:]) < 0)
-    for n in log5.TRANSITIONS:
+def test_short_walk_meets_every_transition_from_both_sides():
+    walk = log5.short_walk()
+    levels = walk.levels
+    assert walk.transitions == (1, 8, 16, 24, 31)
+    assert len(levels) == 25
+    assert np.all(np.diff(levels[:15]) > 0)
+    assert np.all(np.diff(levels[15:]) < 0)
+    for n in walk.transitions:
         steps = np.sort((levels - law_log.transition_v(n)) / law_log.local_step_v(n))
         near = steps[np.abs(steps) < 1]
         assert list(np.round(near, 6)) == [-0.3, -0.15, 0.0, 0.15, 0.3]
 
 
-def test_include_has_one_level_a_sample():
-    text = log5.include_text()
-    assert f"nsamples={len(log5.levels())}" in text
-    assert text.count("stair*iph(") == 2 * len(log5.levels()) - 1
+def test_full_walk_takes_four_samples_a_code():
+    walk = log5.full_walk()
+    assert walk.transitions == tuple(range(1, 32))
+    assert len(walk.levels) == 31 * 4 + 1
+    assert np.all(np.diff(walk.levels) > 0)
+    codes = law_log.law_code(walk.levels)
+    assert list(np.bincount(codes)) == [4] * 31 + [1]
+    # the first sample an eighth of code 0 above its bottom, one code below transition 1
+    assert walk.levels[0] == pytest.approx(0.096 * law_log.R ** (-1 + 1 / 8))
+
+
+@pytest.mark.parametrize("walk", [log5.short_walk(), log5.full_walk()])
+def test_include_has_one_level_a_sample(walk):
+    text = log5.include_text(walk)
+    assert f"nsamples={len(walk.levels)}" in text
+    assert text.count("stair*iph(") == 2 * len(walk.levels) - 1
 
 
 def law_record(shift_steps=None):
     """The walk's samples with codes by the law, transition n moved by shift_steps[n] local steps."""
     shift_steps = shift_steps or {}
-    vin = log5.levels()
+    vin = log5.short_walk().levels
     code = law_log.law_code(vin)
     for n, shift in shift_steps.items():
         edge = law_log.transition_v(n) + shift * law_log.local_step_v(n)
@@ -58,8 +71,8 @@ def law_record(shift_steps=None):
 
 
 def test_finder_on_the_law_reads_the_bracket():
-    found = finder.transitions(law_record(), law_log, log5.TRANSITIONS)
-    assert [t.n for t in found] == list(log5.TRANSITIONS)
+    found = finder.transitions(law_record(), law_log, log5.short_walk().transitions)
+    assert [t.n for t in found] == [1, 8, 16, 24, 31]
     # a transition on the law lies on a sample: the bracket (-0.15, 0] reads 0.15 step
     assert finder.worst_error_steps(found) == pytest.approx(0.15, abs=1e-9)
     assert finder.code_error_max(law_record(), law_log) == 0
@@ -68,19 +81,19 @@ def test_finder_on_the_law_reads_the_bracket():
 @pytest.mark.parametrize("shifts, worst", [({16: 0.2, 24: -0.1}, 0.3), ({24: -0.1, 16: 0.2}, 0.3),
                                            ({8: -0.25}, 0.3), ({31: 0.05}, 0.15)])
 def test_finder_bounds_a_moved_transition_in_either_order(shifts, worst):
-    found = finder.transitions(law_record(shifts), law_log, log5.TRANSITIONS)
+    found = finder.transitions(law_record(shifts), law_log, log5.short_walk().transitions)
     assert finder.worst_error_steps(found) == pytest.approx(worst, abs=1e-9)
 
 
 def test_transition_beyond_the_walk_reads_over_the_row():
     """Past the walk's last sample the bracket reaches the next transition's samples."""
-    found = finder.transitions(law_record({16: 0.35}), law_log, log5.TRANSITIONS)
+    found = finder.transitions(law_record({16: 0.35}), law_log, log5.short_walk().transitions)
     assert finder.worst_error_steps(found) > 0.5
 
 
 def test_end_transition_beyond_the_walk_fails():
     with pytest.raises(finder.FinderError):
-        finder.transitions(law_record({31: 0.35}), law_log, log5.TRANSITIONS)
+        finder.transitions(law_record({31: 0.35}), law_log, log5.short_walk().transitions)
 
 
 def test_settle_of_an_exponential():
@@ -113,6 +126,14 @@ def test_post_fails_without_its_waveforms(tmp_path, monkeypatch):
         log5.main([])
 
 
+def test_full_detector_fails_outside_signoff(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
+    with pytest.raises(SystemExit, match="SIGNOFF_HEADER not set"):
+        log5.main(["--full"])
+
+
 def test_post_fails_on_a_garbled_waveform_file(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     monkeypatch.setenv("SIGNOFF_VDD", "1.8")
@@ -122,6 +143,6 @@ def test_post_fails_on_a_garbled_waveform_file(tmp_path, monkeypatch):
 
 
 def test_sample_times_follow_the_detector_timing():
-    times = log5.sample_times()
+    times = log5.sample_times(log5.short_walk())
     assert times[0] == staircase.FIRST_SAMPLE
     assert np.allclose(np.diff(times), staircase.PERIOD)

@@ -49,7 +49,7 @@ The datasheet, with every row's figure and the main curves, is doc/datasheet.rst
 | logic | rtl/*.sv | boaflash_ctrl (one search a comparator, in parallel), boaflash_enc (ones count, registered, 0 until cal_done, which rises with the first code), boaflash_logic, each for 15 or 31 comparators (parameter COMPARATORS); boaflash_cosim and boaflash_cosim_log wrap it for d_cosim (benches/logic.inc, benches/logic_log.inc) |
 | model | model/boaflash_model.sv | Real-number model of the TIA, ladder and comparators with the top's ports, for 15 or 31 comparators (parameter COMPARATORS), parameters read from a file that the model bench writes from block simulations and that names its comparator count |
 | model testbenches | model/model_tb.sv, model/linearity_tb.sv, model/led_loop_tb.sv | The model's transitions by bisection under the real logic; its codes at 64 samples a code; the LED loop on synthetic pulse trains. Each is built for 15 comparators on the 1/I law and, in build/model/log5, for 31 on the log law |
-| model and model_law benches | boaflash/model_bench.py, benches/model_*.sp | Block simulations on transistors and the parameter file; model_law runs the model's law, trim range and LED loop, model the extracted front end and core on a photocurrent staircase about the model's transitions |
+| model, model_law and log5_model benches | boaflash/model_bench.py, benches/model_*.sp | Block simulations on transistors and the parameter file; model_law runs the model's law, trim range and LED loop, model the extracted front end and core on a photocurrent staircase about the model's transitions; log5_model does both for log5, its staircase about transitions 1, 8, 16, 24 and 31 at the trims that the logic found |
 | logic bench | tests/logic/logic_tb.sv | Self-checking bench of the logic around the model, for 15 or 31 comparators |
 | flow | flow/ | config.mk, constraint.sdc and run.py for the stock OpenROAD flow on sky130hd, timed at its slow and fast corners, for 15 comparators or 31 (`--comparators 31`) |
 
@@ -236,9 +236,10 @@ Each command installs what it uses first.
 | `make crossings` | outside CI: each block's short benches at the crossings of the specification's ranges (doc/crossings.rst) |
 | `make mismatch` | outside CI: the offset bench and tia_dc with 20 fixed-seed mismatch samples a corner (doc/mismatch.rst) |
 | `make model` | the model and model_law benches at the three corners, printing every table |
+| `make model-log` | outside CI: the log5_model bench at the three corners with its staircase about every transition (MODEL_LOG_TRANSITIONS) |
 | `make led-loop` | the LED loop on the model, from the parameters of the model bench's run at tt (LED_PARAMS) |
 | `make led-loop-log` | the log5 LED loop on the model, by default on the ideal 31-comparator case (LED_LOG_PARAMS) |
-| `make model-sweeps` | outside CI: full linearity on the model over 20 mismatch draws a corner (doc/model_sweeps.rst) |
+| `make model-sweeps` | outside CI: full linearity on the model over 20 mismatch draws a corner, for the 4-bit detector and log5 (SWEEPS_VARIANTS; doc/model_sweeps.rst) |
 | `make flow` | the logic through the stock OpenROAD flow, with its slacks and route violations |
 | `make flow-log` | the same for the 31-comparator logic, in build/flow_log |
 | `make logic` | the logic bench around the model and the reset test |
