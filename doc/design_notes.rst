@@ -370,6 +370,50 @@ First code with cal_done
    ramp and recovery post scripts had read cal_done at the first sample, which is now one edge
    early, and read it at the first decision instead.
 
+The log5 variant
+----------------
+
+Trim bias line on 31 slices
+   The log5 core hangs 31 slices' trim gates on vbt, 22,740 um2 against the 4-bit core's 12,180,
+   behind the same 5 uA diode, so the line's time constant nearly doubles. On the log5 bench
+   (front end extracted, log5 core schematic) vbt comes within 0.1 mV of its final value 13.7 us
+   after the supply ramp at ss_cold (12.3 us at ff_hot), against 6.1 us on the 4-bit detector. It
+   still settles inside the 20 us reset wait, and at release it is 0.001 mV off its final value.
+
+Bias start-up bench on the 31-slice load
+   A copy of bias_start with the log5 core as its load took 190 CPU-seconds at ss_cold (3,203 time
+   points at reltol 1e-5 and a 20 ns step), three times the 4-bit bench. KLU and a 100 ns step
+   brought it to 80 s with the same 13.76 us. The log5 bench already powers the whole variant up
+   from zero with the same ramp and wait, and its own waveform gives 13.75 us at the same corner,
+   so vbt's settling is taken there (``vbt_settle_us``, row ``bias_settle_log``) and the separate
+   deck was dropped.
+
+Control section and .param values
+   The log5 deck first measured vbt's settling in its control section from the supply ramp's
+   length, ``tramp``. ngspice's control section cannot read a netlist ``.param`` (``1e6*tramp`` and
+   ``$&tramp`` both fail), and a ``.meas`` in the netlist leaves no vector there either. The deck
+   now writes vbt into its waveform file and the post script measures the settling.
+
+Records of 31 codes
+   The record reader held every code to 0 to 15, so the log5 post script stopped at the first code
+   of 16. The reader now takes the top code from its caller.
+
+log5 bench's CPU time
+   The first log5 walk took nine samples about each of its five transitions (45 in all, from -0.6
+   to +0.6 local step) and ran 8.8 CPU-minutes at ss_cold (9,936 time points, about 150 a clock
+   cycle at 53 ms a point on the 33-slice schematic). Five samples a transition (up at -0.3, 0 and
+   +0.3, down at +0.15 and -0.15) cut it to 6.0 CPU-minutes (6,996 points). A transition more than
+   0.3 step from the law then leaves the walk: at transition 1 or 31 the run fails, elsewhere the
+   bracket reaches the next transition's samples and reads far over 0.5 step.
+
+A walk sample on the law itself
+   With one sample at the law, a transition that lies within a few hundredths of a step of it
+   falls on either side by chance. At ss_cold the sample at transitions 16, 24 and 31 landed 0.16
+   to 0.55 mV under the law, through the TIA's fitted transresistance, and took the low code, so
+   those brackets became (0, +0.15) step and the figure 0.29 step, where tt reads 0.15. The figure
+   stays an upper bound at the walk's spacing; the full detector puts every transition within
+   0.003 step of the law at every corner (doc/log5.rst).
+
 Planted faults
 --------------
 
@@ -391,3 +435,10 @@ Trim range with mismatch
    Over ``make model-sweeps`` the least trim range of a draw fell to 12.59 mV at ss_cold (seed 20),
    5 % above the row, while the largest untrimmed offset of any draw was 8 mV. The range still
    covers every draw's offsets; the margin of the row itself is small at ss_cold with mismatch.
+
+Fencepost slip in the log5 ladder
+   The log5 fault, the ladder's bars computed with r = 15^(1/31), moves transition 31 by about one
+   local step. On a patched copy the log5 bench read transition_error_log 5.25 to 5.30 step and
+   function_log 2 codes at ss_cold, and ladder_taps_log 0.97 step, at every corner. Rerunning the
+   log5 bench at three corners would add 18 CPU-minutes to CI, so the CI fault is aimed at the short
+   ladder_tap_error_log row, and the log5 bench's catch stays a record (doc/log5.rst).
