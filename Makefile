@@ -231,7 +231,7 @@ CROSSING_BENCHES := tia_loop tia_step tia_dc tia_noise bias_start preamp_op trim
 CROSSINGS := ff_hot_1v7,ss_hot,ff_cold,ss_cold_rc_low,ff_hot_rc_high,sf,fs,fs_hot
 OFFSET_CROSSINGS := ss_hot,sf,fs,fs_hot
 
-.PHONY: crossings mismatch
+.PHONY: crossings crossings-log mismatch
 
 crossings: all
 	signoff sim crossings/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) --samples 0 \
@@ -241,6 +241,12 @@ crossings: all
 	python3 -m boaflash.values corners $(CROSSINGS_OUT)/blocks/spec/values.csv \
 		$(CROSSINGS_OUT)/offset/spec/values.csv > $(CROSSINGS_OUT)/table.txt \
 		&& cat $(CROSSINGS_OUT)/table.txt && test $$blocks -eq 0 && test $$offset -eq 0
+
+# The log5 ladder's tap check at the same crossings; the slices, front end and logic are the 4-bit
+# variant's, whose crossings `make crossings` takes.
+crossings-log: all
+	signoff sim crossings/log5.toml ladder_taps_log --corner $(CROSSINGS) --samples 0 -j $(JOBS) \
+		--out $(CROSSINGS_OUT)/log5
 
 mismatch: all
 	signoff sim signoff/boaflash.toml offset tia_dc --samples $(MISMATCH_SAMPLES) -j $(JOBS) \

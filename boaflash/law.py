@@ -21,14 +21,23 @@ def tap_fraction(n):
     return (SEGMENTS - np.asarray(n, dtype=float)) / SEGMENTS
 
 
-def local_step_v(n):
-    """Width of the code above transition n; transition 15 takes code 14's width."""
-    n = min(int(n), SEGMENTS - 2)
-    return float(transition_v(n + 1) - transition_v(n))
+def local_step(transition_v, segments):
+    """A law's local step: the width of the code above transition n, the top transition taking
+    the width of the code below it."""
+    def local_step_v(n):
+        n = min(int(n), segments - 2)
+        return float(transition_v(n + 1) - transition_v(n))
+    return local_step_v
 
 
-def law_code(v):
-    """Number of transitions at or below each voltage."""
-    v = np.asarray(v, dtype=float)
-    edges = transition_v(np.arange(1, SEGMENTS))
-    return np.searchsorted(edges, v, side="right")
+def code_count(transition_v, segments):
+    """A law's code: the number of transitions at or below each voltage."""
+    def law_code(v):
+        edges = transition_v(np.arange(1, segments))
+        return np.searchsorted(edges, np.asarray(v, dtype=float), side="right")
+    return law_code
+
+
+# transition 15 takes code 14's width
+local_step_v = local_step(transition_v, SEGMENTS)
+law_code = code_count(transition_v, SEGMENTS)

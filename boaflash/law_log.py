@@ -6,6 +6,8 @@ offers the same names as boaflash.law, so the finder and the benches take either
 
 import numpy as np
 
+from .law import code_count, local_step
+
 VREF = 0.090
 FIRST = 0.096
 SPAN = 15.0
@@ -28,14 +30,6 @@ def tap_fraction(n):
     return VREF / transition_v(n)
 
 
-def local_step_v(n):
-    """Width of the code above transition n; transition 31 takes code 30's width."""
-    n = min(int(n), SEGMENTS - 2)
-    return float(transition_v(n + 1) - transition_v(n))
-
-
-def law_code(v):
-    """Number of transitions at or below each voltage."""
-    v = np.asarray(v, dtype=float)
-    edges = transition_v(np.arange(1, SEGMENTS))
-    return np.searchsorted(edges, v, side="right")
+# transition 31 takes code 30's width
+local_step_v = local_step(transition_v, SEGMENTS)
+law_code = code_count(transition_v, SEGMENTS)

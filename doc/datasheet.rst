@@ -411,3 +411,227 @@ the vbt diode on the right, where the bias lines, amp_out and tia_out leave towa
 
 The logic after the stock OpenROAD flow on sky130hd: 675 cells, 5,652 um2 of cells on a 10,572 um2
 die (``make flow``, in the CI run recorded in the README).
+
+The log5 variant
+----------------
+
+log5 (cells/boaflash_log.sp) puts the same front end in front of a 32-segment ladder whose taps are
+spaced geometrically, and 31 of the same comparator slices compare them against the same 90 mV
+reference. Transition n falls at 96 mV x 15^((n - 1)/30) at the ladder input, so each code spans a
+factor r = 1.0945 (0.78 dB) of photocurrent and the 5-bit code is linear in log I. An LED DAC that
+steps in the same factor lands on target by adding (target - code) to its setting. The logic is the
+same boaflash_logic with 31 comparators: trims 155 bits, code 5 bits, calibration in 10 cycles with
+cal_done on the 11th edge. Pins are those of the 4-bit variant with code[4:0]; reset wait, clock and
+settling rules are the same. The log5 core is a schematic with wire loads estimated from the drawn
+4-bit core until it is drawn, so every log5 figure below comes from the extracted front end with
+the schematic log5 core.
+
+.. list-table::
+   :header-rows: 1
+
+   * - n
+     - V_n (mV)
+     - photocurrent at 144 kOhm (uA)
+     - tap fraction 90 mV / V_n
+     - local step (mV)
+   * - 1
+     - 96.0
+     - 0.667
+     - 0.9375
+     - 9.07
+   * - 8
+     - 180.6
+     - 1.254
+     - 0.4984
+     - 17.06
+   * - 16
+     - 371.8
+     - 2.582
+     - 0.2421
+     - 35.12
+   * - 24
+     - 765.5
+     - 5.316
+     - 0.1176
+     - 72.31
+   * - 31
+     - 1440
+     - 10.0
+     - 0.0625
+     - 124.29 (code 30's width)
+
+A comparator offset Vos moves its transition by Vos / (Vref (r - 1)) = 0.118 step a millivolt at
+every n, so the residual after trim counts the same over the whole range, where the 1/I law counts
+it most at transition 1.
+
+The ladder's bars are all 1 um wide; each length holds the kit's head resistance (about 300 ohm a
+bar), so the taps meet the law to 0.001 step at every corner (ladder_taps_log). The passives'
+corner and temperature move the heads less than the bodies, which the short bars near the bottom
+feel most; the tap check puts that under 0.0012 step.
+
+.. list-table:: Transfer (log5_model's block simulations, CI run recorded in the README)
+   :header-rows: 1
+
+   * - corner
+     - transresistance (kOhm)
+     - photocurrent at transition 1 (uA)
+     - at transition 31 (uA)
+     - TIA time constant (ns)
+   * - tt (1.8 V, 27 C)
+     - 143.9
+     - 0.669
+     - 10.01
+     - 215
+   * - ss_cold (1.7 V, 0 C)
+     - 159.9
+     - 0.602
+     - 9.00
+     - 255
+   * - ff_hot (1.9 V, 70 C)
+     - 127.0
+     - 0.759
+     - 11.34
+     - 184
+
+.. image:: transfer_log5.png
+
+.. image:: transition_error_log5.png
+
+The code against the ladder input, and each transition's error in local steps, from the full
+detector outside CI (``make detector-log``: the whole variant on transistors, the whole law at four
+samples a code, every corner, doc/log5.rst). Every transition lies inside its quarter-code bracket,
+so each reads 0.12 step, 0.13 at transition 31; no sample's code is off the law.
+
+.. list-table:: log5 results (CI run recorded in the README, signoff/log5.toml)
+   :header-rows: 1
+   :widths: 30 14 12 14 30
+
+   * - row
+     - limit
+     - figure
+     - where
+     - netlist
+   * - function_log
+     - at most 1 code
+     - 1
+     - every corner
+     - front end extracted, log5 core schematic
+   * - transition_error_log (samples about 1, 8, 16, 24, 31, both ways)
+     - at most 0.5 step
+     - 0.294
+     - ss_cold
+     - front end extracted, log5 core schematic
+   * - calibration_cycles_log
+     - at most 32
+     - 11
+     - every corner
+     - transistors with the logic
+   * - power_log
+     - at most 0.9 mW
+     - 0.458 mW
+     - tt
+     - front end extracted, log5 core schematic
+   * - model_agreement_log
+     - at most 0.25 step
+     - 0.04
+     - every corner
+     - model against the front end and log5 core, in photocurrent
+   * - ladder_tap_error_log
+     - at most 0.05 step
+     - 0.0011
+     - ss_cold
+     - log5 core schematic
+   * - bias_settle_log
+     - at most 20 us
+     - 13.7
+     - ss_cold
+     - front end extracted, log5 core schematic
+   * - trim_bias_at_release_log
+     - at most 0.1 mV
+     - 0.0011
+     - ff_hot
+     - front end extracted, log5 core schematic
+   * - trim_range_log
+     - at least 12 mV
+     - 17.1
+     - ss_cold
+     - model, from the front end and log5 core
+   * - model_transition_error_log
+     - at most 0.5 step
+     - 0.032
+     - tt
+     - model
+   * - logic_bench_log, logic_reset_log
+     - 0
+     - 0, 0
+     - no corner
+     - RTL with the model (Verilator), RTL in Icarus
+   * - flow_setup_log, flow_hold_log, flow_violations_log
+     - at least 0, 0, 0
+     - 46.10 ns, 0.187 ns, 0
+     - slow and fast Liberty
+     - routed 31-comparator logic, 1,289 cells
+
+transition_error_log is an upper bound at the walk's 0.15-step spacing: at ss_cold the samples
+on the law land a fraction of a millivolt under it and take the lower code, so three brackets read
+(0, +0.15) step and the figure 0.29 where tt reads 0.15. The full detector above resolves every
+transition to within 0.003 step of the law.
+
+Power is 0.458 mW at tt, 1.8 V, 27 C and 1 MS/s over the log5 bench's walk, master current included
+(0.418 mW at ss_cold, 0.512 mW at ff_hot): 0.126 mW over the 4-bit variant for 16 more slices.
+
+The TIA offset is the front end's, as in the 4-bit variant, but a local step at transition 1 is
+9.07 mV at the ladder input (63.0 nA at 144 kOhm) against 6.86 mV, so the same offset counts 0.76
+times as many steps: the 4-bit CI run's worst of three draws a corner, 0.105 step, is 0.079 log5
+step, and the worst of 20 draws a corner, 0.194 step, is 0.147 log5 step (tia_dc, extracted front
+end, doc/mismatch.rst). On the log5 bench's three draws a corner (``make mismatch-log``) the TIA's
+output offset through 1 and 8 uA lay between -0.75 and +0.21 mV, at most 0.083 step at transition 1.
+
+The LED loop in the log law aims at code 24 of 31 and moves the DAC's setting (an index of 0 to 92
+steps of r, the same 72 dB as the 4-bit DAC) by (24 - code) once a pulse, with the same pulses,
+dark intervals and starts as the 4-bit loop. From the model runs with each corner's block
+simulations (log5_model in the CI run recorded in the README):
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - limit
+     - tt
+     - ss_cold
+     - ff_hot
+   * - led_loop_log, pulses to within one code of 24 from 97 starts in range
+     - at most 1
+     - 1
+     - 1
+     - 1
+   * - led_range_log, from 40 and 200 uA (clipped, code 31) and 0.2 uA at the DAC's lowest
+     - at most 6
+     - 6
+     - 6
+     - 6
+   * - led_start_miss_log, codes
+     - at most 1
+     - 1
+     - 1
+     - 1
+   * - led_train_miss_log, codes
+     - at most 1
+     - 0
+     - 0
+     - 1
+   * - led_motion_step_log, pulses after the 3:1 step
+     - at most 2
+     - 1
+     - 1
+     - 1
+   * - led_tia_decision_log, steps
+     - at most 0.25
+     - 0.026
+     - 0.082
+     - 0.007
+
+A clipped code 31 can move the setting by only -7 steps of r (a factor of 0.53) a pulse, so 200 uA,
+20 times the range's top, takes five pulses to come into range and one more to land: led_range_log
+reads its limit, 6, at every corner, with no margin. The 4-bit loop divides by 4 from code 15 and
+takes three.

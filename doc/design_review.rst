@@ -257,7 +257,7 @@ Review of the plan beyond the specification
 
 The plans of the drawn front end and of the 5-bit logarithmic variant were read for faults in
 ordinary operation, at limits and mode changes, and against the budgets, by hand calculation with
-kit values. B5 belongs to the variant and is taken up with it.
+kit values.
 
 .. list-table::
    :header-rows: 1
@@ -290,9 +290,29 @@ kit values. B5 belongs to the variant and is taken up with it.
        move its upper transitions by 0.3 to 1.2 step.
      - high
      - The ladder's own return line of R15, in layout/core.py, which the log5 core will use too.
-     - ``make vss-drop`` on the 4-bit core; the log5 core's drop is taken when it is drawn
+     - ``make vss-drop`` on the 4-bit core; the log5 core's drop is taken when it is drawn, and
+       until then cells/ladder_log.sp states the 0.18 mV (0.02 step) budget beside the ladder's
+       bottom (pending row log5-core-layout)
    * - B4
      - The vbt diode of 114 units cannot settle 31 slices' trim gates within the 20 us reset wait.
      - medium
      - The vbt leg carries 5 uA into 228 units of the same 22 nA, drawn in the front end.
-     - rows ``bias_settle`` and ``trim_bias_at_release``
+     - rows ``bias_settle`` and ``trim_bias_at_release``, and on the whole log5 variant
+       ``bias_settle_log`` (13.7 us at ss_cold) and ``trim_bias_at_release_log`` (0.0011 mV)
+   * - B5
+     - The log5 variant's full detector (about 20 CPU-minutes a run) and its log-law agreement ramp
+       at three corners would add 40 to 60 minutes to CI, close to its 120-minute limit.
+     - medium
+     - CI holds log5 to short rows: the log5 bench walks the whole variant through 25 samples about
+       transitions 1, 8, 16, 24 and 31, up and down, and bias_settle_log comes from the same run;
+       log5_model takes its agreement at those five transitions, with its ramp at the trims that
+       the logic found in the offset run, so it calibrates once; the variant's fault is aimed at
+       the short ladder row. The full detector, mismatch draws and model sweeps are make targets
+       with records. Each run was timed at ss_cold before its key landed: the log5 bench 6.0
+       CPU-minutes (8.8 with its first 45 samples), log5_model 5.5 (about 10 as first written),
+       the full detector 24.
+     - signoff/log5.toml in CI (9.2 minutes and 56 CPU-minutes for the configuration alone, run
+       in the work tree beside nothing else); ``make detector-log``, ``make mismatch-log`` and
+       ``make model-sweeps`` recorded in doc/log5.rst and doc/model_sweeps.rst; the CI time of the
+       landing in the README. The configuration's 56 CPU-minutes are more than the 30 asked of it
+       (README, "CPU time")

@@ -184,3 +184,47 @@ ladder_taps_log --corner tt,ss_cold,ff_hot``:
 The slip puts transition 31 at 1.32 V, 0.97 step low by the tap check. In the walk, transitions 8
 and 16 read 0.15 to 0.3 step low, and transitions 31 and, at two corners, 24 or 16 fall below the
 walk's lowest sample about them, so their brackets reach down to the previous transition's samples.
+
+Crossings
+---------
+
+The log5 variant's new block is its ladder; the slices, front end and logic are the 4-bit
+variant's, whose crossings ``make crossings`` takes (doc/crossings.rst). ``make crossings-log``
+runs the ladder's tap check (ladder_taps_log, log5 core schematic at an operating point, 1.44 V at
+the ladder input) at the eight crossings of crossings/corners.toml.
+
+.. list-table::
+   :header-rows: 1
+
+   * - crossing
+     - worst tap error (steps)
+     - at transition
+   * - ff_hot_1v7 (ff, 1.7 V, 70 C, passives low)
+     - 0.0005
+     - 21
+   * - ss_hot (ss, 1.7 V, 70 C, passives high)
+     - 0.0130
+     - 22
+   * - ff_cold (ff, 1.9 V, 0 C, passives low)
+     - 0.0151
+     - 21
+   * - ss_cold_rc_low (ss, 1.7 V, 0 C, passives low)
+     - 0.0163
+     - 21
+   * - ff_hot_rc_high (ff, 1.9 V, 70 C, passives high)
+     - 0.0141
+     - 22
+   * - sf (1.8 V, 27 C)
+     - 0.0003
+     - 25
+   * - fs (1.8 V, 27 C)
+     - 0.0003
+     - 25
+   * - fs_hot (fs, 1.7 V, 70 C)
+     - 0.0091
+     - 22
+
+Every crossing meets the 0.05-step row. The largest errors come where the passives' corner and the
+temperature move the bars' bodies the same way (low passives and cold, or high passives and hot):
+the heads, which have no temperature coefficient and a smaller corner swing, then stand for a
+different share of each bar. At the three CI corners the two effects cancel (at most 0.0011 step).

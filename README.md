@@ -2,31 +2,39 @@
 
 boaflash is the photocurrent level detector that sets the LED drive of a wrist-worn pulse
 oximeter, built on transistors in SKY130. A 144 kOhm TIA turns the photocurrent of each LED pulse
-into a voltage, a 16-segment res_high_po ladder divides it, and fifteen comparators compare tap
-(16-n)/16 against one 90 mV reference. The number of comparators that are high is a 4-bit code that
-is linear in 1/I over 0.67 to 10 uA at 1 MS/s, so the LED DAC can rescale its setting by (16-n).
-Transition n falls at 16 Vref/(16-n) at the ladder input, from 96 mV to 1.44 V. Each comparator
-trims its own offset at start-up by a 5-bit successive-approximation search with a half-unit cell,
-so the search rounds to the nearest code.
+into a voltage, a res_high_po ladder divides it, and one comparator a tap compares its tap against
+one 90 mV reference. The number of comparators that are high is the code, at 1 MS/s over 0.67 to
+10 uA. Each comparator trims its own offset at start-up by a 5-bit successive-approximation search
+with a half-unit cell, so the search rounds to the nearest code. Two variants share the front end
+(TIA and bias), the comparator slice and the logic:
+
+| variant | top | code | law at the ladder input | ladder | comparators | the LED DAC |
+|---|---|---|---|---|---|---|
+| 4-bit | cells/boaflash.sp | 4 bits, linear in 1/I | transition n at 16 Vref/(16-n), 96 mV to 1.44 V | 16 equal segments | 15 | rescales its setting by (16-n) |
+| log5 | cells/boaflash_log.sp | 5 bits, linear in log I | transition n at 96 mV x 15^((n-1)/30), 96 mV to 1.44 V, a factor 1.0945 a code | 32 segments, 20 kOhm at each end and 30 falling geometrically between taps | 31 | steps its setting by (24-code) steps of 1.0945 |
 
 ```
                       vref (90 mV)        clk         rst_n
                           |                |             |
- iin ---+---[TIA 144k]----+- tia_out --[ladder 16 x 20k]-+- tap1..tap15
+ iin ---+---[TIA 144k]----+- tia_out --[ladder]----------+- tap1..tapN   (N = 15 or 31)
         |        |        |                              |
    photodiode  [bias]-- vbp vbpc vbn vbt                 v
      10 pF       |                    +--------------------------------+
-               iref (10 uA)           | 15 slices, one dummy each end: |
+               iref (10 uA)           | N slices, one dummy each end:  |
                                       | input switch, PMOS preamp,     |
                                       | trim DAC, StrongARM + SR latch |
                                       +--------------------------------+
-                                          | out1..out15      ^ trim0..trim74, cal
+                                          | out1..outN       ^ trims (5N), cal
                                           v                  |
                                       +--------------------------------+
-                                      | boaflash_logic: calibration    |--> code[3:0], cal_done
-                                      | controller, ones-count encoder |
+                                      | boaflash_logic #(N): N parallel|--> code (4 or 5 bits),
+                                      | calibration searches, encoder  |    cal_done
                                       +--------------------------------+
 ```
+
+The front end and the 4-bit core are drawn and every 4-bit bench simulates their extractions. The
+log5 core (cells/core_log.sp) is a schematic with wire loads estimated from the drawn 4-bit core
+until it is drawn, and the log5 benches simulate it beside the extracted front end.
 
 The datasheet, with every row's figure and the main curves, is doc/datasheet.rst.
 
@@ -43,9 +51,13 @@ The datasheet, with every row's figure and the main curves, is doc/datasheet.rst
 | latch | cells/latch.sp | StrongARM with NMOS inputs, inverters and a NOR SR latch |
 | slice | cells/slice.sp | One comparator: input switch, preamp, trim DAC, latch |
 | core | cells/core.sp | Ladder, 15 slices between two dummies, clock driver |
+| ladder_log | cells/ladder_log.sp | log5 ladder: 32 res_high_po bars of w 1 um, 20 kOhm at each end and 30 between taps from 25.9 to 1.89 kOhm, each bar's length holding the kit's head resistance |
+| core_log | cells/core_log.sp | log5 core: ladder_log, 31 slices between two dummies, the 4-bit core's clock driver, wire loads scaled from the drawn 4-bit core |
 | core layout | layout/core.py | klayout.db script that draws the core: one slice placed 17 times at a 26.4 um pitch, the ladder as 18 bars in the lanes between slices, straps on met3 |
 | front end layout | layout/frontend.py | klayout.db script that draws the front end; layout/draw.py holds the drawing primitives that both scripts use |
 | top | cells/boaflash.sp | front end and core, amp_out strapped to tia_out |
+| log5 top | cells/boaflash_log.sp | front end and core_log, amp_out strapped to tia_out |
+| log5 bench | benches/log5.sp, boaflash/log5.py | The whole log5 variant with its logic on a walk about transitions 1, 8, 16, 24 and 31, up and down; with `--full`, the whole law at four samples a code |
 | logic | rtl/*.sv | boaflash_ctrl (one search a comparator, in parallel), boaflash_enc (ones count, registered, 0 until cal_done, which rises with the first code), boaflash_logic, each for 15 or 31 comparators (parameter COMPARATORS); boaflash_cosim and boaflash_cosim_log wrap it for d_cosim (benches/logic.inc, benches/logic_log.inc) |
 | model | model/boaflash_model.sv | Real-number model of the TIA, ladder and comparators with the top's ports, for 15 or 31 comparators (parameter COMPARATORS), parameters read from a file that the model bench writes from block simulations and that names its comparator count |
 | model testbenches | model/model_tb.sv, model/linearity_tb.sv, model/led_loop_tb.sv | The model's transitions by bisection under the real logic; its codes at 64 samples a code; the LED loop on synthetic pulse trains. Each is built for 15 comparators on the 1/I law and, in build/model/log5, for 31 on the log law |
@@ -229,12 +241,15 @@ Each command installs what it uses first.
 
 | command | what it does |
 |---|---|
-| `bash .ci/run` | the tests: pytest, the logic's own bench, then `signoff run` whole on signoff/core.toml, signoff/frontend.toml and signoff/boaflash.toml (`make test`) |
+| `bash .ci/run` | the tests: pytest, the logic's own bench, then `signoff run` whole on signoff/core.toml, signoff/frontend.toml, signoff/boaflash.toml and signoff/log5.toml (`make test`) |
 | `bash .ci/run detector` | the main job: the detector at tt, printing the 15 transitions against the law and every sample's code |
 | `make layout` | the core's and the front end's GDS and the reduced extractions that the benches simulate |
 | `make vss-drop` | outside CI: the ladder's ground drop on a resistance extraction of the core (doc/ground_return.rst) |
 | `make crossings` | outside CI: each block's short benches at the crossings of the specification's ranges (doc/crossings.rst) |
+| `make crossings-log` | outside CI: the log5 ladder's tap check at the same crossings (doc/log5.rst) |
 | `make mismatch` | outside CI: the offset bench and tia_dc with 20 fixed-seed mismatch samples a corner (doc/mismatch.rst) |
+| `make detector-log` | outside CI: the whole log5 variant on the whole law at four samples a code, at every corner (records/log5.toml, doc/log5.rst) |
+| `make mismatch-log` | outside CI: the log5 bench on three fixed-seed mismatch draws a corner (doc/log5.rst) |
 | `make model` | the model and model_law benches at the three corners, printing every table |
 | `make model-log` | outside CI: the log5_model bench at the three corners with its staircase about every transition (MODEL_LOG_TRANSITIONS) |
 | `make led-loop` | the LED loop on the model, from the parameters of the model bench's run at tt (LED_PARAMS) |
@@ -245,5 +260,6 @@ Each command installs what it uses first.
 | `make logic` | the logic bench around the model and the reset test |
 | `make logic-log` | the same for 31 comparators on the log law |
 | `make plots` | the datasheet's plots from a `make test` run and `make led-loop` |
+| `make plots-log` | the log5 plots from `make detector-log` |
 
 `make detector` and `make test` do the same on a machine that is already set up.
