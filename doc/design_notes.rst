@@ -414,6 +414,12 @@ A walk sample on the law itself
    stays an upper bound at the walk's spacing; the full detector puts every transition within
    0.003 step of the law at every corner (doc/log5.rst).
 
+Linearity walk short of the log5 top
+   The model's linearity bench walks 1/16 code past the top transition, enough for the 4-bit law,
+   where an offset barely moves transition 15. On the log law it moves transition 31 by 0.118 step
+   a mV like any other, and the first log5 model sweep left 15 of its 60 draws without a figure
+   (transition 31 above the walk). The 31-comparator bench walks half a code past the top.
+
 Planted faults
 --------------
 

@@ -153,6 +153,14 @@ ss_cold runs sit at 0.29 to 0.30 step because, as at nominal, their samples on t
 fraction of a millivolt under it and read the lower code (doc/design_notes.rst, "A walk sample on
 the law itself"). Three draws a corner cannot show the tail; the model's sweeps below give it.
 
+Model sweeps
+------------
+
+The tail of the transition error over mismatch comes from the model (``make model-sweeps``, 20
+draws a corner, doc/model_sweeps.rst): the worst transition of any draw is 0.158 step at every
+corner (seed 19, transition 28), the mean of the draws' worst 0.096 to 0.109 step, the residual
+offset after trim 0.5 to 1.0 mV and the least trim range 15.44 mV. No draw comes near 0.5 step.
+
 Planted fault on transistors
 ----------------------------
 

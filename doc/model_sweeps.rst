@@ -145,7 +145,34 @@ build/signoff/model_sweeps_log/tables.txt.
    python3 -m boaflash.model_sweeps tables build/signoff/model_sweeps_log --variant log5 \
        --corners tt,ss_cold,ff_hot --samples 20
 
-The 20-draw run has not been made. A run of two draws at tt, with the nominal run, read:
+The 20-draw run was made at tt, ss_cold and ff_hot (``make model-sweeps SWEEPS_VARIANTS=log5
+SWEEPS_JOBS=7``, with two short runs of the
+ladder's tap check beside it for its first minutes). Its first pass left 15
+of the 60 draws without a figure: linearity_tb walked only 1/16 code above transition 31, as the
+4-bit bench does above transition 15, but on the log law an offset moves the top transition as far
+as any other, and those draws' transition 31 lay above the walk. The 31-comparator bench now walks
+half a code past the top, and the tables were made again from the same block simulations
+(``python3 -m boaflash.model_sweeps tables build/signoff/model_sweeps_log --variant log5 ...``);
+every draw then has a figure.
+
+=========  =====  ==============  ======  ======  ========  =======  ====  =======
+corner     draws  worst (seed)    mean    sigma   code err  trim mV  over  nominal
+=========  =====  ==============  ======  ======  ========  =======  ====  =======
+tt         20     0.158 (19)      0.101   0.021   1         16.86    0     0.041
+ss_cold    20     0.158 (19)      0.096   0.021   1         15.44    0     0.041
+ff_hot     20     0.158 (19)      0.109   0.022   1         18.83    0     0.041
+=========  =====  ==============  ======  ======  ========  =======  ====  =======
+
+Worst is the worst transition over a corner's draws, mean and sigma are of each draw's worst, code
+err the largest code error, trim mV the least trim range each way over the comparators and draws,
+and over the draws with a transition over 0.5 step. Seed 19's worst is transition 28 at every
+corner. The residual offset after trim, from the same block simulations, is 0.5 to 1.0 mV over
+the 60 draws (row sweep_residual_offset_log, at most 2 mV), and the least trim range 15.44 mV
+(sweep_trim_range_log, at least 12 mV). No draw comes near the 0.5 step limit. The block
+simulations took 536 to 559 CPU-seconds a run on average (at most 623 s) with seven runs sharing
+the eight cores: 34,600 CPU-seconds, 9.6 CPU-hours, and 83 minutes of wall time.
+
+Two draws at tt were run first to show that the target works:
 
 =========  ==================  =========  ==============  ============  ================
 run        worst transition    trim mV    untrimmed mV    residual mV   block CPU (s)
@@ -158,5 +185,4 @@ seed 2     0.082               17.37      8.0             0.7           607
 A residual offset moves its transition by 0.118 local step a mV at every n on the log law, so
 seed 1's 0.8 mV is worth 0.094 step wherever it lies. The three runs shared the eight cores with
 other simulations, so their CPU time reads high; the offset run, with its 17 untrimmed samples and
-25 trimmed ones, is 80 % of each. The full run is 63 such runs, about 10 CPU-hours, or two hours
-of wall time at five runs at once.
+25 trimmed ones, is 80 % of each.

@@ -7,8 +7,10 @@ module linearity_tb #(
 
   localparam string BENCH     = "linearity_tb";
   localparam int    PER_CODE  = 64;
-  // Four samples above the top transition reach 1/16 code over it, as the detector's top sample does.
-  localparam int    ABOVE_TOP = 4;
+  // Four samples above the top transition reach 1/16 code over it, as the detector's top sample
+  // does. On the log law an offset moves the top transition as far as any other (0.118 step a mV),
+  // so the walk goes on for half a code there.
+  localparam int    ABOVE_TOP = COMPARATORS == 31 ? PER_CODE / 2 : 4;
   localparam int    SAMPLES   = COMPARATORS * PER_CODE + ABOVE_TOP;
 
   `include "bench.svh"

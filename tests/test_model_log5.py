@@ -107,7 +107,9 @@ def test_linearity_follows_the_log_law(linearity_tb, tmp_path):
                             cwd=ROOT, capture_output=True, text=True)
     assert result.returncode == 0
     kept = record.read(out, top=31)
-    assert len(kept.vin) == 31 * PER_CODE + 4
+    # half a code past transition 31, where an offset moves it as far as any other
+    assert len(kept.vin) == 31 * PER_CODE + PER_CODE // 2
+    assert kept.vin[-1] > law_log.position_v(31 + 0.49)
     assert finder.code_error_max(kept, law=law_log) == 0
     for transition in finder.transitions(kept, law=law_log):
         n = transition.n
