@@ -103,13 +103,35 @@ Results with the drawn front end
 
 ``make crossings JOBS=6`` was run again once the TIA and the bias were drawn as the front end, with
 the TIA's larger input pair and mirror, Cf of 1.3 pF and Cc of 0.8 pF. Every run simulates the
-reduced extractions of the front end and the core, nominal, with the commands given above; the
-eight crossings' short benches took about 12 minutes of wall time on six cores. The table is the
-target's own (``boaflash.values corners``).
+reduced extractions of the front end and the core, nominal, with the commands given above; the eight
+crossings' short benches took about 12 minutes of wall time on six cores. The table below is the
+target's own (``boaflash.values corners``), from a second run of ``make crossings JOBS=6`` on the
+same circuits (the tree of 9a87811, 26 minutes of wall time beside nothing else), because the first
+run's table was not kept. The figures that the text below quotes from the first run (59.1 deg, 178
+mV and 6.1 us) read the same in the second. "configured" in the last column means the reduced
+extractions named above. The target exits with an error because tia_phase_margin_reserve misses at
+ss_hot.
 
 .. code-block:: text
 
-{table}
+   ==========================  ======  ===============  ===============  ===============  ===============  ===============  ===============  ===============  ===============  ==========
+   row                         unit    ff_hot_1v7       ss_hot           ff_cold          ss_cold_rc_low   ff_hot_rc_high   sf               fs               fs_hot           netlist
+   ==========================  ======  ===============  ===============  ===============  ===============  ===============  ===============  ===============  ===============  ==========
+   tia_phase_margin            deg     61.42            59.14            64.69            62.34            71.88            68.79            66.91            64.85            configured
+   tia_settling                mV      0                0.264            0                0                0.098            0.001            0.001            0.001            configured
+   tia_swing                   V       1.678 (vdd=1.7)  1.683 (vdd=1.7)  1.678 (vdd=1.7)  1.676 (vdd=1.7)  1.684 (vdd=1.7)  1.682 (vdd=1.7)  1.68 (vdd=1.7)   1.679 (vdd=1.7)  configured
+   tia_noise                   mV rms  0.1478           0.1583           0.115            0.1151           0.1575           0.1341           0.1366           0.1577           configured
+   trim_sign_low               codes   9                9                11               11               9                9                9                9                configured
+   trim_sign_high              codes   9                9                11               11               9                9                9                9                configured
+   preamp_saturation           mV      260.8            238.1            366.2            345.8            259.9            386              244              178.7            configured
+   preamp_saturation_slow_hot  mV      260.8 (temp=70)  238.1 (temp=70)  259.9 (temp=70)  238.1 (temp=70)  259.9 (temp=70)  320.2 (temp=70)  178.2 (temp=70)  178.7 (temp=70)  configured
+   bias_settle                 us      5.325            5.684            5.519            6.057            5.213            5.849            5.467            5.327            configured
+   tia_phase_margin_reserve    deg     61.42            59.14            64.69            62.34            71.88            68.79            66.91            64.85            configured
+   tia_swing_reserve           V       1.678            1.683            1.876            1.676            1.882            1.781            1.779            1.679            configured
+   tia_offset_nominal          nA      -2.975           -2.409           -1.831           -1.931           -2.299           -1.916           -2.132           -3.097           configured
+   residual_offset_nominal     mV                       0.6002                                                              0.6002           0.5998           0.5998           configured
+   untrimmed_offset_nominal    mV                       0.9996                                                              0.9996           1                1                configured
+   ==========================  ======  ===============  ===============  ===============  ===============  ===============  ===============  ===============  ===============  ==========
 
 Every row of the specification and every own row holds at every crossing but one: the front
 end's own phase-margin reserve, ``tia_phase_margin_reserve`` (at least 60 deg), reads 59.1 deg at

@@ -406,6 +406,18 @@ log5 bench's CPU time
    0.3 step from the law then leaves the walk: at transition 1 or 31 the run fails, elsewhere the
    bracket reaches the next transition's samples and reads far over 0.5 step.
 
+The variant's share of CI
+   The variant's CI budget is at most 10 minutes and 30 CPU-minutes. ``signoff run
+   signoff/log5.toml`` in the tree took 9.2 minutes and 55.7 CPU-minutes: the log5 bench about 7.4
+   and log5_model about 7.5 CPU-minutes a run at three corners each, the 31-comparator flow about 4.
+   Four cuts were made and kept: the walk from 45 samples to 25, log5_model's ramp at the trims that
+   the logic found instead of a second calibration (about 10 CPU-minutes at ss_cold to 5.5), vbt's
+   settling taken from the log5 bench's own power-up instead of a separate bias_start deck (190
+   CPU-seconds at ss_cold), and the fault aimed at the tap check instead of three more log5 runs (18
+   CPU-minutes). In the CI run of 4402e2f the configuration took 9.0 minutes and about 50
+   CPU-minutes, and in that of 3c1b3d2 8.0 minutes and about 44. The wall time is within its
+   budget, the CPU is not, and the miss stands in signoff/pending.
+
 A walk sample on the law itself
    With one sample at the law, a transition that lies within a few hundredths of a step of it
    falls on either side by chance. At ss_cold the sample at transitions 16, 24 and 31 landed 0.16

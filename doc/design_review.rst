@@ -314,5 +314,5 @@ kit values.
      - signoff/log5.toml in CI (9.2 minutes and 56 CPU-minutes for the configuration alone, run
        in the work tree beside nothing else); ``make detector-log``, ``make mismatch-log`` and
        ``make model-sweeps`` recorded in doc/log5.rst and doc/model_sweeps.rst; the CI time of the
-       landing in the README. The configuration's 56 CPU-minutes are more than the 30 asked of it
-       (README, "CPU time")
+       landing in the README. The configuration's 56 CPU-minutes are more than the 30 of its budget
+       (README, "CPU time"), and the miss stands in signoff/pending

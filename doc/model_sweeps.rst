@@ -146,14 +146,13 @@ build/signoff/model_sweeps_log/tables.txt.
        --corners tt,ss_cold,ff_hot --samples 20
 
 The 20-draw run was made at tt, ss_cold and ff_hot (``make model-sweeps SWEEPS_VARIANTS=log5
-SWEEPS_JOBS=7``, with two short runs of the
-ladder's tap check beside it for its first minutes). Its first pass left 15
-of the 60 draws without a figure: linearity_tb walked only 1/16 code above transition 31, as the
-4-bit bench does above transition 15, but on the log law an offset moves the top transition as far
-as any other, and those draws' transition 31 lay above the walk. The 31-comparator bench now walks
-half a code past the top, and the tables were made again from the same block simulations
-(``python3 -m boaflash.model_sweeps tables build/signoff/model_sweeps_log --variant log5 ...``);
-every draw then has a figure.
+SWEEPS_JOBS=7``, with two short runs of the ladder's tap check beside it for its first minutes). Its
+first pass left 15 of the 60 draws without a figure: linearity_tb walked only 1/16 code above
+transition 31, as the 4-bit bench does above transition 15, but on the log law an offset moves the
+top transition as far as any other, and those draws' transition 31 lay above the walk. The
+31-comparator bench now walks half a code past the top, and the tables were made again from the same
+block simulations (``python3 -m boaflash.model_sweeps tables build/signoff/model_sweeps_log
+--variant log5 ...``); every draw then has a figure.
 
 =========  =====  ==============  ======  ======  ========  =======  ====  =======
 corner     draws  worst (seed)    mean    sigma   code err  trim mV  over  nominal

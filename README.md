@@ -66,10 +66,11 @@ The datasheet, with every row's figure and the main curves, is doc/datasheet.rst
 | flow | flow/ | config.mk, constraint.sdc and run.py for the stock OpenROAD flow on sky130hd, timed at its slow and fast corners, for 15 comparators or 31 (`--comparators 31`) |
 
 After power-up, reset must stay asserted for at least 20 us after the supply and the master current
-are valid, the design's minimum wait. With the vbt leg at 5 uA the trim bias line settles within
-6.1 us (bias_start at ss_cold, extracted front end with the extracted core as its load, in the CI
-run below; the 14.0 us of the earlier 2.5 uA leg at ss, 1.7 V, 0 C with low passives came from
-`make crossings`, which has not been rerun). Calibration then takes 10 clock cycles, and cal_done
+are valid, the design's minimum wait. With the vbt leg at 5 uA the trim bias line settles within 6.1
+us on the 4-bit core (bias_start at ss_cold, extracted front end with the extracted core as its
+load, in the CI run below, and within 6.1 us at every crossing of `make crossings` on the drawn
+front end) and within 13.7 us on the log5 core's 31 slices (log5 bench at ss_cold, extracted front
+end with the log5 core schematic, same run). Calibration then takes 10 clock cycles, and cal_done
 rises on the 11th edge after release together with the first code. The comparators decide on the
 falling edge of clk, and an LED pulse lit from the dark must be on at least 1.1 us before it
 (tia_step, extracted front end).
@@ -119,16 +120,25 @@ core is the only cell of that configuration.
 
 ## Results
 
-Every figure below was made by one CI run, `bash .ci/run` on a clean clone of e125233 with an
-empty HOME, which runs `signoff run` on signoff/core.toml, signoff/frontend.toml and
-signoff/boaflash.toml; all three ended SIGNOFF PASS, with nothing pending. The netlist column says
-what was simulated: every bench of signoff/boaflash.toml and signoff/frontend.toml simulates the
-reduced extractions of the front end and the core, and the core's own benches keep the bias
-schematic as a fixture. Rows marked "mismatch" give the worst over the run's seeded mismatch
-samples at each corner (two for the detector, three for offset and tia_dc); the other rows are
-nominal. The locked rows are in signoff/boaflash.limits.toml, signoff/core.limits.toml and
-signoff/frontend.limits.toml, and the project's own rows in signoff/boaflash.toml and
-signoff/core.toml.
+Every figure in the tables below was made by one CI run, `bash .ci/run` on a clean clone of 3c1b3d2
+with an empty HOME, which runs `signoff run` on signoff/core.toml, signoff/frontend.toml,
+signoff/boaflash.toml and signoff/log5.toml; all four ended SIGNOFF PASS. signoff/pending, which CI
+prints first, holds four rows, none of them an item of the four configurations: the front end's
+phase-margin reserve at the ss_hot crossing (a figure of `make crossings`, outside CI), the log5
+core, which is not drawn yet, the log5 configuration's CI time, over its budget (below), and the
+macro, whose locked row has no configuration because the top is not drawn as one block. The
+netlist column says what was simulated. Rows marked "mismatch" give the worst over the run's seeded
+mismatch samples at each corner (two for the detector, three for offset and tia_dc); the other rows
+are nominal. The locked rows are in signoff/boaflash.limits.toml, signoff/core.limits.toml,
+signoff/frontend.limits.toml and signoff/log5.limits.toml, and the project's own rows in
+signoff/boaflash.toml, signoff/core.toml and signoff/log5.toml.
+
+### The 4-bit variant
+
+Every bench of signoff/boaflash.toml and signoff/frontend.toml simulates the reduced extractions of
+the front end and the core, and the core's own benches keep the bias schematic as a fixture. Each
+figure and each fault's figure equals that of the previous CI run (4402e2f) to the digits printed,
+compared row by row with the table of that run.
 
 | row | limit | tt | ss_cold | ff_hot | netlist | bench |
 |---|---|---|---|---|---|---|
@@ -184,47 +194,105 @@ now fall one sample (0.11 step) below the law's bracket, inside both rows.
 
 Outside CI, `make crossings` was rerun on the drawn front end and core (doc/crossings.rst): every
 row holds at the eight crossings except the own tia_phase_margin_reserve, 59.1 deg against 60 at
-ss_hot, which stands in signoff/pending. The TIA's 20 mismatch draws a corner (doc/mismatch.rst)
-and the ladder's ground drop (doc/ground_return.rst) were also taken on the drawn cells. The offset
-bench's 20 draws a corner and the model's sweeps (doc/model_sweeps.rst) were made before the front
-end was drawn and have not been rerun.
+ss_hot, which stands in signoff/pending. That run's table was not kept, and the record's table
+comes from a second run on the tree of 9a87811, whose quoted figures read the same. The TIA's 20
+mismatch draws a corner (doc/mismatch.rst) and the ladder's ground drop (doc/ground_return.rst)
+were also taken on the drawn cells. The offset bench's 20 draws a corner and the 4-bit model's
+sweeps (doc/model_sweeps.rst) were made before the front end was drawn and have not been rerun.
+
+### The log5 variant
+
+signoff/log5.toml simulates the extracted front end (reduced, as above) with the log5 core as a
+schematic, cells/core_log.sp with wire loads scaled from the drawn 4-bit core; signoff labels these
+rows "schematic". The log5 bench drives the whole variant with its logic in d_cosim through 25
+samples about transitions 1, 8, 16, 24 and 31, up and down, so its transition error is an upper
+bound at the walk's 0.15-step spacing (doc/log5.rst). Every row is nominal, and each figure equals
+that of the 4402e2f run.
+
+| row | limit | tt | ss_cold | ff_hot | netlist | bench |
+|---|---|---|---|---|---|---|
+| function_log (codes off the law) | at most 1 | 1 | 1 | 1 | front end extracted, log5 core schematic | log5 |
+| transition_error_log (steps) | at most 0.5 | 0.1494 | 0.2938 | 0.1503 | front end extracted, log5 core schematic | log5 |
+| calibration_cycles_log | at most 32 | 11 | 11 | 11 | front end extracted, log5 core schematic | log5 |
+| power_log (mW) | at most 0.9 at tt | 0.458 |  |  | front end extracted, log5 core schematic | log5 |
+| bias_settle_log (us, 31 slices on vbt) | at most 20 | 13.05 | 13.75 | 12.3 | front end extracted, log5 core schematic | log5 |
+| trim_bias_at_release_log (mV) | at most 0.1 | 0.001085 | 0.001119 | 0.001138 | front end extracted, log5 core schematic | log5 |
+| ladder_tap_error_log (steps) | at most 0.05 | 0.00029 | 0.00112 | 0.00054 | log5 core schematic | ladder_taps_log |
+| model_agreement_log (steps) | at most 0.25 | 0.04 | 0.04 | 0.04 | model against the extracted front end and log5 core schematic, in photocurrent | log5_model |
+| model_transition_error_log (steps) | at most 0.5 | 0.0318 | 0.0314 | 0.0316 | model | log5_model |
+| trim_range_log (mV each way) | at least 12 | 18.57 | 17.11 | 20.59 | model, from the extracted front end and log5 core schematic | log5_model |
+| led_loop_log (pulses) | at most 1 | 1 | 1 | 1 | model | log5_model |
+| led_range_log (pulses) | at most 6 | 6 | 6 | 6 | model | log5_model |
+| led_start_miss_log (codes) | at most 1 | 1 | 1 | 1 | model | log5_model |
+| led_train_miss_log (codes) | at most 1 | 0 | 0 | 1 | model | log5_model |
+| led_motion_step_log (pulses) | at most 2 | 1 | 1 | 1 | model | log5_model |
+| led_tia_decision_log (steps) | at most 0.25 | 0.0264 | 0.0823 | 0.0074 | model against the extracted front end | log5_model |
+| logic_reset_log (unknown outputs) | 0 | 0 |  |  | 31-comparator RTL in Icarus | logic_log |
+| logic_bench_log (failures) | 0 | 0 |  |  | 31-comparator RTL with the model, Verilator | logic_log |
+| flow_setup_log, flow_hold_log (ns, worst of slow and fast) | at least 0 | 46.10, 0.187 | | | routed 31-comparator logic (1,289 cells), 5 % derate | flow_log |
+| flow_violations_log | 0 | 0 | | | routed 31-comparator logic | flow_log |
+
+The same run caught the variant's planted fault, the ladder's bars computed with r = 15^(1/31):
+ladder_tap_error_log 0.969 to 0.970 step at every corner against 0.05. led_range_log meets its
+limit of 6 pulses with nothing to spare: a clipped code 31 steps the DAC by r^-7, so a start at
+200 uA takes five pulses to come into range and one to land.
+
+Outside CI (doc/log5.rst, front end extracted and log5 core schematic): the full detector at four
+samples a code (`make detector-log`) reads code error 0 and transition error 0.131, 0.134 and 0.131
+step at tt, ss_cold and ff_hot; three mismatch draws a corner (`make mismatch-log`) read at most
+0.296 step and 1 code; the fault on transistors reads transition_error_log 5.25 to 5.30 step; the
+ladder's tap check at the eight crossings (`make crossings-log`) reads at most 0.0163 step; and the
+model's sweeps over 20 draws a corner (doc/model_sweeps.rst) read at most 0.158 step.
 
 ### CPU time
 
-CPU-minutes per bench of the spec groups of the same CI run, from ngspice's `rusage` in each run's
-log (the model benches add up their own ngspice runs). The flow took 3 to 4 CPU-minutes in runs of
-`signoff sim` here and the logic bench under a minute; neither prints its CPU time.
+CPU-minutes per bench of the same CI run, from ngspice's `rusage` in each run's log (the model
+benches add up their own ngspice runs). The flow took 3 to 4 CPU-minutes in runs of `signoff sim`
+here and the logic bench under a minute; neither prints its CPU time.
 
-| bench | runs | CPU-minutes | per run |
-|---|---|---|---|
-| detector | 9 | 66.3 | 7.0 to 7.7 |
-| offset | 9 | 44.3 | 4.7 to 5.5 |
-| core_ramp | 3 | 28.3 | 8.7 to 10.2 |
-| model | 3 | 24.9 | 8.1 to 8.4 |
-| model_law | 3 | 7.4 | 2.5 |
-| tia_dc | 15 | 7.4 | 0.4 to 0.6 |
-| recovery | 3 | 6.9 | 2.1 to 2.5 |
-| trim_sign | 3 | 5.3 | 1.6 to 1.9 |
-| tia_step | 3 | 4.0 | 1.3 to 1.5 |
-| bias_start | 3 | 3.5 | 1.1 to 1.3 |
-| tia_loop (both configurations) | 6 | 2.8 | 0.4 to 0.6 |
-| tia_noise, preamp_op, ladder_taps | 10 | 0.9 | under 0.2 |
-| all spec groups | 70 | 202 | |
-| faults (four, every corner) | | 15.2 | |
+| configuration | bench | runs | CPU-minutes | per run |
+|---|---|---|---|---|
+| boaflash | detector | 9 | 92.9 | 9.6 to 10.9 |
+| boaflash | offset | 9 | 57.7 | 6.2 to 6.7 |
+| boaflash | model | 3 | 34.7 | 11.3 to 11.8 |
+| core | core_ramp | 3 | 30.6 | 10.0 to 10.6 |
+| boaflash | model_law | 3 | 10.5 | 3.5 |
+| boaflash | tia_dc | 15 | 9.9 | 0.6 to 0.8 |
+| boaflash | trim_sign | 3 | 6.8 | 2.2 to 2.4 |
+| core | recovery | 3 | 6.7 | 2.2 to 2.3 |
+| boaflash | bias_start | 3 | 5.7 | 1.8 to 2.1 |
+| boaflash | tia_step | 3 | 5.3 | 1.7 to 1.9 |
+| boaflash, frontend | tia_loop | 6 | 3.6 | 0.5 to 0.7 |
+| boaflash, core | tia_noise, preamp_op, ladder_taps | 10 | 0.9 | under 0.2 |
+| | 4-bit spec groups | 70 | 265 | |
+| core, boaflash | faults (four, every corner) | | 11.2 | |
+| log5 | log5 | 3 | 19.8 | 6.5 to 6.7 |
+| log5 | log5_model | 3 | 18.9 | 6.2 to 6.5 |
+| log5 | ladder_taps_log | 3 | 0.7 | 0.2 to 0.3 |
+| log5 | fault (ladder_taps_log, every corner) | 3 | 0.7 | 0.2 to 0.3 |
+
+The 4-bit benches' per-run figures lie between those of the two CI runs before, and the log5
+benches ran about a tenth faster than in the 4402e2f run. The detector took 9.6 to 10.9 CPU-minutes
+a run for 21,278 to 21,814 time points, where the e125233 run took 7.0 to 7.7 for about 21,300 and
+the 4402e2f run 12.1 to 13.6 for 21,278 to 21,547, so the CPU time of one run on this machine varies
+by nearly a factor of two between CI runs, with nothing else running. The faults' figure counts the
+ngspice runs of each fault's patched copy.
 
 The offset bench's fine staircase ends at 2.1 mV, just past the specification's 2 mV residual, and
 calibration is given 12 cycles rather than 16, which cut its run from 114 to 92 clock cycles; a
 comparator left beyond 2.1 mV has no bracket and fails the run, the verdict its row would give.
-The model-moving fault now reruns model_law (2.7 CPU-minutes a corner) instead of the whole model
-bench. The detector makes about 21,300 time points a run and core_ramp about 20,400.
+The model-moving fault reruns model_law (about 3 CPU-minutes a corner in this run) instead of the
+whole model bench. The detector makes about 21,300 time points a run and core_ramp about 20,400.
 
-The whole CI run took 42.6 minutes of wall time (2,554 s, the installs included) with nothing
-else running, and 225 CPU-minutes (user and system time of every process it started, from
-`/usr/bin/time`): the core's configuration first (spec group 631 s, fault 28 s), the
-front end's (spec group 56 s), then the detector's configuration, whose spec
-group took 1,438 s and its faults 283 s. That is within the 60-minute budget on this machine, and
-still over the specification's 30-minute aim; on two cores the same 225 CPU-minutes would take
-about 115 minutes, close to CI's 120-minute limit.
+The whole CI run took 62.6 minutes of wall time (1:02:35, the installs included) and 342 CPU-minutes
+(20,374 s user and 163 s system time of every process it started, from `/usr/bin/time`): the core's
+configuration first (spec group 653 s, fault 34 s), the front end's (spec group 66 s), the 4-bit
+detector's (spec group 1,956 s, faults 398 s), then log5's (spec group 454 s, fault 25 s). The wall
+time is inside CI's 120-minute limit on this machine, which has 8 cores. The log5 configuration
+added 8.0 minutes of wall time and about 44 CPU-minutes (its two long benches 38.7, the flow about 4
+in earlier runs of `signoff sim`), against its budget of 10 minutes and 30 CPU-minutes, and the
+whole run's 342 CPU-minutes would take about 170 minutes on two cores, over CI's limit. The miss
+stands in signoff/pending.
 
 ## Tools
 
