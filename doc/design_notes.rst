@@ -414,9 +414,9 @@ The variant's share of CI
    the logic found instead of a second calibration (about 10 CPU-minutes at ss_cold to 5.5), vbt's
    settling taken from the log5 bench's own power-up instead of a separate bias_start deck (190
    CPU-seconds at ss_cold), and the fault aimed at the tap check instead of three more log5 runs (18
-   CPU-minutes). In the CI run of 4402e2f the configuration took 9.0 minutes and about 50
-   CPU-minutes, and in that of 3c1b3d2 8.0 minutes and about 44. The wall time is within its
-   budget, the CPU is not, and the miss stands in signoff/pending.
+   CPU-minutes). In the CI run of 94e661e the configuration took 7.3 minutes and about 39
+   CPU-minutes. The wall time is within its budget, the CPU is not, and the miss stands in
+   signoff/pending.
 
 A walk sample on the law itself
    With one sample at the law, a transition that lies within a few hundredths of a step of it

@@ -120,7 +120,7 @@ core is the only cell of that configuration.
 
 ## Results
 
-Every figure in the tables below was made by one CI run, `bash .ci/run` on a clean clone of 3c1b3d2
+Every figure in the tables below was made by one CI run, `bash .ci/run` on a clean clone of 94e661e
 with an empty HOME, which runs `signoff run` on signoff/core.toml, signoff/frontend.toml,
 signoff/boaflash.toml and signoff/log5.toml; all four ended SIGNOFF PASS. signoff/pending, which CI
 prints first, holds four rows, none of them an item of the four configurations: the front end's
@@ -137,8 +137,8 @@ signoff/boaflash.toml, signoff/core.toml and signoff/log5.toml.
 
 Every bench of signoff/boaflash.toml and signoff/frontend.toml simulates the reduced extractions of
 the front end and the core, and the core's own benches keep the bias schematic as a fixture. Each
-figure and each fault's figure equals that of the previous CI run (4402e2f) to the digits printed,
-compared row by row with the table of that run.
+figure and each fault's figure equals that of the CI run of e125233, made before the log5 variant,
+to the digits printed, compared row by row with that run's table.
 
 | row | limit | tt | ss_cold | ff_hot | netlist | bench |
 |---|---|---|---|---|---|---|
@@ -195,9 +195,9 @@ now fall one sample (0.11 step) below the law's bracket, inside both rows.
 Outside CI, `make crossings` was rerun on the drawn front end and core (doc/crossings.rst): every
 row holds at the eight crossings except the own tia_phase_margin_reserve, 59.1 deg against 60 at
 ss_hot, which stands in signoff/pending. That run's table was not kept, and the record's table
-comes from a second run on the tree of 9a87811, whose quoted figures read the same. The TIA's 20
-mismatch draws a corner (doc/mismatch.rst) and the ladder's ground drop (doc/ground_return.rst)
-were also taken on the drawn cells. The offset bench's 20 draws a corner and the 4-bit model's
+comes from a second run on the circuits, benches and scripts that 94e661e holds, whose quoted
+figures read the same. The TIA's 20 mismatch draws a corner (doc/mismatch.rst) and the ladder's
+ground drop (doc/ground_return.rst) were also taken on the drawn cells. The offset bench's 20 draws a corner and the 4-bit model's
 sweeps (doc/model_sweeps.rst) were made before the front end was drawn and have not been rerun.
 
 ### The log5 variant
@@ -206,8 +206,7 @@ signoff/log5.toml simulates the extracted front end (reduced, as above) with the
 schematic, cells/core_log.sp with wire loads scaled from the drawn 4-bit core; signoff labels these
 rows "schematic". The log5 bench drives the whole variant with its logic in d_cosim through 25
 samples about transitions 1, 8, 16, 24 and 31, up and down, so its transition error is an upper
-bound at the walk's 0.15-step spacing (doc/log5.rst). Every row is nominal, and each figure equals
-that of the 4402e2f run.
+bound at the walk's 0.15-step spacing (doc/log5.rst). Every row is nominal.
 
 | row | limit | tt | ss_cold | ff_hot | netlist | bench |
 |---|---|---|---|---|---|---|
@@ -252,46 +251,44 @@ here and the logic bench under a minute; neither prints its CPU time.
 
 | configuration | bench | runs | CPU-minutes | per run |
 |---|---|---|---|---|
-| boaflash | detector | 9 | 92.9 | 9.6 to 10.9 |
-| boaflash | offset | 9 | 57.7 | 6.2 to 6.7 |
-| boaflash | model | 3 | 34.7 | 11.3 to 11.8 |
-| core | core_ramp | 3 | 30.6 | 10.0 to 10.6 |
-| boaflash | model_law | 3 | 10.5 | 3.5 |
-| boaflash | tia_dc | 15 | 9.9 | 0.6 to 0.8 |
-| boaflash | trim_sign | 3 | 6.8 | 2.2 to 2.4 |
-| core | recovery | 3 | 6.7 | 2.2 to 2.3 |
-| boaflash | bias_start | 3 | 5.7 | 1.8 to 2.1 |
-| boaflash | tia_step | 3 | 5.3 | 1.7 to 1.9 |
-| boaflash, frontend | tia_loop | 6 | 3.6 | 0.5 to 0.7 |
-| boaflash, core | tia_noise, preamp_op, ladder_taps | 10 | 0.9 | under 0.2 |
-| | 4-bit spec groups | 70 | 265 | |
-| core, boaflash | faults (four, every corner) | | 11.2 | |
-| log5 | log5 | 3 | 19.8 | 6.5 to 6.7 |
-| log5 | log5_model | 3 | 18.9 | 6.2 to 6.5 |
-| log5 | ladder_taps_log | 3 | 0.7 | 0.2 to 0.3 |
-| log5 | fault (ladder_taps_log, every corner) | 3 | 0.7 | 0.2 to 0.3 |
+| boaflash | detector | 9 | 102.5 | 10.3 to 11.9 |
+| boaflash | offset | 9 | 64.8 | 6.6 to 7.7 |
+| boaflash | model | 3 | 35.3 | 11.5 to 11.9 |
+| core | core_ramp | 3 | 28.6 | 9.4 to 9.7 |
+| boaflash | tia_dc | 15 | 10.5 | 0.5 to 0.8 |
+| boaflash | model_law | 3 | 10.4 | 3.4 to 3.6 |
+| core | recovery | 3 | 8.9 | 2.9 to 3.0 |
+| boaflash | trim_sign | 3 | 7.3 | 2.3 to 2.6 |
+| boaflash | bias_start | 3 | 5.8 | 1.9 to 2.0 |
+| boaflash | tia_step | 3 | 5.2 | 1.6 to 2.0 |
+| boaflash, frontend | tia_loop | 6 | 3.8 | 0.6 to 0.8 |
+| boaflash, core | tia_noise, preamp_op, ladder_taps | 10 | 1.0 | under 0.2 |
+| | 4-bit spec groups | 70 | 284 | |
+| core, boaflash | faults (four, every corner) | | 9.1 | |
+| log5 | log5 | 3 | 18.1 | 6.0 to 6.1 |
+| log5 | log5_model | 3 | 16.4 | 5.3 to 5.7 |
+| log5 | ladder_taps_log | 3 | 0.6 | 0.2 to 0.3 |
+| log5 | fault (ladder_taps_log, every corner) | 3 | 0.5 | 0.2 |
 
-The 4-bit benches' per-run figures lie between those of the two CI runs before, and the log5
-benches ran about a tenth faster than in the 4402e2f run. The detector took 9.6 to 10.9 CPU-minutes
-a run for 21,278 to 21,814 time points, where the e125233 run took 7.0 to 7.7 for about 21,300 and
-the 4402e2f run 12.1 to 13.6 for 21,278 to 21,547, so the CPU time of one run on this machine varies
-by nearly a factor of two between CI runs, with nothing else running. The faults' figure counts the
-ngspice runs of each fault's patched copy.
+The detector took 10.3 to 11.9 CPU-minutes a run for 21,278 to 21,814 time points, where the
+e125233 run took 7.0 to 7.7 for about 21,300 on the same circuits, so the CPU time of one run on
+this machine varies by about half between CI runs, with nothing else running. The faults' figure
+counts the ngspice runs of each fault's patched copy.
 
 The offset bench's fine staircase ends at 2.1 mV, just past the specification's 2 mV residual, and
 calibration is given 12 cycles rather than 16, which cut its run from 114 to 92 clock cycles; a
 comparator left beyond 2.1 mV has no bracket and fails the run, the verdict its row would give.
-The model-moving fault reruns model_law (about 3 CPU-minutes a corner in this run) instead of the
+The model-moving fault reruns model_law (2.3 to 2.6 CPU-minutes a corner in this run) instead of the
 whole model bench. The detector makes about 21,300 time points a run and core_ramp about 20,400.
 
-The whole CI run took 62.6 minutes of wall time (1:02:35, the installs included) and 342 CPU-minutes
-(20,374 s user and 163 s system time of every process it started, from `/usr/bin/time`): the core's
-configuration first (spec group 653 s, fault 34 s), the front end's (spec group 66 s), the 4-bit
-detector's (spec group 1,956 s, faults 398 s), then log5's (spec group 454 s, fault 25 s). The wall
+The whole CI run took 62.5 minutes of wall time (1:02:27, the installs included) and 349 CPU-minutes
+(20,658 s user and 290 s system time of every process it started, from `/usr/bin/time`): the core's
+configuration first (spec group 599 s, fault 35 s), the front end's (spec group 68 s), the 4-bit
+detector's (spec group 2,099 s, faults 313 s), then log5's (spec group 417 s, fault 20 s). The wall
 time is inside CI's 120-minute limit on this machine, which has 8 cores. The log5 configuration
-added 8.0 minutes of wall time and about 44 CPU-minutes (its two long benches 38.7, the flow about 4
+added 7.3 minutes of wall time and about 39 CPU-minutes (its two long benches 34.5, the flow about 4
 in earlier runs of `signoff sim`), against its budget of 10 minutes and 30 CPU-minutes, and the
-whole run's 342 CPU-minutes would take about 170 minutes on two cores, over CI's limit. The miss
+whole run's 349 CPU-minutes would take about 175 minutes on two cores, over CI's limit. The miss
 stands in signoff/pending.
 
 ## Tools
