@@ -106,9 +106,9 @@ the TIA's larger input pair and mirror, Cf of 1.3 pF and Cc of 0.8 pF. Every run
 reduced extractions of the front end and the core, nominal, with the commands given above; the eight
 crossings' short benches took about 12 minutes of wall time on six cores. The table below is the
 target's own (``boaflash.values corners``), from a second run of ``make crossings JOBS=6`` on the
-same circuits (those that 94e661e holds, 26 minutes of wall time beside nothing else), because the first
-run's table was not kept. The figures that the text below quotes from the first run (59.1 deg, 178
-mV and 6.1 us) read the same in the second. "configured" in the last column means the reduced
+same circuits (those that 94e661e holds, 26 minutes of wall time beside nothing else), because the
+first run's table was not kept. The figures that the text below quotes from the first run (59.1 deg,
+178 mV and 6.1 us) read the same in the second. "configured" in the last column means the reduced
 extractions named above. The target exits with an error because tia_phase_margin_reserve misses at
 ss_hot.
 

@@ -197,8 +197,9 @@ row holds at the eight crossings except the own tia_phase_margin_reserve, 59.1 d
 ss_hot, which stands in signoff/pending. That run's table was not kept, and the record's table
 comes from a second run on the circuits, benches and scripts that 94e661e holds, whose quoted
 figures read the same. The TIA's 20 mismatch draws a corner (doc/mismatch.rst) and the ladder's
-ground drop (doc/ground_return.rst) were also taken on the drawn cells. The offset bench's 20 draws a corner and the 4-bit model's
-sweeps (doc/model_sweeps.rst) were made before the front end was drawn and have not been rerun.
+ground drop (doc/ground_return.rst) were also taken on the drawn cells. The offset bench's 20 draws
+a corner and the 4-bit model's sweeps (doc/model_sweeps.rst) were made before the front end was
+drawn and have not been rerun.
 
 ### The log5 variant
 
@@ -279,7 +280,7 @@ The offset bench's fine staircase ends at 2.1 mV, just past the specification's 
 calibration is given 12 cycles rather than 16, which cut its run from 114 to 92 clock cycles; a
 comparator left beyond 2.1 mV has no bracket and fails the run, the verdict its row would give.
 The model-moving fault reruns model_law (2.3 to 2.6 CPU-minutes a corner in this run) instead of the
-whole model bench. The detector makes about 21,300 time points a run and core_ramp about 20,400.
+whole model bench. core_ramp makes about 20,400 time points a run.
 
 The whole CI run took 62.5 minutes of wall time (1:02:27, the installs included) and 349 CPU-minutes
 (20,658 s user and 290 s system time of every process it started, from `/usr/bin/time`): the core's
