@@ -18,7 +18,8 @@ all: cosim includes $(CHECK) $(RESET) $(NETLIST) $(CHECK_LOG) $(RESET_LOG) $(NET
 
 # Bench includes, committed and compared with these copies by signoff's rebuilt check
 includes: build/benches/detector_staircase.inc build/benches/offset_staircase.inc \
-	build/benches/core_ramp_staircase.inc build/benches/log5_staircase.inc
+	build/benches/core_ramp_staircase.inc build/benches/log5_staircase.inc \
+	build/benches/wake_stimulus.inc build/benches/wake_log_stimulus.inc
 
 build/benches/detector_staircase.inc: boaflash/staircase.py boaflash/law.py
 	mkdir -p $(@D)
@@ -35,6 +36,14 @@ build/benches/core_ramp_staircase.inc: boaflash/core_ramp.py boaflash/staircase.
 build/benches/log5_staircase.inc: boaflash/log5.py boaflash/law_log.py boaflash/staircase.py
 	mkdir -p $(@D)
 	python3 -m boaflash.log5 --include $@
+
+build/benches/wake_stimulus.inc: boaflash/wake.py boaflash/law.py
+	mkdir -p $(@D)
+	python3 -m boaflash.wake --include $@
+
+build/benches/wake_log_stimulus.inc: boaflash/wake.py boaflash/law_log.py
+	mkdir -p $(@D)
+	python3 -m boaflash.wake --variant log5 --include $@
 
 # Tests: the package's own, the logic bench, then the whole sign-off of the core, the front end,
 # the detector and the log5 variant
@@ -227,7 +236,7 @@ JOBS ?= 3
 CROSSINGS_OUT ?= build/signoff/crossings
 MISMATCH_OUT ?= build/signoff/mismatch
 MISMATCH_SAMPLES ?= 20
-CROSSING_BENCHES := tia_loop tia_step tia_dc tia_noise bias_start preamp_op trim_sign
+CROSSING_BENCHES := tia_loop tia_step tia_dc tia_offset tia_noise bias_start preamp_op trim_sign
 CROSSINGS := ff_hot_1v7,ss_hot,ff_cold,ss_cold_rc_low,ff_hot_rc_high,sf,fs,fs_hot
 OFFSET_CROSSINGS := ss_hot,sf,fs,fs_hot
 
@@ -362,6 +371,13 @@ PLOT_LOG ?= $(DETECTOR_LOG_OUT)
 plots-log:
 	python3 -m pip install --quiet --disable-pip-version-check matplotlib==3.11.2
 	python3 -m boaflash.plots --detector-log $(PLOT_LOG) --out doc
+
+# The sleep mode's timing diagram and average power from the wake runs of `make test`
+.PHONY: plots-sleep
+
+plots-sleep:
+	python3 -m pip install --quiet --disable-pip-version-check matplotlib==3.11.2
+	python3 -m boaflash.plots --sleep $(PLOT_RUN) --out doc
 
 # The model's benches are built with everything else, for the model and logic benches under signoff
 all: $(MODEL_TB) $(LOGIC_TB) $(LED_TB)

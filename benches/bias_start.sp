@@ -4,12 +4,13 @@
 vdd vdd 0 pwl(0 0 10u {vdd})
 vss vss 0 0
 iref vdd iref pwl(0 0 10u 10u)
+vsleep sleep 0 0
 vfront vdd vdd_front 0
 
 * front end with its photodiode at 0.67 uA, its two output pins joined by the top's strap
 ipd in vss dc 0.67u
 cpd in vss 10p
-xfe in amp_out out iref vbp vbpc vbn vbt vdd_front vss frontend
+xfe in amp_out out iref vbp vbpc vbn vbt sleep vdd_front vss frontend
 rstrap amp_out out 0.5
 
 * comparator core as the load

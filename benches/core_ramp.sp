@@ -11,7 +11,7 @@ boaflash core_ramp: the core alone on a ladder-input ramp walking down the law, 
 vsup vdd 0 {vdd}
 imaster vdd iref 10u
 rmaster vdd iref 100meg
-xbias iref vbp vbpc vbn vbt vdd 0 bias
+xbias iref vbp vbpc vbn vbt 0 vdd vdd 0 bias
 
 * reference, filtered at the bench
 vvref vref_source 0 0.09
@@ -26,6 +26,7 @@ rclk clk_source clk 1k
 * reset released between two rising edges
 vrst rst_source 0 dc 0 pwl(0 0 {trel} 0 {trel+5n} {vdd})
 rrst rst_source rst_n 1k
+vsleep sleep 0 0
 crst rst_n 0 20f
 
 * TIA closed-loop output impedance, fitted to AC runs of the TIA schematic with its photodiode:
@@ -62,6 +63,8 @@ ccaldone cal_done 0 10f
 .meas tran vbt_step_mv param='abs(vbt_release - vbt_final)*1e3'
 
 .control
+* The logic's XSPICE devices make ngspice cut trtol from 7 to 1 for the whole circuit; keep 7.
+set xtrtol=7
 save v(in) v(code0) v(code1) v(code2) v(code3) v(cal_done) v(vbt)
 run
 let time_points = length(time)

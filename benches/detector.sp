@@ -28,9 +28,10 @@ rclk clk_source clk 1k
 * reset released between two rising edges, after the bias has settled
 vrst rst_source 0 dc 0 pwl(0 0 {trel} 0 {trel+5n} {vdd})
 rrst rst_source rst_n 1k
+vsleep sleep 0 0
 crst rst_n 0 20f
 
-xtop iin clk vref iref cal
+xtop iin clk vref iref cal sleep
 + trim0 trim1 trim2 trim3 trim4 trim5 trim6 trim7 trim8 trim9 trim10 trim11 trim12 trim13 trim14
 + trim15 trim16 trim17 trim18 trim19 trim20 trim21 trim22 trim23 trim24 trim25 trim26 trim27 trim28 trim29
 + trim30 trim31 trim32 trim33 trim34 trim35 trim36 trim37 trim38 trim39 trim40 trim41 trim42 trim43 trim44
@@ -65,6 +66,8 @@ ccaldone cal_done 0 10f
 .meas tran vbt_step_mv param='abs(vbt_release - vbt_final)*1e3'
 
 .control
+* The logic's XSPICE devices make ngspice cut trtol from 7 to 1 for the whole circuit; keep 7.
+set xtrtol=7
 * TIA transresistance and offset at this corner, from two photocurrents
 op
 let out_low = v(tia_out)

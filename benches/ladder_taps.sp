@@ -7,7 +7,7 @@ boaflash ladder_taps: the ladder's tap ratios at an operating point of the core 
 vsup vdd 0 {vdd}
 imaster vdd iref 10u
 rmaster vdd iref 100meg
-xbias iref vbp vbpc vbn vbt vdd 0 bias
+xbias iref vbp vbpc vbn vbt 0 vdd vdd 0 bias
 
 * reference
 vvref vref_source 0 0.09

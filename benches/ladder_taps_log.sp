@@ -5,12 +5,13 @@ boaflash ladder_taps_log: the log5 ladder's tap ratios at an operating point of 
 * supply and master current
 vsup vdd 0 {vdd}
 imaster vdd iref 10u
+vsleep sleep 0 0
 rmaster vdd iref 100meg
 
 * front end for the bias lines, the TIA idling at 1 uA with its output unloaded
 cpd iin 0 10p
 ipd iin 0 1u
-xfe iin amp_out tia_out iref vbp vbpc vbn vbt vdd 0 frontend
+xfe iin amp_out tia_out iref vbp vbpc vbn vbt sleep vdd 0 frontend
 rstrap amp_out tia_out 0.5
 
 * reference

@@ -1,5 +1,5 @@
 * The 31-comparator logic beside the IP: boaflash_logic in d_cosim, and the bridges to the nodes
-* Nodes: rst_n clk out1..out31 in; cal cal_done code0..code4 trim0..trim154 out, 0 to vdd.
+* Nodes: sleep rst_n clk out1..out31 in; ready cal cal_done code0..code4 trim0..trim154 out, 0 to vdd.
 * The bridges hold their outputs at 0 in the operating point; the logic's reset state
 * appears in the first time step of a transient.
 
@@ -7,16 +7,16 @@
 .model logic_out dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=200p t_fall=200p
 .model logic_rtl d_cosim simulation="$ROOT/build/cosim/boaflash_cosim_log.so" delay=500p
 
-alogic_in [rst_n clk out31 out30 out29 out28 out27 out26 out25 out24 out23 out22 out21 out20 out19
+alogic_in [sleep rst_n clk out31 out30 out29 out28 out27 out26 out25 out24 out23 out22 out21 out20 out19
 + out18 out17 out16 out15 out14 out13 out12 out11 out10 out9 out8 out7 out6 out5 out4 out3 out2
 + out1]
-+ [drst_n dclk dcmp30 dcmp29 dcmp28 dcmp27 dcmp26 dcmp25 dcmp24 dcmp23 dcmp22 dcmp21 dcmp20 dcmp19
++ [dsleep drst_n dclk dcmp30 dcmp29 dcmp28 dcmp27 dcmp26 dcmp25 dcmp24 dcmp23 dcmp22 dcmp21 dcmp20 dcmp19
 + dcmp18 dcmp17 dcmp16 dcmp15 dcmp14 dcmp13 dcmp12 dcmp11 dcmp10 dcmp9 dcmp8 dcmp7 dcmp6 dcmp5 dcmp4
 + dcmp3 dcmp2 dcmp1 dcmp0] logic_in
-alogic [drst_n dclk dcmp30 dcmp29 dcmp28 dcmp27 dcmp26 dcmp25 dcmp24 dcmp23 dcmp22 dcmp21 dcmp20
+alogic [dsleep drst_n dclk dcmp30 dcmp29 dcmp28 dcmp27 dcmp26 dcmp25 dcmp24 dcmp23 dcmp22 dcmp21 dcmp20
 + dcmp19 dcmp18 dcmp17 dcmp16 dcmp15 dcmp14 dcmp13 dcmp12 dcmp11 dcmp10 dcmp9 dcmp8 dcmp7 dcmp6
 + dcmp5 dcmp4 dcmp3 dcmp2 dcmp1 dcmp0]
-+ [dcal dcal_done dcode4 dcode3 dcode2 dcode1 dcode0 dtrim154 dtrim153 dtrim152 dtrim151 dtrim150
++ [dready dcal dcal_done dcode4 dcode3 dcode2 dcode1 dcode0 dtrim154 dtrim153 dtrim152 dtrim151 dtrim150
 + dtrim149 dtrim148 dtrim147 dtrim146 dtrim145 dtrim144 dtrim143 dtrim142 dtrim141 dtrim140 dtrim139
 + dtrim138 dtrim137 dtrim136 dtrim135 dtrim134 dtrim133 dtrim132 dtrim131 dtrim130 dtrim129 dtrim128
 + dtrim127 dtrim126 dtrim125 dtrim124 dtrim123 dtrim122 dtrim121 dtrim120 dtrim119 dtrim118 dtrim117
@@ -30,7 +30,7 @@ alogic [drst_n dclk dcmp30 dcmp29 dcmp28 dcmp27 dcmp26 dcmp25 dcmp24 dcmp23 dcmp
 + dtrim34 dtrim33 dtrim32 dtrim31 dtrim30 dtrim29 dtrim28 dtrim27 dtrim26 dtrim25 dtrim24 dtrim23
 + dtrim22 dtrim21 dtrim20 dtrim19 dtrim18 dtrim17 dtrim16 dtrim15 dtrim14 dtrim13 dtrim12 dtrim11
 + dtrim10 dtrim9 dtrim8 dtrim7 dtrim6 dtrim5 dtrim4 dtrim3 dtrim2 dtrim1 dtrim0] logic_rtl
-alogic_out [dcal dcal_done dcode4 dcode3 dcode2 dcode1 dcode0 dtrim154 dtrim153 dtrim152 dtrim151
+alogic_out [dready dcal dcal_done dcode4 dcode3 dcode2 dcode1 dcode0 dtrim154 dtrim153 dtrim152 dtrim151
 + dtrim150 dtrim149 dtrim148 dtrim147 dtrim146 dtrim145 dtrim144 dtrim143 dtrim142 dtrim141 dtrim140
 + dtrim139 dtrim138 dtrim137 dtrim136 dtrim135 dtrim134 dtrim133 dtrim132 dtrim131 dtrim130 dtrim129
 + dtrim128 dtrim127 dtrim126 dtrim125 dtrim124 dtrim123 dtrim122 dtrim121 dtrim120 dtrim119 dtrim118
@@ -44,7 +44,7 @@ alogic_out [dcal dcal_done dcode4 dcode3 dcode2 dcode1 dcode0 dtrim154 dtrim153 
 + dtrim35 dtrim34 dtrim33 dtrim32 dtrim31 dtrim30 dtrim29 dtrim28 dtrim27 dtrim26 dtrim25 dtrim24
 + dtrim23 dtrim22 dtrim21 dtrim20 dtrim19 dtrim18 dtrim17 dtrim16 dtrim15 dtrim14 dtrim13 dtrim12
 + dtrim11 dtrim10 dtrim9 dtrim8 dtrim7 dtrim6 dtrim5 dtrim4 dtrim3 dtrim2 dtrim1 dtrim0]
-+ [cal cal_done code4 code3 code2 code1 code0 trim154 trim153 trim152 trim151 trim150 trim149
++ [ready cal cal_done code4 code3 code2 code1 code0 trim154 trim153 trim152 trim151 trim150 trim149
 + trim148 trim147 trim146 trim145 trim144 trim143 trim142 trim141 trim140 trim139 trim138 trim137
 + trim136 trim135 trim134 trim133 trim132 trim131 trim130 trim129 trim128 trim127 trim126 trim125
 + trim124 trim123 trim122 trim121 trim120 trim119 trim118 trim117 trim116 trim115 trim114 trim113

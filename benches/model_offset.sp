@@ -16,7 +16,7 @@ rmaster vdd iref 100meg
 * front end for its bias lines, the TIA idling at 1 uA from a photodiode with its output unloaded
 cpd iin 0 10p
 ipd iin 0 1u
-xfe iin amp_out tia_out iref vbp vbpc vbn vbt vdd 0 frontend
+xfe iin amp_out tia_out iref vbp vbpc vbn vbt sleep vdd 0 frontend
 rstrap amp_out tia_out 0.5
 * The front end and the core are this deck's only kit devices, in this order, as in the top and
 * the model benches' other decks: a mismatch sample draws by device order, so each gets the same draw.
@@ -34,6 +34,7 @@ rclk clk_source clk 1k
 * reset released between two rising edges
 vrst rst_source 0 dc 0 pwl(0 0 {trel} 0 {trel+5n} {vdd})
 rrst rst_source rst_n 1k
+vsleep sleep 0 0
 crst rst_n 0 20f
 
 * ladder input parked at the bottom of the range
@@ -55,6 +56,8 @@ vcalhold calhold 0 {vdd}
 .tran 2n {tstop} 0 50n
 
 .control
+* The logic's XSPICE devices make ngspice cut trtol from 7 to 1 for the whole circuit; keep 7.
+set xtrtol=7
 set num_threads=1
 save $bench_vectors
 run

@@ -17,7 +17,7 @@ rmaster vdd iref 100meg
 cpd iin 0 10p
 
 * front end, its two output pins joined by the top's strap
-xfe iin amp_out in iref vbp vbpc vbn vbt vdd 0 frontend
+xfe iin amp_out in iref vbp vbpc vbn vbt sleep vdd 0 frontend
 rstrap amp_out in 0.5
 
 * reference, filtered at the bench
@@ -33,6 +33,7 @@ rclk clk_source clk 1k
 * reset released between two rising edges
 vrst rst_source 0 dc 0 pwl(0 0 {trel} 0 {trel+5n} {vdd})
 rrst rst_source rst_n 1k
+vsleep sleep 0 0
 crst rst_n 0 20f
 
 * the core (model_ramp_core.inc): in from the TIA, vcal on vref, cal, half-unit cells and trims
@@ -44,6 +45,8 @@ crst rst_n 0 20f
 .tran 2n {tstop} 0 50n
 
 .control
+* The logic's XSPICE devices make ngspice cut trtol from 7 to 1 for the whole circuit; keep 7.
+set xtrtol=7
 set num_threads=1
 save $bench_vectors
 run

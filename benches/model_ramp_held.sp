@@ -12,13 +12,14 @@ boaflash model ramp, trims held: the front end and core's transitions on photocu
 * supply and master current
 vsup vdd 0 {vdd}
 imaster vdd iref 10u
+vsleep sleep 0 0
 rmaster vdd iref 100meg
 
 * photodiode at zero bias; the staircase source iph is in the include
 cpd iin 0 10p
 
 * front end, its two output pins joined by the top's strap
-xfe iin amp_out in iref vbp vbpc vbn vbt vdd 0 frontend
+xfe iin amp_out in iref vbp vbpc vbn vbt sleep vdd 0 frontend
 rstrap amp_out in 0.5
 
 * reference, filtered at the bench

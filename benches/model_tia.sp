@@ -10,6 +10,7 @@ boaflash model tia: the TIA's DC points, step response and LED pulses for the mo
 vdd vdd 0 {vdd}
 vss vss 0 0
 iref vdd iref dc 10u
+vsleep sleep 0 0
 
 * photodiode: a junction of 10 pF at zero bias; its current (ipd) is in the include
 * The junction, rather than a plain capacitor, holds the summing node near -0.5 V while a pulse
@@ -18,7 +19,7 @@ iref vdd iref dc 10u
 dpd vss in photodiode
 
 * front end, its two output pins joined by the top's strap
-xfe in amp_out out iref vbp vbpc vbn vbt vdd vss frontend
+xfe in amp_out out iref vbp vbpc vbn vbt sleep vdd vss frontend
 rstrap amp_out out 0.5
 
 * comparator core as the load, inputs from the bench through 1 kOhm

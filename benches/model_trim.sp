@@ -9,12 +9,13 @@ boaflash model trim: the core's tap ratios, preamp gain, trim steps and half-uni
 * supply and master current
 vsup vdd 0 {vdd}
 imaster vdd iref 10u
+vsleep sleep 0 0
 rmaster vdd iref 100meg
 
 * front end for its bias lines, the TIA idling at 1 uA from a photodiode with its output unloaded
 cpd iin 0 10p
 ipd iin 0 1u
-xfe iin amp_out tia_out iref vbp vbpc vbn vbt vdd 0 frontend
+xfe iin amp_out tia_out iref vbp vbpc vbn vbt sleep vdd 0 frontend
 rstrap amp_out tia_out 0.5
 * The front end and the core are this deck's only kit devices, in this order, as in the top and
 * the model benches' other decks: a mismatch sample draws by device order, so each gets the same draw.

@@ -10,7 +10,7 @@ vsup vdd 0 {vdd}
 imaster vdd iref 10u
 rmaster vdd iref 100meg
 * front end for its bias lines; the TIA idles on 1 uA with its output strapped and unloaded
-xfe iin amp_out tia_out iref vbp vbpc vbn vbt vdd 0 frontend
+xfe iin amp_out tia_out iref vbp vbpc vbn vbt sleep vdd 0 frontend
 rstrap amp_out tia_out 0.5
 ipd iin 0 dc 1u
 cpd iin 0 10p
@@ -35,6 +35,7 @@ cvcal vcal 0 100p
 * reset held over the untrimmed staircase, which runs at mid code
 vrst rst_source 0 pwl(0 0 {trel} 0 {trel+5n} {vdd})
 rrst rst_source rst_n 1k
+vsleep sleep 0 0
 crst rst_n 0 20f
 
 vcalhold calhold 0 {vdd}
@@ -57,6 +58,8 @@ ccode3 code3 0 10f
 .tran 2n {tstop} 0 50n
 
 .control
+* The logic's XSPICE devices make ngspice cut trtol from 7 to 1 for the whole circuit; keep 7.
+set xtrtol=7
 save v(vcal) v(vref) v(out1) v(out2) v(out3) v(out4) v(out5) v(out6) v(out7) v(out8) v(out9) v(out10) v(out11) v(out12) v(out13) v(out14) v(out15)
 run
 let time_points = length(time)

@@ -6,8 +6,9 @@
 vdd vdd 0 {vdd}
 vss vss 0 0
 iref vdd iref dc 10u
+vsleep sleep 0 0
 * front end for its bias lines; the TIA idles on 1 uA with its output strapped and unloaded
-xfe iin amp_out tia_out iref vbp vbpc vbn vbt vdd vss frontend
+xfe iin amp_out tia_out iref vbp vbpc vbn vbt sleep vdd vss frontend
 rstrap amp_out tia_out 0.5
 ipd iin vss dc 1u
 cpd iin vss 10p

@@ -18,7 +18,7 @@ boaflash recovery: decisions a quarter step from the law right after full overdr
 vsup vdd 0 {vdd}
 imaster vdd iref 10u
 rmaster vdd iref 100meg
-xbias iref vbp vbpc vbn vbt vdd 0 bias
+xbias iref vbp vbpc vbn vbt 0 vdd vdd 0 bias
 
 * reference, filtered at the bench
 vvref vref_source 0 0.09
@@ -33,6 +33,7 @@ rclk clk_source clk 1k
 * reset released between two rising edges
 vrst rst_source 0 dc 0 pwl(0 0 {trel} 0 {trel+5n} {vdd})
 rrst rst_source rst_n 1k
+vsleep sleep 0 0
 crst rst_n 0 20f
 
 * ladder input: sample k at tfirst + k tper, each level arriving 100 ns after the sample before
@@ -75,6 +76,8 @@ ccaldone cal_done 0 10f
 .tran 2n {tstop} 0 50n
 
 .control
+* The logic's XSPICE devices make ngspice cut trtol from 7 to 1 for the whole circuit; keep 7.
+set xtrtol=7
 save v(in) v(cal_done) v(out1) v(out2) v(out3) v(out4) v(out5) v(out6) v(out7) v(out8) v(out9) v(out10) v(out11) v(out12) v(out13) v(out14) v(out15)
 run
 let time_points = length(time)

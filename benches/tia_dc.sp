@@ -4,6 +4,7 @@
 vdd vdd 0 {vdd}
 vss vss 0 0
 iref vdd iref dc 10u
+vsleep sleep 0 0
 
 * photodiode: photocurrent out of the summing node, 10 pF at zero bias
 * The sweep is a 1 ms ramp from 0 to 20 uA in a transient, because a .dc sweep of this circuit
@@ -14,7 +15,7 @@ ifit in vss dc 0
 cpd in vss 10p
 
 * front end, its two output pins joined by the top's strap
-xfe in amp_out out iref vbp vbpc vbn vbt vdd vss frontend
+xfe in amp_out out iref vbp vbpc vbn vbt sleep vdd vss frontend
 rstrap amp_out out 0.5
 
 * comparator core as the load, inputs from the bench through 1 kOhm
@@ -60,11 +61,9 @@ let intercept = op2.intercept
 let offset_na = 1e9 * intercept / slope
 print offset_na
 
-* offset in local steps at transition 1: the step in photocurrent is 6.86 mV over the fitted
-* transresistance, so the ratio is the intercept over 6.86 mV
+* transresistance; the offset in local steps at transition 1 is tia_offset's
 let transresistance_kohm = slope / 1000
-let offset_steps = abs(intercept) / 6.857m
-print transresistance_kohm offset_steps
+print transresistance_kohm
 
 meas tran vin_top find v(in) at=500u > /dev/null
 let sum_error_mv = 1000 * vin_top

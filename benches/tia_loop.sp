@@ -8,13 +8,14 @@
 vdd vdd 0 {vdd}
 vss vss 0 0
 iref vdd iref dc 10u
+vsleep sleep 0 0
 
 * photodiode: photocurrent out of the summing node, 10 pF at zero bias
 ipd in vss dc 0.67u
 cpd in vss 10p
 
 * front end with the probe between its pins amp_out and tia_out
-xfe in amp_out out iref vbp vbpc vbn vbt vdd vss frontend
+xfe in amp_out out iref vbp vbpc vbn vbt sleep vdd vss frontend
 vprobe out amp_out dc 0 ac 0
 iprobe vss amp_out dc 0 ac 0
 

@@ -4,6 +4,7 @@
 vdd vdd 0 {vdd}
 vss vss 0 0
 iref vdd iref dc 10u
+vsleep sleep 0 0
 
 * photodiode: 0.67 to 10 uA at 2 us; LED off at 6 us, back to 0.67 uA at 8 us;
 * off at 12 us, back to 10 uA at 14 us; 20 ns edges
@@ -12,7 +13,7 @@ ipd in vss pwl(0 0.67u 2u 0.67u 2.02u 10u 6u 10u 6.02u 0 8u 0 8.02u 0.67u
 cpd in vss 10p
 
 * front end, its two output pins joined by the top's strap
-xfe in amp_out out iref vbp vbpc vbn vbt vdd vss frontend
+xfe in amp_out out iref vbp vbpc vbn vbt sleep vdd vss frontend
 rstrap amp_out out 0.5
 
 * comparator core as the load, 1 MHz clock and inputs from the bench through 1 kOhm

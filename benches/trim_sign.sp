@@ -11,7 +11,7 @@ vsup vdd 0 {vdd}
 imaster vdd iref 10u
 rmaster vdd iref 100meg
 * front end for its bias lines; the TIA idles on 1 uA with its output strapped and unloaded
-xfe iin amp_out tia_out iref vbp vbpc vbn vbt vdd 0 frontend
+xfe iin amp_out tia_out iref vbp vbpc vbn vbt sleep vdd 0 frontend
 rstrap amp_out tia_out 0.5
 ipd iin 0 dc 1u
 cpd iin 0 10p
@@ -37,6 +37,7 @@ cvcal vcal 0 100p
 * two resets, each released between rising edges
 vrst rst_source 0 pwl(0 0 {trel1} 0 {trel1+5n} {vdd} {tset2} {vdd} {tset2+5n} 0 {trel2} 0 {trel2+5n} {vdd})
 rrst rst_source rst_n 1k
+vsleep sleep 0 0
 crst rst_n 0 20f
 
 xcore in vref vcal cal cal clk vbp vbpc vbn vbt vdd 0
@@ -58,6 +59,8 @@ ccode3 code3 0 10f
 .tran 2n {tstop} 0 50n
 
 .control
+* The logic's XSPICE devices make ngspice cut trtol from 7 to 1 for the whole circuit; keep 7.
+set xtrtol=7
 save v(cal_done) v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) v(trim5) v(trim6) v(trim7) v(trim8) v(trim9) v(trim10) v(trim11) v(trim12) v(trim13) v(trim14) v(trim15) v(trim16) v(trim17) v(trim18) v(trim19) v(trim20) v(trim21) v(trim22) v(trim23) v(trim24) v(trim25) v(trim26) v(trim27) v(trim28) v(trim29) v(trim30) v(trim31) v(trim32) v(trim33) v(trim34) v(trim35) v(trim36) v(trim37) v(trim38) v(trim39) v(trim40) v(trim41) v(trim42) v(trim43) v(trim44) v(trim45) v(trim46) v(trim47) v(trim48) v(trim49) v(trim50) v(trim51) v(trim52) v(trim53) v(trim54) v(trim55) v(trim56) v(trim57) v(trim58) v(trim59) v(trim60) v(trim61) v(trim62) v(trim63) v(trim64) v(trim65) v(trim66) v(trim67) v(trim68) v(trim69) v(trim70) v(trim71) v(trim72) v(trim73) v(trim74)
 run
 set wr_singlescale

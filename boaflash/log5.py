@@ -16,7 +16,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import detector_post, finder, law_log, model_bench, record, staircase, wave
+from . import detector_post, finder, law_log, model_blocks, model_stimulus, record, staircase, wave
 
 CODE_BITS = 5
 SETTLE_TOLERANCE = 1e-4
@@ -126,10 +126,10 @@ def full_detector(folder, root):
     """The log5 deck on the full walk, with the corner's header and netlist, then its post."""
     for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD"):
         if not os.environ.get(name):
-            raise model_bench.BenchError(f"{name} not set; the full detector runs under signoff "
+            raise model_stimulus.BenchError(f"{name} not set; the full detector runs under signoff "
                                          "with cell = [frontend, core_log]")
     if not (root / COSIM).exists():
-        raise model_bench.BenchError(f"{COSIM} is missing; `make all` builds it")
+        raise model_stimulus.BenchError(f"{COSIM} is missing; `make all` builds it")
     walk = full_walk()
     title, body = (root / "benches" / f"{DECK}.sp").read_text().split("\n", 1)
     body = body.replace(".include ../cells/", f".include {root}/cells/")
@@ -137,13 +137,13 @@ def full_detector(folder, root):
                                        f".include {os.environ['SIGNOFF_NETLIST']}\n{body}")
     (folder / STAIRCASE).write_text(include_text(walk))
     (folder / LOGIC).write_text((root / "benches" / LOGIC).read_text().replace("$ROOT", str(root)))
-    runner = model_bench.Runner(folder, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], root)
+    runner = model_blocks.Runner(folder, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], root)
     runner.ngspice(DECK)
     log = (folder / f"{DECK}.log").read_text(errors="replace")
     for name in MEASURES:
         found = re.findall(rf"^{name}\s*=\s*(\S+)", log, re.MULTILINE)
         if len(found) != 1:
-            raise model_bench.BenchError(f"{DECK}.log gives {len(found)} values of {name}")
+            raise model_stimulus.BenchError(f"{DECK}.log gives {len(found)} values of {name}")
         print(f"{name} = {float(found[0]):.6g}")
     post(folder, float(os.environ["SIGNOFF_VDD"]), walk)
     runner.print_cpu()
@@ -166,7 +166,7 @@ def main(argv=None):
             full_detector(folder, Path.cwd())
         else:
             post(folder, float(os.environ["SIGNOFF_VDD"]), short_walk())
-    except (wave.WaveError, record.RecordError, finder.FinderError, model_bench.BenchError, OSError) as error:
+    except (wave.WaveError, record.RecordError, finder.FinderError, model_stimulus.BenchError, OSError) as error:
         sys.exit(f"log5 post: {error}")
 
 

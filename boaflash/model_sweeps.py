@@ -18,11 +18,11 @@ from pathlib import Path
 
 import numpy as np
 
-from . import finder, model_bench, model_params, offset, record, wave
+from . import finder, model_blocks, model_params, model_stimulus, offset, record, wave
 
-PARAMS = model_bench.PARAMS
+PARAMS = model_stimulus.PARAMS
 LINEARITY_TB = Path("build/model/linearity_tb")
-VARIANTS = {"boaflash": model_bench.BOAFLASH, "log5": model_bench.LOG5}
+VARIANTS = {"boaflash": model_stimulus.BOAFLASH, "log5": model_stimulus.LOG5}
 RECORD = "linearity_record.csv"
 TABLES = "tables.txt"
 BENCH = "model_blocks"
@@ -35,12 +35,12 @@ class SweepError(RuntimeError):
 
 # Block simulations, under signoff
 
-def blocks(folder, root, variant=model_bench.BOAFLASH):
-    command = "python3 -m boaflash.model_sweeps blocks" + ("" if variant is model_bench.BOAFLASH else
+def blocks(folder, root, variant=model_stimulus.BOAFLASH):
+    command = "python3 -m boaflash.model_sweeps blocks" + ("" if variant is model_stimulus.BOAFLASH else
                                                            f" --variant {variant.name}")
-    found = model_bench.block_parameters(folder, root, command, untrimmed=True, variant=variant)
+    found = model_blocks.block_parameters(folder, root, command, untrimmed=True, variant=variant)
     found.runner.print_cpu()
-    print(f"trim_range_mv = {model_bench.trim_range_mv(found.values):.3f}")
+    print(f"trim_range_mv = {model_blocks.trim_range_mv(found.values):.3f}")
     print(f"untrimmed_mv = {offset.worst(found.untrimmed)[0] * 1e3:.4f}")
     print(f"residual_mv = {offset.worst(found.trimmed)[0] * 1e3:.4f}")
     print(f"block_cpu_s = {found.runner.cpu_seconds():.1f}")
@@ -55,7 +55,7 @@ class Linearity:
     code_error: int
 
 
-def linearity(tb, params, out, variant=model_bench.BOAFLASH):
+def linearity(tb, params, out, variant=model_stimulus.BOAFLASH):
     """Run the linearity bench on a parameter file and find its transitions in the record it writes."""
     if not Path(tb).exists():
         raise SweepError(f"{tb} is missing; `make linearity-tb` (or `make linearity-tb-log`) builds it")
@@ -68,7 +68,7 @@ def linearity(tb, params, out, variant=model_bench.BOAFLASH):
     return transitions(out, variant)
 
 
-def transitions(path, variant=model_bench.BOAFLASH):
+def transitions(path, variant=model_stimulus.BOAFLASH):
     """Each transition's error and signed offset in local steps, and the largest code error, of a record."""
     try:
         kept = record.read(path, top=variant.count)
@@ -147,7 +147,7 @@ def block_cpu(path):
     return float(match.group(1)) if match else float("nan")
 
 
-def collect(out, corners, samples, tb, variant=model_bench.BOAFLASH):
+def collect(out, corners, samples, tb, variant=model_stimulus.BOAFLASH):
     """Every expected draw, with its linearity or the reason it has none."""
     folders = run_folders(out)
     draws = []
@@ -164,7 +164,7 @@ def collect(out, corners, samples, tb, variant=model_bench.BOAFLASH):
                     raise SweepError(f"no {PARAMS}: {last_line(folder / 'command.log')}")
                 draw.cpu_s = block_cpu(folder / "command.log")
                 values = model_params.read(folder / PARAMS)
-                draw.trim_range_mv = model_bench.trim_range_mv(values)
+                draw.trim_range_mv = model_blocks.trim_range_mv(values)
                 draw.linearity = linearity(tb, folder / PARAMS, folder / RECORD, variant)
             except (model_params.ParamsError, SweepError, record.RecordError, finder.FinderError) as error:
                 draw.problem = str(error)
@@ -195,7 +195,7 @@ def summary(draws):
     return rows
 
 
-def tables(draws, variant=model_bench.BOAFLASH):
+def tables(draws, variant=model_stimulus.BOAFLASH):
     rows = summary(draws)
     lines = ["Model linearity over the mismatch draws (transition error in local steps: bracket midpoint",
              "against the law plus half the bracket, 64 samples a code). Worst, mean and sigma are of each",
@@ -236,7 +236,7 @@ def tables(draws, variant=model_bench.BOAFLASH):
     return "\n".join(lines) + "\n", failed
 
 
-def sweep_tables(out, corners, samples, tb, variant=model_bench.BOAFLASH):
+def sweep_tables(out, corners, samples, tb, variant=model_stimulus.BOAFLASH):
     draws = collect(out, corners, samples, tb, variant)
     text, failed = tables(draws, variant)
     (Path(out) / TABLES).write_text(text)
@@ -275,7 +275,7 @@ def main(argv=None):
                 print(f"{n:>3} {offset:8.4f} {error:8.4f}")
             print(f"transition_error_steps = {found.errors.max():.4f}")
             print(f"code_error_max = {found.code_error}")
-    except (model_bench.BenchError, SweepError, wave.WaveError, finder.FinderError, record.RecordError,
+    except (model_stimulus.BenchError, SweepError, wave.WaveError, finder.FinderError, record.RecordError,
             model_params.ParamsError, OSError) as error:
         sys.exit(f"model sweeps: {error}")
 

@@ -2,6 +2,7 @@
 
     python3 -m boaflash.plots --detector build/signoff/boaflash --tia RUN --led build/led_loop --out doc
     python3 -m boaflash.plots --detector-log build/signoff/detector_log --out doc
+    python3 -m boaflash.plots --sleep build/signoff/boaflash --out doc
 """
 
 import argparse
@@ -16,7 +17,7 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
-from . import law, law_log, record, wave  # noqa: E402
+from . import law, law_log, record, wake, wave  # noqa: E402
 
 CORNERS = ("tt", "ss_cold", "ff_hot")
 COLOURS = {"tt": "tab:blue", "ss_cold": "tab:green", "ff_hot": "tab:red"}
@@ -172,6 +173,78 @@ def led_loop(folder, out):
     save(figure, out / "led_loop.png")
 
 
+def figures_of(folder, names):
+    """Figures printed as name = value in a run's logs."""
+    found = {}
+    for log in ("run.log", "post.log"):
+        path = Path(folder) / log
+        if not path.exists():
+            raise PlotError(f"{path}: missing")
+        for line in path.read_text(errors="replace").splitlines():
+            fields = line.split("=")
+            if len(fields) == 2 and fields[0].strip() in names:
+                try:
+                    found[fields[0].strip()] = float(fields[1].split()[0])
+                except (ValueError, IndexError):
+                    raise PlotError(f"{path}: {line!r} is garbled") from None
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise PlotError(f"{folder}: no {', '.join(missing)}")
+    return found
+
+
+def sleep_timing(root, out):
+    """Sleep, clk, ready, the ladder input and vbt about the wake, from the wake run at tt."""
+    folder = run_folder(root, "wake", "tt")
+    waves = wave.read(folder / "wake_waves.txt")
+    t = wake.timing(wake.BOAFLASH)
+    keep = (waves["time"] >= t.sleep_rise - 3e-6) & (waves["time"] <= t.post[-1] + 1e-6)
+    time = waves["time"][keep] * 1e6
+    final = wave.at(waves, "xtop.vbt", [t.pre[-1]])[0]
+    figure, axes = plt.subplots(5, 1, figsize=(SIZE[0] * 1.4, SIZE[1] * 1.6), sharex=True,
+                                gridspec_kw={"height_ratios": [1, 1, 1, 2, 2]})
+    for axis, name, label in zip(axes[:3], ("sleep", "clk", "ready"), ("sleep", "clk", "ready")):
+        axis.plot(time, waves[name][keep], color="k", linewidth=0.8)
+        axis.set_ylabel(label, rotation=0, ha="right", va="center")
+        axis.set_yticks([])
+    axes[3].plot(time, waves["tia_out"][keep], color="tab:blue", linewidth=0.8)
+    axes[3].set_ylabel("ladder input (V)")
+    axes[4].plot(time, (waves["xtop.vbt"][keep] - final) * 1e3, color="tab:red", linewidth=0.8)
+    axes[4].set_ylim(-5, 5)
+    axes[4].set_ylabel("vbt - final (mV)")
+    axes[4].set_xlabel("time (us)")
+    for axis in axes:
+        axis.axvline(t.light * 1e6, color="0.5", linestyle=":", linewidth=0.8)
+        axis.grid(True, alpha=0.3)
+    axes[0].set_title("sleep with the clock stopped; LED lit 1.2 us before the first valid decision (dotted)",
+                      fontsize=8)
+    save(figure, out / "sleep_timing.png")
+
+
+PULSE = 2e-6        # awake time of an LED pulse after the wake: two clock periods
+
+
+def average_power(root, out):
+    """Average analog power against LED pulse rate from each corner's wake run: the wake's energy and
+    one pulse at the active power, and the standby current between pulses."""
+    rates = np.geomspace(25, 1000, 60)
+    figure, axis = plt.subplots(figsize=SIZE)
+    for corner in CORNERS:
+        folder = run_folder(root, "wake", corner)
+        found = figures_of(folder, ("active_mw", "standby_ua", "wake_energy_nj", "ready_after_fall_us"))
+        # sleep is driven to the corner's supply
+        vdd = float(wave.read(folder / "wake_waves.txt")["sleep"].max())
+        awake = found["ready_after_fall_us"] * 1e-6 + PULSE
+        energy = found["wake_energy_nj"] * 1e-9 + found["active_mw"] * 1e-3 * PULSE
+        power = rates * energy + (1 - rates * awake) * found["standby_ua"] * 1e-6 * vdd
+        axis.loglog(rates, power * 1e6, color=COLOURS[corner], label=corner)
+    axis.set_xlabel("LED pulses a second")
+    axis.set_ylabel("average analog power (uW)")
+    axis.grid(True, which="both", alpha=0.3)
+    axis.legend(fontsize=8)
+    save(figure, out / "average_power.png")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
     parser.add_argument("--detector", help="a signoff folder with detector runs at the three corners")
@@ -179,12 +252,13 @@ def main(argv=None):
     parser.add_argument("--led", help="the LED loop's output folder (make led-loop)")
     parser.add_argument("--detector-log", help="a signoff folder with detector_log runs at the three corners "
                         "(make detector-log)")
+    parser.add_argument("--sleep", help="a signoff folder with wake runs at the three corners")
     parser.add_argument("--out", default="doc")
     arguments = parser.parse_args(argv)
     four_bit = (arguments.detector, arguments.tia, arguments.led)
     if any(four_bit) and not all(four_bit):
         parser.error("the 4-bit plots need --detector, --tia and --led together")
-    if not any(four_bit) and not arguments.detector_log:
+    if not any(four_bit) and not arguments.detector_log and not arguments.sleep:
         parser.error("nothing to plot")
     out = Path(arguments.out)
     try:
@@ -196,6 +270,9 @@ def main(argv=None):
         if arguments.detector_log:
             transfer(arguments.detector_log, out, LOG5)
             transition_error(arguments.detector_log, out, LOG5)
+        if arguments.sleep:
+            sleep_timing(arguments.sleep, out)
+            average_power(arguments.sleep, out)
     except (PlotError, record.RecordError, wave.WaveError, OSError, KeyError) as error:
         sys.exit(f"plots: {error}")
 

@@ -1,6 +1,6 @@
 * boaflash log5 top: the front end and the log5 comparator core; the logic sits beside it
 * tia_out and the supplies come before the 186 trims and outputs, as in core_log.
-.subckt boaflash_log iin clk vref iref cal tia_out vdd vss
+.subckt boaflash_log iin clk vref iref cal sleep tia_out vdd vss
 + trim0 trim1 trim2 trim3 trim4 trim5 trim6 trim7 trim8 trim9 trim10 trim11 trim12 trim13 trim14
 + trim15 trim16 trim17 trim18 trim19 trim20 trim21 trim22 trim23 trim24 trim25 trim26 trim27 trim28 trim29
 + trim30 trim31 trim32 trim33 trim34 trim35 trim36 trim37 trim38 trim39 trim40 trim41 trim42 trim43 trim44
@@ -14,7 +14,7 @@
 + trim150 trim151 trim152 trim153 trim154
 + out1 out2 out3 out4 out5 out6 out7 out8 out9 out10 out11 out12 out13 out14 out15 out16
 + out17 out18 out19 out20 out21 out22 out23 out24 out25 out26 out27 out28 out29 out30 out31
-xfe iin amp_out tia_out iref vbp vbpc vbn vbt vdd vss frontend
+xfe iin amp_out tia_out iref vbp vbpc vbn vbt sleep vdd vss frontend
 * strap from the op-amp's output to the ladder's top
 rstrap amp_out tia_out 0.5
 * calibration input tied to the reference; cal also steers the half-unit cells

@@ -82,6 +82,30 @@ Recovery from a dark LED
    (tia_step, schematic, tt). It is not mended: the settling rule of the datasheet, taken from the
    dark, includes it.
 
+TIA offset from the mirror's drains
+   Held on three sigma about the mean over 20 draws a corner, the TIA offset at transition 1 read
+   -0.284 step at tt against -0.25 (tia_offset, schematics, ``signoff sim`` of the work tree): a
+   nominal -1.98 nA, because the output device (W 160) sat about 0.1 V under the mirror's diode
+   and the mirror's drains did not match. The output device now runs at the diode's current
+   density (W 40), the input pair grew from 400 to 600 um2 a side and the mirror from L 4 to L 6;
+   the nominal offset reads -0.29 nA and three sigma -0.190 to 0.209 step at tt on the schematics,
+   -0.159 to 0.172 on the extracted front end.
+
+TIA phase margin at ss_hot
+   The front end's own reserve (at least 60 deg) read 59.1 deg at the ss_hot crossing at 10 uA
+   (extracted, ``make crossings``), where the output sits at 1.66 V on 1.7 V and the output load
+   leaves saturation, so the loop gain falls to 42 dB. The smaller output device (a lighter gate on
+   the first stage) and a 20 kOhm nulling resistor in place of 10, which brings the zero near
+   10 MHz, give 63.2 deg on the schematics and 61.5 deg on the extracted front end at ss_hot
+   (``make crossings`` on the redrawn front end); the loop gain there is still 42.8 dB.
+
+Settling before the edge at ss_hot
+   The rule that an LED lit from the dark must be on 1.1 us before the deciding edge rested on tt
+   and ss_cold. At the crossings the TIA took 1.118 us at ss_hot and 1.106 us at ff_hot_rc_high
+   to come within a quarter step at transition 1's level (tia_step, extracted, ``make
+   crossings``), so the rule is now 1.2 us, and the wake bench lights its LED 1.2 us before the
+   first valid decision.
+
 Layout
 ------
 
@@ -274,6 +298,15 @@ Resistance extraction and the solver
    5 minutes with ngspice's default sparse solver. layout/core_rc.toml selects KLU and allows
    60 minutes; the run takes about 25 s.
 
+XSPICE devices cut the truncation tolerance
+   With d_cosim in a deck, ngspice sets trtol to 1 for the XSPICE devices, so the detector made
+   21,326 time points at tt. ``set xtrtol=7`` in every deck that holds the logic restores the
+   kit's usual truncation: the detector at tt takes 11,519 points and 309 s in place of 570 s.
+   code_error_max, cal_cycles, power_mw, vbt_step_mv and recovery_errors read the same at tt and
+   ss_cold; transition_error_steps at tt moved from 0.1696 to 0.1801 step and the offset bench's
+   residual at tt from 0.5002 to 0.5998 mV, one 0.1 mV step of its staircase, from calibration
+   ties on the nominal runs (``signoff sim`` of the work tree, extracted).
+
 Model bench
 -----------
 
@@ -322,6 +355,14 @@ A slow TIA passed the LED loop
    dark it only scales the code, and the one-code band absorbs that. Row ``led_range`` (starts at
    codes 0 and 15 with the TIA clipped, and at the DAC's lower limit) reads 6 pulses for it against
    4, and a test holds that.
+
+The bench split by job
+   boaflash/model_bench.py had grown to four jobs. It is now model_stimulus.py (timing, variants
+   and the generated includes), model_blocks.py (the block simulations and the parameters they
+   give), model_run.py (reading the model's outputs and its law figures), model_agreement.py and
+   the entry point, model_bench.py. The model, model_law and log5_model benches at tt gave the same
+   values.csv and the same tables in command.log before and after the split (``signoff sim`` at
+   tt in a work tree of the commit before, extracted front end and core).
 
 Logic and flow
 --------------
@@ -431,6 +472,38 @@ Linearity walk short of the log5 top
    where an offset barely moves transition 15. On the log law it moves transition 31 by 0.118 step
    a mV like any other, and the first log5 model sweep left 15 of its 60 draws without a figure
    (transition 31 above the walk). The 31-comparator bench walks half a code past the top.
+
+The sleep mode
+--------------
+
+Latches in evaluate with the clock stopped low
+   The wake bench's first version stopped the clock low in sleep. The core's clock driver then
+   holds every latch in evaluate with its preamp off: the latch nodes drift towards mid-rail and
+   the buffers draw 0.27 to 0.42 mA at ff_hot (a transient of the front end and core schematics,
+   and the wake bench on the extraction, 418 uA). Stopped high, the latches sit in precharge and
+   the analog standby current reads 3.25 uA at ff_hot. The datasheet asks for the clock to stop
+   high, and the fix, sleep gating the clock driver into precharge, needs a new core pin and waits
+   for the core's redraw (pending row standby-clock-low).
+
+Standby at ff_hot is the core's leakage
+   With the clock stopped high, standby_ua reads 0.031 uA at tt and 3.25 uA at ff_hot on the
+   4-bit variant (wake bench, extracted) and 4.52 uA at ff_hot on log5, against 0.5 uA. The front
+   end draws under a nanoampere asleep (schematic transient at ff_hot); the rest is the off-state
+   leakage of the core's minimum-length latch, buffer and clock-driver devices at 1.9 V and 70 C,
+   2.4 uA on the core's schematic. Two attempts are recorded here (the clock stopped low, then
+   high); meeting the row needs a sleep switch in the core's supply or longer-channel latch and
+   clock devices, and the row stands in signoff/pending until the core is redrawn.
+
+Sleep cleared the last code before it was read
+   The wake bench first raised sleep before the rising edge that registers the last decision
+   before sleep, so the code went to 0 before the post script read it. Sleep now rises 0.95 period
+   after that decision, past the edge.
+
+A sample past the TIA's swing before the wake
+   At ss_cold the wake bench's first sample order came down from a quarter step above transition
+   15 (1.62 V at the ladder input, past the TIA's swing at 1.7 V) to a lower sample; the TIA took
+   more than a period to come down from the rail and one decision was wrong (extracted, ss_cold). The samples now only rise after the wake's staircase, and the samples
+   about the top transition come last.
 
 Planted faults
 --------------

@@ -316,3 +316,127 @@ kit values.
        ``make model-sweeps`` recorded in doc/log5.rst and doc/model_sweeps.rst; the CI time of the
        landing in the README. The configuration's 56 CPU-minutes are more than the 30 of its budget
        (README, "CPU time"), and the miss stands in signoff/pending
+
+Review at the front end's landing
+---------------------------------
+
+The drawn front end, its extraction, the TIA benches, the planted faults and the documents were
+read against the cells at the front end's landing, with the layout script run in memory and a
+geometry check; nothing was simulated for the reading. R19 is taken on the drawn top, with the
+macro.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R17
+     - Over 20 draws a corner the TIA offset at transition 1 had a mean near -2.5 nA and a sigma
+       of 3.2 to 4.1 nA, so mean minus three sigma was 0.27 to 0.28 step against 0.25, while the
+       CI row took the worst of three draws (0.085 to 0.105 step). The mean came from the mirror's
+       diode standing about 0.1 V above the output device's gate.
+     - high
+     - The output device runs at the diode's current density (W 40 in place of 160), so the
+       mirror's drains match; the input pair grows to 600 um2 a side and the mirror to L 6 for
+       less Vt mismatch. The row is held on three sigma about the mean over 20 seeded draws a
+       corner, from a bench of two operating points, tia_offset, in place of tia_dc's 1 ms ramp.
+       The nominal offset at tt falls from -1.98 to -0.29 nA on the schematics; mean less and
+       plus three sigma at tt read -0.284 step with the old TIA and -0.190 to 0.209 with the new
+       (20 draws, schematics, ``signoff sim`` of the work tree).
+     - row ``tia_offset_steps`` (samples = 20, statistic = "3sigma", -0.25 to 0.25) at every
+       corner in CI; ``tia_offset_steps_nominal`` at the crossings (doc/crossings.rst)
+   * - R18
+     - The crossings' record printed a literal {table}; the README both said and denied that the
+       crossings were rerun, and that nothing was pending; the datasheet quoted the phase margin
+       without ss_hot's 59.1 deg; the 1.1 us settling rule rested on tt and ss_cold, and
+       settle_before_edge_ns had no row and no crossing.
+     - high
+     - The record is filled from ``make crossings`` on the redrawn front end, with
+       ``tia_settle_before_edge`` as a row; the README's lines are mended; the datasheet quotes the
+       worst crossing for phase margin and settling. The output stage is mended: the output device
+       at the diode's current density and the nulling resistor at 20 kOhm in place of 10 put the
+       zero near 10 MHz, and the reserve reads 61.5 deg at ss_hot (59.1 before). Settling from the
+       dark takes 1.12 us at ss_hot and 1.11 us at ff_hot_rc_high, past the 1.1 us rule, so the
+       rule is 1.2 us, and the wake bench lights its LED 1.2 us before the deciding edge.
+     - ``make crossings`` (doc/crossings.rst); rows ``tia_phase_margin_reserve`` and
+       ``tia_settle_before_edge`` in CI; the datasheet's settling rule names ss_hot
+   * - R20
+     - tia_noise no longer showed that the extracted Rf makes noise, a noiseless Rf would still
+       pass the 0.5 mV row, and its 1 MHz band stops short of the loop's crossover near 3 MHz.
+     - medium
+     - tia_noise prints the output density at 19.95 kHz, where Rf's own noise dominates, with an
+       own row of at least 40 nV/sqrt(Hz), and the output noise integrated to 10 MHz beside the
+       specification's 1 MHz figure. At tt the density reads 59.1 nV/sqrt(Hz), the 1 MHz band
+       0.128 mV and the 10 MHz band 0.440 mV (extracted front end, ``signoff sim`` of the work
+       tree).
+     - rows ``tia_noise_density`` and ``tia_noise_10mhz`` in CI; the datasheet labels both bands
+
+Review of the plan for sleep and the macro
+------------------------------------------
+
+The plans of the sleep mode and of the analog macro were read against the specification, the
+cells, the RTL, the layout scripts' label positions and the kit's Liberty leakage; nothing was
+simulated for the reading. S4's front-end part (the bias pins) is taken here; the rest of S4 and
+S5 come with the macro.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - S1
+     - Sleep seen only through a clock synchroniser is missed when the clock stops within two
+       edges of it: the flag stays high, no wake count runs, and the first codes after the wake
+       are flagged valid on a recovering TIA and an unsettled vbt. A search cut short by sleep, or
+       a reset released in sleep, restarts on an unsettled vbt.
+     - high
+     - sleep sets an asleep state asynchronously and releases it through a two-flop synchroniser,
+       as rst_n does. A new output, ``ready``, is low in sleep and until WAKE = 16 cycles after
+       the release, and rises with the first code from a decision after the count; cal_done keeps
+       its meaning (calibration has ended since the last reset), because the LED loop needs to
+       tell a wake from a new calibration. A search cut short by sleep restarts after the count,
+       and so does a reset released in sleep.
+     - the logic bench (``make logic-check``, logic_tb and the reset test): sleep with the clock
+       running, stopped low and stopped high, a pulse of 0.2 and 1.3 cycles, reset released in
+       sleep, sleep at four points of calibration, code and ready checked on every edge
+   * - S2
+     - No pin carried the logic's counter to a vbt kick; the line (about 120 pF, 210 pF on the
+       log5 core) slews about 0.6 V from vdd on its 5 uA leg and would miss 20 cycles on the log5
+       core.
+     - high
+     - The kick is timed inside the bias: for about 5 us after sleep falls (5.3 us at tt on the
+       schematic), twelve copies of the vbt sink (60 uA) pull the line down, timed by 0.5 uA
+       discharging 2 pF from vdd. A copy of the sink cannot pull the line past the diode's voltage
+       at 13 times its current, and the diode then settles it from below. At tt vbt stands 0.020
+       mV from its final value at the first valid decision on the 4-bit variant and 0.0019 mV on
+       log5 (wake and wake_log, ``signoff sim`` of the work tree).
+     - rows ``vbt_at_ready`` and ``wake_cycles`` (wake bench) and ``vbt_at_ready_log`` and
+       ``wake_cycles_log`` (wake_log) at every corner in CI
+   * - S3
+     - The master device was diode-connected on the iref pin, so a clamp on the pin would turn it
+       fully on; and the flow's fast Liberty corner (-40 C) reads the logic's leakage a thousand
+       times under its value at 70 C.
+     - high
+     - A series NMOS between the iref pin and the mirror's gate line opens in sleep, the line is
+       pulled to vss and only the pin is clamped to vdd; the switch carries only gate current awake,
+       so its drop moves no mirror. The logic's leakage is printed from the routed netlist at
+       ff_100C_1v95 and stated beside standby_ua.
+     - row ``standby`` (``standby_log``) with the clock stopped, at every corner; the flow's
+       ``leakage_ff_100c_1v95_ua`` figure
+   * - S4 (front end)
+     - The front end's bias pins ran in another order and at other heights than the core's straps,
+       and iref faced the core, so the macro could not join the cells with straight straps.
+     - high
+     - The redrawn front end brings vbt, vbn, vbpc and vbp out on its right edge at the core's
+       strap heights (12.50, 77.84, 100.44 and 101.19 um from the bottom) and iref and iin on its
+       left edge. The pin purpose, the straps into the core and the LEF come with the macro.
+     - the front end's DRC and LVS in signoff/frontend.toml; the label positions in
+       build/layout/frontend.gds against build/layout/core.gds

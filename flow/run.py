@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
-"""boaflash_logic through the stock OpenROAD flow on sky130hd, timed at the slow and fast corners."""
+"""boaflash_logic through the stock OpenROAD flow on sky130hd, timed at the slow and fast corners, with
+its leakage at the kit's hottest fast Liberty."""
 
 import argparse
 import json
@@ -19,6 +20,10 @@ PLATFORM = "sky130hd"
 CORNERS = ("slow", "fast")
 METRICS = ("finish__design__instance__count__stdcell", "finish__design__instance__area__stdcell",
            "finish__design__die__area")
+
+# Leakage corners: the kit's hottest fast Liberty, an upper bound at 70 C (the kit has no 70 C
+# Liberty), and the flow's fast corner for comparison
+LEAKAGE_CORNERS = ("ff_100C_1v95", "ff_n40C_1v95")
 
 # Comparator count and the folder that the flow works in
 WORK = {15: ROOT / "build" / "flow", 31: ROOT / "build" / "flow_log"}
@@ -52,6 +57,15 @@ foreach net [[ord::get_db_block] getNets] {{
   if {{$pins >= 2 && [$net getWire] eq "NULL"}} {{ incr unrouted }}
 }}
 puts "unrouted_nets $unrouted"
+"""
+
+
+# The routed design's power at one Liberty, leakage read from the JSON report
+POWER_TCL = """\
+read_liberty {liberty}
+read_db {odb}
+read_sdc {sdc}
+report_power -format json -digits 6 > {report}
 """
 
 
@@ -94,6 +108,25 @@ def count_drc(report, log):
     if int(logged[-1]) != listed:
         raise FlowError(f"the router's report lists {listed} violations, its log {logged[-1]}")
     return listed
+
+
+def liberty_voltage(text):
+    """The Liberty's nominal supply in volts."""
+    return _one_number(r"^\s*nom_voltage\s*:\s*([^;\s]+)\s*;", text, "the Liberty's nom_voltage")
+
+
+def read_leakage(report, volts):
+    """Total leakage from report_power's JSON, in uA at the Liberty's supply."""
+    try:
+        watts = json.loads(report)["Total"]["leakage"]
+    except (ValueError, KeyError, TypeError) as error:
+        raise FlowError(f"the power report gives no total leakage: {error}") from None
+    if isinstance(watts, bool) or not isinstance(watts, (int, float)) or not math.isfinite(watts) \
+            or watts <= 0:
+        raise FlowError(f"the power report gives a total leakage of {watts!r} W")
+    if not math.isfinite(volts) or volts <= 0:
+        raise FlowError(f"the Liberty's supply is {volts} V")
+    return watts / volts * 1e6
 
 
 def worst(per_corner):
@@ -168,6 +201,21 @@ def main(argv=None):
 
     setup, hold, unrouted = worst(per_corner)
 
+    # Leakage from the routed netlist, at the fast Liberty's folder
+    leakage = {}
+    fast = variables.get("FAST_LIB_FILES", [])
+    for corner in LEAKAGE_CORNERS:
+        liberty = Path(fast[0]).parent / f"sky130_fd_sc_hd__{corner}.lib" if len(fast) == 1 else None
+        if liberty is None or not liberty.is_file():
+            raise FlowError(f"no Liberty for the leakage at {corner} beside {fast}")
+        script = work / f"power_{corner}.tcl"
+        report = work / f"power_{corner}.json"
+        report.unlink(missing_ok=True)
+        script.write_text(POWER_TCL.format(liberty=liberty, odb=odb, sdc=SDC, report=report))
+        _run(["openroad", "-exit", "-no_init", "-threads", "1", str(script)], work / f"power_{corner}.log",
+             work, env)
+        leakage[corner] = read_leakage(_read(report), liberty_voltage(_read(liberty)))
+
     metrics = json.loads(_read(logs / "6_report.json"))
     missing = [key for key in METRICS if key not in metrics]
     if missing:
@@ -178,12 +226,15 @@ def main(argv=None):
                    f"area {metrics['finish__design__instance__area__stdcell']:.0f} um2, "
                    f"die {metrics['finish__design__die__area']:.0f} um2, "
                    f"router's violations {violations}")
+    summary += [f"leakage at {corner}: {value:.4g} uA" for corner, value in leakage.items()]
     (work / "summary.txt").write_text("\n".join(summary) + "\n")
     print("\n".join(summary), file=sys.stderr)
 
     print(f"setup_slack_ns = {setup:.3f}")
     print(f"hold_slack_ns = {hold:.3f}")
     print(f"route_violations = {violations + unrouted}")
+    for corner, value in leakage.items():
+        print(f"leakage_{corner.lower()}_ua = {value:.4g}")
 
 
 if __name__ == "__main__":

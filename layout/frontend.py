@@ -2,8 +2,9 @@
 """Draws the boaflash front end, the TIA and the bias as one cell: python3 layout/frontend.py OUT.gds.
 
 The feedback network and the summing node sit at the left edge, the op-amp in the middle, the
-compensation and the bias to its right; the bias lines, the op-amp output (amp_out) and the feedback
-network's output end (tia_out) leave on the right edge, which faces the core.
+compensation and the bias to its right with the sleep switches and the wake kick over the bias rows;
+the bias lines, the op-amp output (amp_out) and the feedback network's output end (tia_out) leave on
+the right edge, which faces the core, iin and iref on the left edge, and sleep on the bottom edge.
 """
 
 import re
@@ -16,19 +17,20 @@ from draw import (CASC_L, COL_GAP, COL_PITCH, LICON, SD, TAIL_L, TAIL_W, UNIT_L,
 TIA = {
     "xm1": (5.0, 1.0, 8),       # tail
     "xm2": (5.0, 0.5, 8),       # tail cascode
-    "xm3": (10.0, 2.0, 20),     # input pair, inm
-    "xm4": (10.0, 2.0, 20),     # input pair, inp
-    "xm5": (10.0, 4.0, 2),      # mirror load, diode
-    "xm6": (10.0, 4.0, 2),      # mirror load, output side
-    "xm7": (10.0, 0.5, 16),     # output
+    "xm3": (10.0, 2.0, 30),     # input pair, inm
+    "xm4": (10.0, 2.0, 30),     # input pair, inp
+    "xm5": (10.0, 6.0, 2),      # mirror load, diode
+    "xm6": (10.0, 6.0, 2),      # mirror load, output side
+    "xm7": (10.0, 0.5, 4),      # output
     "xm8": (10.0, 0.5, 36),     # output load
     "xm9": (5.0, 1.0, 1),       # load bias source
     "xm10": (5.0, 0.5, 1),      # and its cascode
     "xm11": (1.0, 2.0, 2),      # load bias diode
     "xm12": (1.0, 2.0, 1),      # load bias sink
     "xm13": (10.0, 0.5, 1),     # load diode
+    "xm14": (1.0, 0.5, 1),      # load line's sleep pull-up, drawn with the bias's switches
 }
-RZ_W, RZ_L = 1.0, 30.0          # nulling resistor
+RZ_W, RZ_L = 1.0, 60.0          # nulling resistor
 CC_W, CC_L = 20.0, 20.0         # Miller capacitor
 RF_W, RF_L = 1.0, 441.9         # feedback resistor
 CF_W, CF_L = 25.5, 25.5         # feedback capacitor
@@ -45,6 +47,35 @@ BIAS = {
     "xm9": (2.5, 2.0, 1),       # vbn diode
     "xm10": (2.5, 2.0, 2),      # vbt sink
     "xm11": (2.0, 10.0, 228),   # vbt diode, in trim units
+    "xs1": (2.5, 0.5, 1),       # sleep switch in the master's diode loop
+    "xs2": (1.0, 0.5, 1),       # mirror line to vss
+    "xs3": (1.0, 0.5, 1),       # iref clamp
+    "xs4": (1.0, 0.5, 1),       # vbp pull-up
+    "xs5": (1.0, 0.5, 1),       # vbpc pull-up
+    "xs6": (1.0, 0.5, 1),       # vbt pull-up
+    "xs7": (1.0, 0.5, 1),       # vbn pull-down
+    "xk1": (2.5, 0.5, 1),       # kick switch
+    "xk2": (2.5, 2.0, 24),      # kick sink, copies of the vbt sink
+    "xt1": (1.0, 0.5, 1),       # timer precharge
+    "xt2": (2.5, 2.0, 1),       # timer sink, five in series
+    "xt3": (2.5, 2.0, 1),
+    "xt4": (2.5, 2.0, 1),
+    "xt5": (2.5, 2.0, 1),
+    "xt6": (2.5, 2.0, 1),
+    "xt8": (1.0, 1.0, 1),       # timer inverter
+    "xt9": (1.0, 1.0, 1),
+    "xt10": (1.0, 0.5, 1),      # kick NOR
+    "xt11": (1.0, 0.5, 1),
+    "xt12": (1.0, 0.5, 1),
+    "xt13": (1.0, 0.5, 1),
+}
+
+CT_W, CT_L = 56.0, 18.0         # kick timer capacitor (bias xt7), over the op-amp
+
+# cells/frontend.sp's own devices: sleep's complement
+FRONTEND = {
+    "xi1": (1.0, 0.5, 1),
+    "xi2": (1.0, 0.5, 1),
 }
 
 # The tails and the vbp reference use the preamp tail's finger, the vbt diode the trim unit
@@ -53,6 +84,9 @@ for _dev in (TIA["xm1"], TIA["xm9"], BIAS["xm3"], BIAS["xm7"]):
 for _dev in (TIA["xm2"], TIA["xm10"], BIAS["xm4"], BIAS["xm8"]):
     assert _dev[:2] == (TAIL_W, CASC_L)
 assert BIAS["xm11"][:2] == (UNIT_W, UNIT_L)
+# the kick and the timer sink from the mirror's finger, as the vbt sink
+for _name in ("xk2", "xt2", "xt3", "xt4", "xt5", "xt6"):
+    assert BIAS[_name][:2] == BIAS["xm1"][:2]
 
 # Each bar of a serpentine adds a contact head (the kit's rhead, 345.8 ohm um over w + 0.156, about
 # 0.94 square at w = 1), so the bars' bodies are shortened to keep the schematic's one head and l.
@@ -65,8 +99,10 @@ RF_PITCH = 2.0
 
 # Input pair and mirror: A and B swap between the two rows, so both share one centroid; d is a
 # dummy on the source, | a break in the diffusion, T a well tap in a break, so that no finger is
-# 15 um or more from a tap.
-PAIR_ROWS = ("dAABBAABBAAdTdBBAABBAABBd", "dBBAABBAABBdTdAABBAABBAAd")  # A is xm3 (inm), B is xm4 (inp)
+# 15 um or more from a tap. The pair's middle run has no dummies: it starts and ends on a drain,
+# an A drain in one row and a B drain in the other.
+PAIR_ROWS = ("dAABBAABBAAdTABBAABBAABTdBBAABBAABBd",  # A is xm3 (inm), B is xm4 (inp)
+             "dBBAABBAABBdTBAABBAABBATdAABBAABBAAd")
 MIRROR_ROWS = ("d|AB|d", "d|BA|d")              # A is xm5 (diode), B is xm6
 for _rows, _names in ((PAIR_ROWS, ("xm3", "xm4")), (MIRROR_ROWS, ("xm5", "xm6"))):
     for _ch, _name in zip("AB", _names):
@@ -373,9 +409,9 @@ def bias_rows(d, tr, x0, y0):
     vbp reference and the vbn source, as the preamp's tail fingers) with the vbpc diode beside it."""
     wn, l_n = sizes(BIAS, ["xm5", "xm1", "xm1", "xm2", "xm2", "xm1", "xm1", "xm10", "xm10", "xm9"])
     sd_n = ["vbpc", "vss", "iref", "vss", "vbp", "vss", "iref", "vss", "vbt", "vss", "vbn"]
-    g_n = ["iref"] * 9 + ["vbn"]
+    g_n = ["mirror"] * 9 + ["vbn"]
     sdn = tracks_from(y0, ["vss", "iref", "vbp", "vbpc", "vbt", "vbn"], -1)
-    gn = tracks_from(head_edge(y0, wn, "t") - TRACK0 + 0.7, ["iref", "vbn"], 1)
+    gn = tracks_from(head_edge(y0, wn, "t") - TRACK0 + 0.7, ["mirror", "vbn"], 1)
     rn = row(d, tr, x0, y0, "n", wn, l_n, [(sd_n, g_n, "x" * 10)], "t", sdn, gn, tap=("p", "vss"))
     wp, l_p = sizes(BIAS, ["xm3", "xm4", "xm4", "xm3", "xm7", "xm8"])
     gp = tracks_from(gn["vbn"] - TRACK0 + PITCH, ["vbp", "vbpc"], 1)
@@ -390,10 +426,77 @@ def bias_rows(d, tr, x0, y0):
              sdp, {"vbpc": gp["vbpc"]})
     d.box("nwell", rp["x1"] - 0.3, yp - 0.3, r6["x2"] + 0.5, yp + wp + 0.3)
     ys = {("vss", "n"): sdn["vss"], ("iref", "n"): sdn["iref"], ("vbp", "n"): sdn["vbp"], ("vbpc", "n"): sdn["vbpc"],
-          ("vbt", "n"): sdn["vbt"], ("vbn", "n"): sdn["vbn"], ("iref", "g"): gn["iref"], ("vbn", "g"): gn["vbn"],
+          ("vbt", "n"): sdn["vbt"], ("vbn", "n"): sdn["vbn"], ("mirror", "g"): gn["mirror"], ("vbn", "g"): gn["vbn"],
           ("vbp", "g"): gp["vbp"], ("vbpc", "g"): gp["vbpc"], ("vdd", "p"): sdp["vdd"], ("vbp", "p"): sdp["vbp"],
           ("vbn", "p"): sdp["vbn"], ("vbpc", "p"): sdp["vbpc"]}
-    return {"ys": ys, "right": max(rn["x2"], r6["x2"] + 0.5)}
+    return {"ys": ys, "right": max(rn["x2"], r6["x2"] + 0.5), "top": max(sdp.values())}
+
+
+# Sleep switches, the wake kick and its timer, over the bias rows
+
+SWITCHES = dict(BIAS, **FRONTEND, xm14=TIA["xm14"])
+
+# Each row: (kind, heads, runs of (device of each finger, diffusion nets, gate nets)). The kick's
+# copies share one gate channel in two rows; t1 to t4, between the timer's series fingers, and k1,
+# inside the NOR, need no riser.
+KICK_HALF = BIAS["xk2"][2] // 2
+SLEEP_ROWS = [
+    ("n", "t", [(["xk1"] + ["xk2"] * KICK_HALF, ["vbt", "kd"] + ["vss", "kd"] * (KICK_HALF // 2),
+                 ["kick"] + ["mirror"] * KICK_HALF)]),
+    ("n", "b", [(["xk2"] * KICK_HALF, ["kd"] + ["vss", "kd"] * (KICK_HALF // 2), ["mirror"] * KICK_HALF)]),
+    ("n", "t", [(["xt6", "xt5", "xt4", "xt3", "xt2"], ["vss", "t4", "t3", "t2", "t1", "timer"], ["mirror"] * 5),
+                (["xs1"], ["iref", "mirror"], ["awake"])]),
+    ("n", "b", [(["xs2", "xs7"], ["mirror", "vss", "vbn"], ["sleep", "sleep"]),
+                (["xt9", "xt12", "xt13", "xi2"], ["done", "vss", "kick", "vss", "awake"], ["timer", "sleep", "done", "sleep"])]),
+    ("p", "b", [(["xs4", "xs5"], ["vbp", "vdd", "vbpc"], ["awake", "awake"]),
+                (["xs6", "xt1"], ["vbt", "vdd", "timer"], ["awake", "awake"]),
+                (["xs3", "xm14"], ["iref", "vdd", "vl"], ["awake", "awake"]),
+                (["xi1", "xt8"], ["awake", "vdd", "done"], ["sleep", "timer"]),
+                (["xt10", "xt11"], ["vdd", "k1", "kick"], ["sleep", "done"])]),
+]
+LOCAL = {"t1": "t", "t2": "t", "t3": "t", "t4": "t"}    # one track for the four
+NO_RISER = set(LOCAL) | set(LOCAL.values()) | {"k1"}
+for _name, (_w, _l, _nf) in SWITCHES.items():
+    if _name.startswith(("xs", "xk", "xt", "xi")) or _name == "xm14":
+        assert sum(names.count(_name) for _, _, runs in SLEEP_ROWS for names, _, _ in runs) == _nf, _name
+
+
+def sleep_rows(d, tr, x0, y0):
+    """The rows of SLEEP_ROWS over the track at y0. A row with heads up takes its S/D tracks below
+    it and its gate tracks in the channel above; the row with heads down over it shares that channel
+    and takes its S/D tracks above. Returns each net's tracks for the risers, and the rows' extent."""
+    ys, right, y, channel = {}, x0, y0, {}
+    for kind, heads, runs in SLEEP_ROWS:
+        names = [n for names, _, _ in runs for n in names]
+        w, ls = sizes(SWITCHES, names, whole=False)
+        sd_nets, gate_nets = [], []
+        for _, sd, gates in runs:
+            sd_nets += [n for n in dict.fromkeys(LOCAL.get(n, n) for n in sd) if n not in sd_nets]
+            gate_nets += [n for n in gates if n not in gate_nets]
+        if heads == "t":
+            yr = y + PITCH + TRACK0 + (len(sd_nets) - 1) * PITCH
+            sd_y = tracks_from(yr, sd_nets, -1)
+            channel = tracks_from(head_edge(yr, w, "t") - TRACK0 + 0.7, gate_nets, 1)
+            g_y, y = channel, max(channel.values())
+        else:
+            extra = [n for n in gate_nets if n not in channel]
+            channel = dict(channel, **tracks_from(y + PITCH - TRACK0, extra, 1))
+            g_y = channel
+            yr = max(channel.values()) + 0.7 + 0.365
+            sd_y = tracks_from(yr + w, sd_nets, 1)
+            y, channel = max(sd_y.values()), {}
+        for net, alias in LOCAL.items():
+            if alias in sd_y:
+                sd_y[net] = sd_y[alias]
+        r = row(d, tr, x0, yr, kind, w, ls, [(sd, gates, "x" * len(gates)) for _, sd, gates in runs], heads, sd_y, g_y,
+                tap=("p", "vss") if kind == "n" else ("n", "vdd"))
+        if kind == "p":
+            d.box("nwell", r["x1"] - 0.3, yr - 0.3, r["x2"] + 0.3, yr + w + 0.3)
+        right = max(right, r["x2"])
+        for net, yt in list(sd_y.items()) + list(g_y.items()):
+            if net not in NO_RISER:
+                ys.setdefault(net, set()).add(round(yt, 4))
+    return {"ys": {n: sorted(v) for n, v in ys.items()}, "right": right, "top": y}
 
 
 def vbt_diode(d, x0, y0):
@@ -465,14 +568,17 @@ def vbt_diode(d, x0, y0):
 
 # m4 lines across the cell, from the bottom
 Y_VSS, Y_INP = 0.6, 1.8
-Y_BIAS = {"vbp": 84.0, "vbpc": 85.2, "vbn": 86.4, "vbt": 87.6, "iref": 88.8}
+# The bias lines leave the right edge at the heights and in the order of the core's straps
+# (layout/core.py), so that straight straps join the two cells with their bottoms level.
+Y_BIAS = {"vbt": 12.5, "vbn": 77.835, "vbpc": 100.435, "vbp": 101.185}
+# iref out to the left edge, and vl from the op-amp to its sleep pull-up
+Y_IREF, Y_VL = 50.0, 52.0
 OPAMP_RISERS = [
     ("vss", ["7", "b", "m1", "m2"]), ("inp", ["p1", "p2"]), ("out", ["7", "8"]),
     ("n1", ["7", "m1", "m2", "p1", "p2"]), ("d1", ["m1", "mg", "m2", "p1", "p2"]), ("tail", ["p1", "p2", "t"]),
     ("vl", ["b", "8a", "8b", "8"]), ("b2", ["bsd", "bg", "t"]), ("vdd", ["t", "8"]), ("vbp", ["t"]), ("vbpc", ["t"]),
 ]
-BIAS_RISERS = [("vss", ["n"]), ("iref", ["n", "g"]), ("vbp", ["n", "g", "p"]), ("vbpc", ["n", "g", "p"]),
-               ("vbt", ["n"]), ("vbn", ["n", "g", "p"]), ("vdd", ["p"])]
+BIAS_RISERS = ["vss", "iref", "vbp", "vbpc", "vbt", "vbn", "vdd", "mirror", "kd", "kick", "timer", "done", "awake", "vl"]
 
 
 def build_frontend(layout):
@@ -480,6 +586,10 @@ def build_frontend(layout):
     tr = Tracks(d)
     fb = feedback(d, 0.0, 3.0)
     op = opamp(d, tr, fb["right"] + 3.0, 3.0)
+    # kick timer capacitor over the op-amp, its bottom plate on vdd, its line clear of vbp's
+    ct = (fb["right"] + 5.0, max(op["top"] + 1.5, Y_BIAS["vbp"] + 5.0))
+    mim(d, ct[0], ct[1], CT_W, CT_L, "timer", "vdd")
+    y_timer = ct[1] + 2.0
     # Cf level with the input pair's inm tracks, its bottom plate on tia_out
     y_iin = sum(op["inm"]) / 2
     cf = (fb["x_cf"], y_iin - CF_L / 2)
@@ -506,17 +616,18 @@ def build_frontend(layout):
     # bias rows and the vbt diode
     xb = xz - 0.5
     bs = bias_rows(d, tr, xb, max(40.0, y_n1 + 6.0))
+    ss = sleep_rows(d, tr, xb, bs["top"])
     # the bias's risers run down past Cc to the vss line, clear of its bottom plate
-    xbr = max(bs["right"] + 1.2, xc + CC_W + 1.6)
+    xbr = max(bs["right"] + 1.2, ss["right"] + 1.2, xc + CC_W + 1.6)
     xa = xbr + len(BIAS_RISERS) * RISER_PITCH + 0.8
     vd = vbt_diode(d, xa, 2.5)
-    height = vd["y2"] + 3.0
+    height = max(vd["y2"], ct[1] + CT_L) + 3.0
     x_r = vd["right"] + 1.0
     y_vdd, y_to = height - 0.6, height - 1.8
-    y_line = dict(Y_BIAS, vss=Y_VSS, vdd=y_vdd)
+    y_line = dict(Y_BIAS, vss=Y_VSS, vdd=y_vdd, iref=Y_IREF, vl=Y_VL, timer=y_timer)
     # risers: the op-amp's at its right, the input's at the pair's left, the bias's at its right
     to_line = {"vss": Y_VSS, "inp": Y_INP, "out": y_out, "n1": y_n1, "vdd": y_vdd, "vbp": Y_BIAS["vbp"],
-               "vbpc": Y_BIAS["vbpc"]}
+               "vbpc": Y_BIAS["vbpc"], "vl": Y_VL}
     xs = {}
     for i, (net, keys) in enumerate(OPAMP_RISERS):
         x = op["right"] + 1.2 + i * RISER_PITCH
@@ -526,10 +637,14 @@ def build_frontend(layout):
     x_inm = op["pair_left"] - 1.0
     riser(d, tr, x_inm, "inm", op["inm"], via3=[y_line_iin])
     xs_bias = {}
-    for i, (net, keys) in enumerate(BIAS_RISERS):
+    for i, net in enumerate(BIAS_RISERS):
         x = xbr + i * RISER_PITCH
         xs_bias[net] = x
-        riser(d, tr, x, net, [bs["ys"][(net, k)] for k in keys], via3=[y_line[net]])
+        ys = [y for (n, _), y in bs["ys"].items() if n == net] + ss["ys"].get(net, [])
+        riser(d, tr, x, net, ys, via3=[y_line[net]] if net in y_line else [])
+    # sleep enters on the bottom edge and rises left of the bias rows
+    x_sleep = xb - 1.2
+    riser(d, tr, x_sleep, "sleep", ss["ys"]["sleep"], bottom=0.3)
     # the vbt diode's m2 lines up to the vbt and vdd lines
     for net, xg_all in vd["lines"].items():
         y_to_line = y_line[net]
@@ -545,9 +660,15 @@ def build_frontend(layout):
     d.hwire("m4", xs["n1"] - 0.2, xz + 0.2, y_n1, 0.4, "n1")
     for net in ("vbp", "vbpc"):
         d.hwire("m4", xs[net] - 0.2, x_r, Y_BIAS[net], 0.4, net)
-    for net in ("vbn", "vbt", "iref"):
+    for net in ("vbn", "vbt"):
         d.hwire("m4", xs_bias[net] - 0.2, x_r, Y_BIAS[net], 0.4, net)
-    d.hwire("m4", xs["vdd"] - 0.2, x_r, y_vdd, 0.4, "vdd")
+    d.hwire("m4", 0.0, xs_bias["iref"] + 0.2, Y_IREF, 0.4, "iref")
+    d.hwire("m4", xs["vl"] - 0.2, xs_bias["vl"] + 0.2, Y_VL, 0.4, "vl")
+    x_ct_tab = ct[0] + CT_W - 3.0
+    d.vwire("m3", x_ct_tab, ct[1] + CT_L, y_vdd + 0.3, 0.6, "vdd")
+    cut(d, "via3", x_ct_tab, y_vdd, "vdd")
+    d.hwire("m4", x_ct_tab - 0.3, x_r, y_vdd, 0.4, "vdd")
+    d.hwire("m4", ct[0] + CT_W - 2.0, xs_bias["timer"] + 0.2, y_timer, 0.4, "timer")
     # the feedback network: dummies to the vss line; iin down to the pair through Cf's top plate;
     # tia_out and Cf's bottom plate up to the tia_out line
     for x in fb["dummies"]:
@@ -562,8 +683,10 @@ def build_frontend(layout):
     d.vwire("m3", x_tab, cf[1] + CF_L, y_to + 0.3, 0.6, "tia_out")
     cut(d, "via3", x_tab, y_to, "tia_out")
     tr.draw()
-    # ports: iin at the left edge, all others at the right edge
+    # ports: iin and iref at the left edge, sleep at the bottom, all others at the right edge
     d.label("m4", 0.2, y_line_iin, "iin")
+    d.label("m4", 0.2, Y_IREF, "iref")
+    d.label("m3", x_sleep, 0.2, "sleep")
     for net, y in [("vss", Y_VSS), ("amp_out", y_out), ("tia_out", y_to), ("vdd", y_vdd)] + list(Y_BIAS.items()):
         d.label("m4", x_r - 0.1, y, net)
     d.box("boundary", 0.0, 0.0, x_r, height)

@@ -18,17 +18,25 @@
 
   bit                       clk;
   logic                     rst_n;
+  logic                     sleep = 1'b0;
   real                      iin;
   logic [COMPARATORS-1:0]   cmp;
   logic [5*COMPARATORS-1:0] trim;
   logic                     cal;
   logic                     cal_done;
+  logic                     ready;
+  logic                     front_ready;
   logic [CODE_BITS-1:0]     code;
   real                      tia_out;
 
-  boaflash_model #(.COMPARATORS(COMPARATORS)) model (.iin, .clk, .cal, .trim, .out(cmp), .tia_out);
+  // sleep stays low in these benches
+  boaflash_model #(.COMPARATORS(COMPARATORS)) model (
+    .iin, .clk, .cal, .sleep, .trim, .out(cmp), .tia_out, .ready(front_ready)
+  );
 
-  boaflash_logic #(.COMPARATORS(COMPARATORS)) logic_top (.clk, .rst_n, .cmp, .trim, .cal, .cal_done, .code);
+  boaflash_logic #(.COMPARATORS(COMPARATORS)) logic_top (
+    .clk, .rst_n, .sleep, .cmp, .trim, .cal, .cal_done, .ready, .code
+  );
 
   always #(HALF_PERIOD) clk = ~clk;
 

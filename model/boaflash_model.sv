@@ -3,19 +3,23 @@
 // parameters are "name value" lines of a file named by PARAMS, or by the plusarg +params=PATH when
 // PARAMS is empty; the file's comparator count must be COMPARATORS. The TIA settles with one time
 // constant from each change of iin and is evaluated exactly at each falling clock edge, so there
-// is no time step.
+// is no time step. sleep stops the front end, whose wake is taken as the logic's count (ready), and
+// whose standby current is not modelled.
 `timescale 1ns / 1ps
 
 module boaflash_model #(
   parameter int    COMPARATORS = 15,
-  parameter string PARAMS = ""
+  parameter string PARAMS = "",
+  parameter int    WAKE = 16
 ) (
   input  real                      iin,
   input  logic                     clk,
   input  logic                     cal,
+  input  logic                     sleep,
   input  logic [5*COMPARATORS-1:0] trim,
   output logic [COMPARATORS-1:0]   out,
-  output real                      tia_out
+  output real                      tia_out,
+  output logic                     ready
 );
 
   real vref;
@@ -30,8 +34,11 @@ module boaflash_model #(
   bit    used [string];
   bit    loaded;
 
-  // TIA state since the last change of iin
+  // TIA state since the last change of iin or sleep
   real start_t, start_v, target_v;
+
+  // Rising edges since sleep fell, up to the logic's two synchroniser edges and its count
+  int wake_edges = 2 + WAKE;
 
   function automatic real now();
     return $realtime / 1s;
@@ -147,23 +154,38 @@ module boaflash_model #(
     return target_v + (start_v - target_v) * $exp(-(t - start_t) / tia_tau);
   endfunction
 
+  // In sleep the TIA carries no current and the ladder pulls its output to 0 V
+  function automatic real tia_target();
+    return sleep === 1'b0 ? clip(tia_rt * iin + tia_voff) : 0.0;
+  endfunction
+
   initial begin
     load();
     start_t  = now();
-    target_v = clip(tia_rt * iin + tia_voff);
+    target_v = tia_target();
     start_v  = target_v;
     tia_out  = target_v;
     out      = '0;
     loaded   = 1'b1;
   end
 
-  always @(iin)
+  always @(iin or sleep)
     if (loaded) begin
       start_v  = tia_at(now());
       start_t  = now();
-      target_v = clip(tia_rt * iin + tia_voff);
+      target_v = tia_target();
       tia_out  = start_v;
     end
+
+  // Front end settled: from the edge where the logic's wake count ends. Until then the
+  // comparators read 0, so that a decision taken during the wake shows as a wrong code or trim.
+  always @(posedge clk or posedge sleep)
+    if (sleep)
+      wake_edges <= 0;
+    else if (wake_edges < 2 + WAKE)
+      wake_edges <= wake_edges + 1;
+
+  assign ready = sleep === 1'b0 && wake_edges == 2 + WAKE;
 
   // Ladder and comparators: decide on the falling edge, hold until the next one
   always @(negedge clk)
@@ -177,7 +199,7 @@ module boaflash_model #(
         for (int k = 0; k < 5; k++)
           if (trim[5 * (n - 1) + k])
             threshold += step[n][k];
-        out[n - 1] <= x > threshold;
+        out[n - 1] <= ready && x > threshold;
       end
     end
 

@@ -1,15 +1,16 @@
 // Start-up offset calibration: one 5-bit successive-approximation search a comparator
-// (15 or 31) runs in parallel while cal holds every comparator's inputs on the
-// reference. Reset leaves each trim at mid-scale (10000). After two settling cycles
-// one bit a cycle is decided from bit 4 down, kept when the comparator still reads 1
-// (threshold below the reference). cal falls on the eighth edge after reset release
-// and cal_done rises one edge later, together with the encoder's first code from a
-// normal-mode sample. The trims hold until the next reset.
+// (15 or 31) runs in parallel while cal holds every comparator's inputs on the reference. Reset
+// leaves each trim at mid-scale (10000). After two settling cycles one bit a cycle is decided
+// from bit 4 down, kept when the comparator still reads 1 (threshold below the reference). cal
+// falls on the eighth edge after reset release and cal_done rises one edge later, together with
+// the encoder's first code from a normal-mode sample. The search advances only while awake; the
+// trims hold until the next reset, which the logic also gives a search that sleep cut short.
 module boaflash_ctrl #(
   parameter int COMPARATORS = 15
 ) (
   input  logic                     clk,
   input  logic                     rst_n,
+  input  logic                     awake,
   input  logic [COMPARATORS-1:0]   cmp,
   output logic [5*COMPARATORS-1:0] trim,
   output logic                     cal,
@@ -30,12 +31,12 @@ module boaflash_ctrl #(
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n)
       cycle <= '0;
-    else if (cal)
+    else if (awake && cal)
       cycle <= cycle + 4'd1;
 
   // Bit under test
   always_comb
-    if (cycle >= FIRST_DECISION && cycle <= LAST_DECISION)
+    if (awake && cycle >= FIRST_DECISION && cycle <= LAST_DECISION)
       probe = 5'b10000 >> (cycle - FIRST_DECISION);
     else
       probe = '0;
@@ -53,14 +54,14 @@ module boaflash_ctrl #(
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n)
       cal <= 1'b1;
-    else if (cycle == LAST_DECISION)
+    else if (awake && cycle == LAST_DECISION)
       cal <= 1'b0;
 
   // cal_done waits for the first decision taken with cal low, which the encoder loads on the same edge
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n)
       cal_done <= 1'b0;
-    else
+    else if (awake)
       cal_done <= !cal;
 
 endmodule

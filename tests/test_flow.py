@@ -141,3 +141,38 @@ def test_other_count_fails(monkeypatch, tmp_path, argv):
         flow.main(argv)
     assert error.value.code != 0
     assert not (tmp_path / "flow").exists()
+
+
+# Leakage
+
+POWER = '{"Sequential": {"leakage": 3.4e-06}, "Total": {"internal": 9.3e-06, "leakage": 7.8e-06}}'
+
+
+def test_leakage_in_microamps_at_the_supply():
+    assert flow.read_leakage(POWER, 1.95) == pytest.approx(4.0)
+
+
+@pytest.mark.parametrize("report", [
+    "", "not json", '{"Sequential": {"leakage": 3.4e-06}}', '{"Total": {"internal": 1e-06}}',
+    '{"Total": {"leakage": 0.0}}', '{"Total": {"leakage": -1e-06}}', '{"Total": {"leakage": "7e-06"}}',
+    '{"Total": {"leakage": NaN}}', '{"Total": {"leakage": true}}', '[]',
+])
+def test_leakage_missing_or_garbled_fails(report):
+    with pytest.raises(flow.FlowError):
+        flow.read_leakage(report, 1.95)
+
+
+def test_leakage_without_supply_fails():
+    with pytest.raises(flow.FlowError):
+        flow.read_leakage(POWER, 0.0)
+
+
+def test_liberty_voltage():
+    text = "library (x) {\n    nom_temperature : 100.0;\n    nom_voltage : 1.9500000000;\n"
+    assert flow.liberty_voltage(text) == 1.95
+    with pytest.raises(flow.FlowError):
+        flow.liberty_voltage(text.replace("nom_voltage", "nom_process"))
+
+
+def test_leakage_corners_name_the_hot_fast_liberty():
+    assert flow.LEAKAGE_CORNERS[0] == "ff_100C_1v95"

@@ -5,7 +5,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from boaflash import finder, law_log, model_bench, model_params
+from boaflash import finder, law_log, model_agreement, model_blocks, model_params, model_run, model_stimulus
 
 CASES = Path(__file__).parent / "cases"
 VDD = 1.8
@@ -120,15 +120,15 @@ def test_reader_takes_comments_and_blank_lines(tmp_path):
 
 def trim_waves(gain, thresholds, steps, half, vin=1.44):
     """A trim run of ideal slices: output gain * (vcal - vref - threshold at the condition's code)."""
-    window = model_bench.TRIM_WINDOW
-    starts = window * np.arange(len(model_bench.TRIM_CONDITIONS))
+    window = model_stimulus.TRIM_WINDOW
+    starts = window * np.arange(len(model_stimulus.TRIM_CONDITIONS))
     time = np.sort(np.concatenate((starts, starts + window - 1e-9)))
     condition = np.floor(time / window + 1e-6).astype(int)
     waves = {"time": time, "in": np.full(len(time), vin), "vref": np.full(len(time), 0.09)}
     for n in range(1, 16):
         waves[f"xcore.tap{n}"] = np.full(len(time), vin * (16 - n) / 16 * (1 + 1e-4 * n))
         outputs = []
-        for name, code, on, delta in model_bench.TRIM_CONDITIONS:
+        for name, code, on, delta in model_stimulus.TRIM_CONDITIONS:
             threshold = thresholds[n - 1] + sum(steps[k] for k in range(5) if code >> k & 1) - on * half
             outputs.append(gain * (delta - threshold))
         difference = np.array(outputs)[condition]
@@ -139,7 +139,7 @@ def trim_waves(gain, thresholds, steps, half, vin=1.44):
 
 def test_trim_steps_and_half_unit_cell_keep_their_signs():
     steps = [0.9e-3, 1.85e-3, 3.7e-3, 7.5e-3, 15.1e-3]
-    found, gains = model_bench.trim_params(trim_waves(3.4, np.full(15, 2e-3), steps, 0.55e-3))
+    found, gains = model_blocks.trim_params(trim_waves(3.4, np.full(15, 2e-3), steps, 0.55e-3))
     assert gains == pytest.approx(np.full(15, 3.4), rel=1e-9)
     for n in (1, 15):
         assert [found[f"step_{n}_{k}"] for k in range(5)] == pytest.approx(steps, rel=1e-9)
@@ -154,14 +154,14 @@ def test_schematic_probe_names():
     for n in range(1, 16):
         for side in "pn":
             waves[f"xcore.xs{n}.p{side}"] = waves.pop(f"xcore.xs{n}_p{side}")
-    found, _ = model_bench.trim_params(waves, schematic=True)
+    found, _ = model_blocks.trim_params(waves, schematic=True)
     assert found["step_8_4"] == pytest.approx(16e-3, rel=1e-9)
 
 
 def test_inverted_preamp_fails():
     waves = trim_waves(-3.4, np.zeros(15), [1e-3, 2e-3, 4e-3, 8e-3, 16e-3], 0.5e-3)
-    with pytest.raises(model_bench.BenchError, match="falls as vcal rises"):
-        model_bench.trim_params(waves)
+    with pytest.raises(model_stimulus.BenchError, match="falls as vcal rises"):
+        model_blocks.trim_params(waves)
 
 
 def test_offsets_make_the_model_exact_at_the_found_code():
@@ -169,19 +169,19 @@ def test_offsets_make_the_model_exact_at_the_found_code():
     trimmed = np.tile([[0.1e-3, 0.2e-3]], (15, 1))
     codes = np.full(15, 16)
     codes[2] = 5
-    found = model_bench.offsets(steps, trimmed, codes)
+    found = model_blocks.offsets(steps, trimmed, codes)
     assert found["vos_1"] == pytest.approx(0.15e-3 - 16e-3)
     assert found["vos_3"] == pytest.approx(0.15e-3 - 5e-3)
 
 
 def tia_waves(rt, voff, tau, vmax=1.7):
-    levels = model_bench.TIA_LEVELS
-    time = np.arange(0, model_bench.TIA_STOP, 1e-9)
+    levels = model_stimulus.TIA_LEVELS
+    time = np.arange(0, model_stimulus.TIA_STOP, 1e-9)
     current = np.zeros(len(time))
     for start, value in levels:
         current[time >= start] = value
     out = np.minimum(voff + rt * current, vmax)
-    start = levels[-1][0] + model_bench.STEP_EDGE / 2
+    start = levels[-1][0] + model_stimulus.STEP_EDGE / 2
     before = voff + rt * levels[-2][1]
     after = voff + rt * levels[-1][1]
     tail = time >= start
@@ -190,7 +190,7 @@ def tia_waves(rt, voff, tau, vmax=1.7):
 
 
 def test_tia_parameters_from_a_known_run():
-    found = model_bench.tia_params(tia_waves(150e3, 2e-3, 160e-9))
+    found = model_blocks.tia_params(tia_waves(150e3, 2e-3, 160e-9))
     assert found["tia_rt"] == pytest.approx(150e3, rel=1e-9)
     assert found["tia_voff"] == pytest.approx(2e-3, abs=1e-12)
     assert found["tia_vmin"] == pytest.approx(2e-3, abs=1e-12)
@@ -199,25 +199,25 @@ def test_tia_parameters_from_a_known_run():
 
 
 def test_tia_offset_keeps_its_sign():
-    assert model_bench.tia_params(tia_waves(150e3, -3e-3, 160e-9))["tia_voff"] == pytest.approx(-3e-3, abs=1e-12)
+    assert model_blocks.tia_params(tia_waves(150e3, -3e-3, 160e-9))["tia_voff"] == pytest.approx(-3e-3, abs=1e-12)
 
 
 def test_tia_that_never_settles_fails():
     waves = tia_waves(150e3, 2e-3, 160e-9)
-    waves["out"][waves["time"] >= model_bench.TIA_LEVELS[-1][0]] = 0.5
-    with pytest.raises(model_bench.BenchError, match="did not move"):
-        model_bench.tia_params(waves)
+    waves["out"][waves["time"] >= model_stimulus.TIA_LEVELS[-1][0]] = 0.5
+    with pytest.raises(model_stimulus.BenchError, match="did not move"):
+        model_blocks.tia_params(waves)
 
 
 def test_untrimmed_prediction_is_mid_code_with_the_half_unit_cell():
     found = values()
-    assert model_bench.untrimmed_prediction(found)[0] == pytest.approx(-15.5e-3 + 1e-4 + 16.16e-3 - 0.5e-3)
+    assert model_blocks.untrimmed_prediction(found)[0] == pytest.approx(-15.5e-3 + 1e-4 + 16.16e-3 - 0.5e-3)
 
 
 # The model's run
 
 def test_transitions_file_is_read():
-    run = model_bench.read_transitions(CASES / "model_transitions_law.txt")
+    run = model_run.read_transitions(CASES / "model_transitions_law.txt")
     assert run.currents == pytest.approx(law(np.arange(1, 16)) / 144e3, rel=1e-8)
     assert run.transitions == pytest.approx(law(np.arange(1, 16)), rel=1e-8)
     assert list(run.codes) == [16] * 15
@@ -230,8 +230,8 @@ def test_transitions_file_is_read():
     ("model_transitions_missing.txt", "can't be read"),
 ])
 def test_missing_or_garbled_transitions_fail(name, message):
-    with pytest.raises(model_bench.BenchError, match=message):
-        model_bench.read_transitions(CASES / name)
+    with pytest.raises(model_stimulus.BenchError, match=message):
+        model_run.read_transitions(CASES / name)
 
 
 @pytest.mark.parametrize("edit, message", [
@@ -242,8 +242,8 @@ def test_missing_or_garbled_transitions_fail(name, message):
 def test_missing_repeated_or_negative_currents_fail(tmp_path, edit, message):
     lines = (CASES / "model_transitions_law.txt").read_text().splitlines()
     (tmp_path / "t.txt").write_text("\n".join(edit(lines)) + "\n")
-    with pytest.raises(model_bench.BenchError, match=message):
-        model_bench.read_transitions(tmp_path / "t.txt")
+    with pytest.raises(model_stimulus.BenchError, match=message):
+        model_run.read_transitions(tmp_path / "t.txt")
 
 
 # Sample windows
@@ -265,7 +265,7 @@ def model_currents(rt=RT, voff=0.0):
 @pytest.mark.parametrize("shift", [0.0, 0.1, -0.2])
 def test_windows_hold_three_samples_each_side_of_every_model_transition(shift):
     model = model_currents() + shift * steps_i()
-    levels = model_bench.window_currents(model, RT, 2.0 / RT)
+    levels = model_stimulus.window_currents(model, RT, 2.0 / RT)
     assert len(levels) == 90
     for n in range(1, 16):
         offsets = (levels - model[n - 1]) / steps_i()[n - 1]
@@ -276,7 +276,7 @@ def test_windows_hold_three_samples_each_side_of_every_model_transition(shift):
 
 def test_each_inner_sample_follows_one_on_the_other_side():
     model = model_currents()
-    levels = model_bench.window_currents(model, RT, TOP)
+    levels = model_stimulus.window_currents(model, RT, TOP)
     for n in range(1, 16):
         offsets = (levels - model[n - 1]) / steps_i()[n - 1]
         for k in np.flatnonzero(np.abs(offsets) < 0.2):
@@ -284,14 +284,14 @@ def test_each_inner_sample_follows_one_on_the_other_side():
 
 
 def test_no_sample_above_the_top():
-    levels = model_bench.window_currents(model_currents(), RT, 1.5 / RT)
+    levels = model_stimulus.window_currents(model_currents(), RT, 1.5 / RT)
     assert levels.max() == pytest.approx(1.5 / RT)
     assert np.sum(levels == levels.max()) == 2
 
 
 def test_ramp_include_takes_the_photocurrents():
-    levels = model_bench.window_currents(model_currents(), RT, TOP)
-    text = model_bench.ramp_include(levels)
+    levels = model_stimulus.window_currents(model_currents(), RT, TOP)
+    text = model_stimulus.ramp_include(levels)
     assert "nsamples=90" in text
     assert f"iph iin 0 pwl(0 {levels[0]:.9g} " in text
 
@@ -300,13 +300,13 @@ def test_ramp_include_takes_the_photocurrents():
 
 def ramp(model, truth, rt=RT):
     """The window samples about the model, with codes from the transistors' transitions at `truth`."""
-    levels = model_bench.window_currents(model, rt, TOP)
+    levels = model_stimulus.window_currents(model, rt, TOP)
     code = np.searchsorted(np.asarray(truth), levels, side="right")
     return levels, code
 
 
 def figures(model, truth, rt=RT):
-    return model_bench.agreement_steps(model, model_bench.brackets(*ramp(model, truth, rt)), rt)
+    return model_agreement.agreement_steps(model, model_agreement.brackets(*ramp(model, truth, rt)), rt)
 
 
 @pytest.mark.parametrize("offset, expected", [(0.0, 0.04), (0.1, 0.12), (0.2, 0.25), (-0.1, 0.12), (-0.2, 0.25)])
@@ -327,7 +327,7 @@ def test_an_offset_of_three_tenths_reads_over_a_quarter(sign):
     for n in (2, 8, 14):
         truth = model.copy()
         truth[n - 1] += sign * 0.3 * steps_i()[n - 1]
-        figure, worst = model_bench.worst(figures(model, truth))
+        figure, worst = model_agreement.worst(figures(model, truth))
         assert worst == n
         assert figure > 0.3
 
@@ -338,7 +338,7 @@ def test_transistors_three_tenths_beyond_the_end_transitions_are_not_bracketed(n
     truth = model.copy()
     truth[n - 1] += sign * 0.3 * steps_i()[n - 1]
     with pytest.raises(finder.FinderError, match=f"transition {n} has no sample {message}"):
-        model_bench.brackets(*ramp(model, truth))
+        model_agreement.brackets(*ramp(model, truth))
 
 
 @pytest.mark.parametrize("first, second, n, expected", [
@@ -349,7 +349,7 @@ def test_worst_is_the_larger_in_either_order(first, second, n, expected):
     truth = model.copy()
     truth[2] += first * steps_i()[2]
     truth[8] -= second * steps_i()[8]
-    figure, worst = model_bench.worst(figures(model, truth))
+    figure, worst = model_agreement.worst(figures(model, truth))
     assert worst == n
     if expected is None:
         assert figure > 0.3
@@ -362,16 +362,16 @@ def test_a_tenth_off_in_the_models_transresistance_moves_the_figure():
     # transitions in photocurrent, and the samples about them, lie 10 % low; steps are counted
     # through the model's own transresistance, as the bench does.
     truth = model_currents()
-    assert model_bench.worst(figures(truth, truth))[0] == pytest.approx(0.04, rel=1e-9)
+    assert model_agreement.worst(figures(truth, truth))[0] == pytest.approx(0.04, rel=1e-9)
     wrong_rt = 1.1 * RT
     model = model_currents(rt=wrong_rt)
-    assert model_bench.worst(figures(model, truth, wrong_rt))[0] > 1.0
+    assert model_agreement.worst(figures(model, truth, wrong_rt))[0] > 1.0
 
 
 def test_a_3_mv_offset_in_the_models_tia_moves_the_figure():
     truth = model_currents()
     model = model_currents(voff=3e-3)
-    figure, worst = model_bench.worst(figures(model, truth))
+    figure, worst = model_agreement.worst(figures(model, truth))
     assert figure > 0.25
     assert worst == 1
 
@@ -384,16 +384,16 @@ def test_a_3_mv_offset_in_the_models_tia_moves_the_figure():
 ], ids=["missing model transition", "missing bracket", "model not a number", "bracket not a number"])
 def test_missing_or_garbled_agreement_input_fails(damage):
     model = model_currents()
-    found = model_bench.brackets(*ramp(model, model))
-    with pytest.raises(model_bench.BenchError):
-        model_bench.agreement_steps(*damage(model, found), RT)
+    found = model_agreement.brackets(*ramp(model, model))
+    with pytest.raises(model_stimulus.BenchError):
+        model_agreement.agreement_steps(*damage(model, found), RT)
 
 
 def test_agreement_refuses_a_transresistance_that_is_not_positive():
     model = model_currents()
-    found = model_bench.brackets(*ramp(model, model))
-    with pytest.raises(model_bench.BenchError):
-        model_bench.agreement_steps(model, found, 0.0)
+    found = model_agreement.brackets(*ramp(model, model))
+    with pytest.raises(model_stimulus.BenchError):
+        model_agreement.agreement_steps(model, found, 0.0)
 
 
 def test_unbracketed_transition_fails():
@@ -401,13 +401,13 @@ def test_unbracketed_transition_fails():
     truth = model.copy()
     truth[14] = 2.0 / RT
     with pytest.raises(finder.FinderError, match="transition 15 has no sample at or above"):
-        model_bench.brackets(*ramp(model, truth))
+        model_agreement.brackets(*ramp(model, truth))
 
 
 def test_law_error_of_the_model():
     model = law(np.arange(1, 16))
     model[3] -= 0.3 * step(4)
-    figure, n = model_bench.worst(model_bench.law_error_steps(model))
+    figure, n = model_agreement.worst(model_run.law_error_steps(model))
     assert (figure, n) == (pytest.approx(0.3), 4)
 
 
@@ -416,9 +416,9 @@ def test_law_error_of_the_model():
 def test_model_tia_follows_one_time_constant_and_clips():
     found = values()
     changes = [(0.0, 0.0), (1e-6, 2e-6), (3e-6, 50e-6)]
-    edge = model_bench.STEP_EDGE / 2
+    edge = model_stimulus.STEP_EDGE / 2
     times = [0.5e-6, 1e-6 + edge + 150e-9, 3e-6 + edge + 300e-9]
-    out = model_bench.model_tia(found, changes, times)
+    out = model_run.model_tia(found, changes, times)
     assert out[0] == pytest.approx(4e-3)
     final = 144e3 * 2e-6 + 1e-3
     assert out[1] == pytest.approx(final + (4e-3 - final) * np.exp(-1), rel=1e-9)
@@ -429,27 +429,27 @@ def test_model_tia_follows_one_time_constant_and_clips():
 def test_decision_errors_in_local_steps_of_the_models_code():
     transistor = np.array([law(1) + 0.5 * step(1), law(12) + 0.3 * step(12), 0.01, 1.85])
     model = np.array([law(1) + 0.3 * step(1), law(12) + 0.5 * step(12), 0.02, 1.95])
-    errors = model_bench.decision_error_steps(transistor, model)
+    errors = model_run.decision_error_steps(transistor, model)
     assert errors[:2] == pytest.approx([0.2, 0.2], rel=1e-9)
     # below transition 1 and above transition 15 the difference stops counting half a step out
     assert errors[2:] == pytest.approx([0.0, 0.0], abs=1e-12)
-    assert model_bench.decision_error_steps(model, transistor) == pytest.approx(errors, rel=1e-12)
+    assert model_run.decision_error_steps(model, transistor) == pytest.approx(errors, rel=1e-12)
 
 
 def test_decisions_fall_1400_ns_after_each_pulse_lights_and_100_ns_before_it_goes_dark():
-    changes = model_bench.pulse_changes()
+    changes = model_stimulus.pulse_changes()
     lit = np.array([time for time, _ in changes[1::2]])
     dark = np.array([time for time, _ in changes[2::2]])
-    assert [level for _, level in changes[1::2]] == model_bench.PULSES
-    assert model_bench.decision_times() - lit == pytest.approx(np.full(len(lit), 1400e-9))
-    assert dark - model_bench.decision_times() == pytest.approx(np.full(len(lit), 100e-9))
+    assert [level for _, level in changes[1::2]] == model_stimulus.PULSES
+    assert model_stimulus.decision_times() - lit == pytest.approx(np.full(len(lit), 1400e-9))
+    assert dark - model_stimulus.decision_times() == pytest.approx(np.full(len(lit), 100e-9))
 
 
 # Trim range and the LED loop's figures
 
 def test_trim_range_is_half_the_sum_of_the_steps():
     found = values()
-    assert model_bench.trim_range_mv(found) == pytest.approx(31 * 1.01 / 2)
+    assert model_blocks.trim_range_mv(found) == pytest.approx(31 * 1.01 / 2)
 
 
 def test_trim_range_takes_the_least_comparator_in_either_order():
@@ -457,14 +457,14 @@ def test_trim_range_takes_the_least_comparator_in_either_order():
         found = values()
         for k in range(5):
             found[f"step_{narrow}_{k}"] = 2 ** k * 0.5e-3
-        assert model_bench.trim_range_mv(found) == pytest.approx(31 * 0.5 / 2)
+        assert model_blocks.trim_range_mv(found) == pytest.approx(31 * 0.5 / 2)
 
 
 def test_led_figures_are_read(tmp_path):
     path = tmp_path / "led.txt"
     path.write_text("start 0.7 uA pulses 1\nled_pulses_max 2\nled_range_pulses_max 4\nled_start_miss_codes 1\n"
                     "led_train_miss_codes 0\nled_motion_step_pulses 3\n")
-    assert model_bench.read_led(path) == {"led_pulses_max": 2, "led_range_pulses_max": 4, "led_start_miss_codes": 1,
+    assert model_run.read_led(path) == {"led_pulses_max": 2, "led_range_pulses_max": 4, "led_start_miss_codes": 1,
                                           "led_train_miss_codes": 0, "led_motion_step_pulses": 3}
 
 
@@ -483,5 +483,5 @@ LED_TEXT = ("led_pulses_max 1\nled_range_pulses_max 3\nled_start_miss_codes 1\nl
 def test_led_figures_missing_or_garbled_fail(tmp_path, text):
     path = tmp_path / "led.txt"
     path.write_text(text)
-    with pytest.raises(model_bench.BenchError):
-        model_bench.read_led(path)
+    with pytest.raises(model_stimulus.BenchError):
+        model_run.read_led(path)
