@@ -45,8 +45,9 @@ crst rst_n 0 20f
 .tran 2n {tstop} 0 50n
 
 .control
-* The logic's XSPICE devices make ngspice cut trtol from 7 to 1 for the whole circuit; keep 7.
-set xtrtol=7
+* The logic's XSPICE devices cut trtol to 1, and this deck keeps 1 (no xtrtol as in the other decks
+* with the logic): at 7 the search's decisions move by about 0.1 mV, which flips the calibration
+* ties that the model's agreement reads.
 set num_threads=1
 save $bench_vectors
 run

@@ -194,25 +194,33 @@ def figures_of(folder, names):
 
 
 def sleep_timing(root, out):
-    """Sleep, clk, ready, the ladder input and vbt about the wake, from the wake run at tt."""
+    """Sleep, clk, the LED, ready, the ladder input and vbt about the wake, from the wake run at tt."""
     folder = run_folder(root, "wake", "tt")
     waves = wave.read(folder / "wake_waves.txt")
     t = wake.timing(wake.BOAFLASH)
     keep = (waves["time"] >= t.sleep_rise - 3e-6) & (waves["time"] <= t.post[-1] + 1e-6)
     time = waves["time"][keep] * 1e6
     final = wave.at(waves, "xtop.vbt", [t.pre[-1]])[0]
-    figure, axes = plt.subplots(5, 1, figsize=(SIZE[0] * 1.4, SIZE[1] * 1.6), sharex=True,
-                                gridspec_kw={"height_ratios": [1, 1, 1, 2, 2]})
-    for axis, name, label in zip(axes[:3], ("sleep", "clk", "ready"), ("sleep", "clk", "ready")):
-        axis.plot(time, waves[name][keep], color="k", linewidth=0.8)
-        axis.set_ylabel(label, rotation=0, ha="right", va="center")
+    # the LED from the stimulus: lit wherever the photocurrent has a level
+    corners = wake.photocurrent(wake.BOAFLASH)
+    led_time = np.array([c[0] for c in corners]) * 1e6
+    led = np.array([0.0 if c[1] is None else 1.0 for c in corners])
+    figure, axes = plt.subplots(6, 1, figsize=(SIZE[0] * 1.4, SIZE[1] * 1.8), sharex=True,
+                                gridspec_kw={"height_ratios": [1, 1, 1, 1, 2, 2]})
+    for axis, name in zip(axes[:4], ("sleep", "clk", "LED", "ready")):
+        if name == "LED":
+            axis.plot(led_time, led, color="k", linewidth=0.8)
+        else:
+            axis.plot(time, waves[name][keep], color="k", linewidth=0.8)
+        axis.set_ylabel(name, rotation=0, ha="right", va="center")
         axis.set_yticks([])
-    axes[3].plot(time, waves["tia_out"][keep], color="tab:blue", linewidth=0.8)
-    axes[3].set_ylabel("ladder input (V)")
-    axes[4].plot(time, (waves["xtop.vbt"][keep] - final) * 1e3, color="tab:red", linewidth=0.8)
-    axes[4].set_ylim(-5, 5)
-    axes[4].set_ylabel("vbt - final (mV)")
-    axes[4].set_xlabel("time (us)")
+    axes[4].plot(time, waves["tia_out"][keep], color="tab:blue", linewidth=0.8)
+    axes[4].set_ylabel("ladder input (V)")
+    axes[5].plot(time, (waves["xtop.vbt"][keep] - final) * 1e3, color="tab:red", linewidth=0.8)
+    axes[5].set_ylim(-5, 5)
+    axes[5].set_ylabel("vbt - final (mV)")
+    axes[5].set_xlabel("time (us)")
+    axes[0].set_xlim(time[0], time[-1])
     for axis in axes:
         axis.axvline(t.light * 1e6, color="0.5", linestyle=":", linewidth=0.8)
         axis.grid(True, alpha=0.3)

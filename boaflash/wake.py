@@ -9,6 +9,8 @@ on the 4-bit variant a 0.5 mV staircase about transition 1 that gives comparator
 offset after the wake, and decisions a quarter step either side of the top transition. The
 samples only rise after the staircase, because a quarter step above transition 15 (1.62 V) is past
 the TIA's swing at 1.7 V, and its output takes longer than a period to come down from the rail.
+The top transition's samples are a new pulse, lit from the dark at the same rule: a jump from
+transition 1 to 31 within one period is no LED pulse, and at ss_cold the log5 variant missed it.
 """
 
 import argparse
@@ -35,6 +37,7 @@ SLEEP_PHASE = 0.1 * PERIOD      # sleep falls this long after a rising edge
 # after sleep falls; the LED is timed for that decision.
 READY_EDGE = 19
 LIGHT_LEAD = 1.2e-6             # LED lit from the dark this long before the deciding edge
+DARK_GAP = 3                    # periods from the staircase's last decision to the top's first
 # comparator 1's staircase, in mV at its input, 0.5 mV apart and just past the 2 mV row
 RESIDUAL = np.round(np.arange(-2.25, 2.26, 0.5) * 1e-3, 6)
 MARGIN = 0.1                    # decisions within this many local steps of a transition are not judged
@@ -85,6 +88,7 @@ class Timing:
     light: float
     post: np.ndarray
     residual: np.ndarray
+    light_last: float           # the top's pulse lit from the dark
     last: np.ndarray
     stop: float
 
@@ -114,9 +118,9 @@ def timing(variant=BOAFLASH):
     first = rising + (READY_EDGE - 0.5) * PERIOD
     post = first + PERIOD * np.arange(len(variant.post))
     residual = post[-1] + PERIOD * (1 + np.arange(len(RESIDUAL))) if variant.residual else np.zeros(0)
-    last = (residual[-1] if len(residual) else post[-1]) + PERIOD * (1 + np.arange(len(variant.last)))
+    last = (residual[-1] if len(residual) else post[-1]) + PERIOD * (DARK_GAP + np.arange(len(variant.last)))
     return Timing(pre, sleep_rise, running, clock_stop, clock_resume, (clock_resume - STANDBY_WINDOW, clock_resume),
-                  sleep_fall, first - LIGHT_LEAD, post, residual, last, last[-1] + PERIOD)
+                  sleep_fall, first - LIGHT_LEAD, post, residual, last[0] - LIGHT_LEAD, last, last[-1] + PERIOD)
 
 
 def level_v(variant, n, quarters):
@@ -133,13 +137,15 @@ def photocurrent(variant=BOAFLASH):
     """PWL corners (time, ladder input or None for the dark), each change in a STEP_EDGE ramp."""
     t = timing(variant)
     pre = [level_v(variant, n, q) for n, q in variant.pre]
-    post = ([level_v(variant, n, q) for n, q in variant.post] + list(residual_v(variant) if variant.residual else [])
-            + [level_v(variant, n, q) for n, q in variant.last])
-    samples = np.concatenate([t.post, t.residual, t.last])
+    post = [level_v(variant, n, q) for n, q in variant.post] + list(residual_v(variant) if variant.residual else [])
+    last = [level_v(variant, n, q) for n, q in variant.last]
+    samples = np.concatenate([t.post, t.residual])
     changes = [(0.0, pre[0])]
     changes += [(time + STEP_DELAY, level) for time, level in zip(t.pre[:-1], pre[1:])]
     changes += [(t.pre[-1] + STEP_DELAY, None), (t.light, post[0])]
     changes += [(time + STEP_DELAY, level) for time, level in zip(samples[:-1], post[1:])]
+    changes += [(samples[-1] + STEP_DELAY, None), (t.light_last, last[0])]
+    changes += [(time + STEP_DELAY, level) for time, level in zip(t.last[:-1], last[1:])]
     corners = [changes[0]]
     for time, level in changes[1:]:
         corners += [(time, corners[-1][1]), (time + STEP_EDGE, level)]
@@ -207,9 +213,12 @@ def judged(variant, vin):
 
 def figures(waves, vdd, variant=BOAFLASH):
     t = timing(variant)
-    falls = np.arange(falling_after(RELEASE), t.stop - PERIOD, PERIOD)
+    falls = np.arange(falling_after(RELEASE), t.stop - PERIOD / 2, PERIOD)
     falls = falls[(falls < t.sleep_rise) | (falls > t.sleep_fall)]
     falls = falls[~np.isin(np.round(falls * 1e9), np.round(t.residual * 1e9))]
+    # the dark gap before the top's pulse and the pulse's rise are not judged
+    gap_start = t.residual[-1] if len(t.residual) else t.post[-1]
+    falls = falls[(falls < gap_start + PERIOD / 2) | (falls > t.last[0] - PERIOD / 2)]
     vin = wave.at(waves, "tia_out", falls)
     code, valid = codes(waves, vdd, falls, variant.code_bits)
     clear, expected = judged(variant, vin)

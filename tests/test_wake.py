@@ -15,6 +15,9 @@ def test_timing_keeps_the_rules():
         assert t.pre[-1] + 0.9 * wake.PERIOD < t.sleep_rise < t.clock_stop < t.clock_resume < t.sleep_fall < t.light < t.post[0]
         assert t.post[-1] < t.last[0] and (len(t.residual) == 0 or t.post[-1] < t.residual[0] < t.last[0])
         assert t.post[0] - t.light == pytest.approx(wake.LIGHT_LEAD)
+        # the top's samples are a new pulse, lit from the dark at the same rule
+        assert t.last[0] - t.light_last == pytest.approx(wake.LIGHT_LEAD)
+        assert max([t.post[-1], *t.residual]) + wake.PERIOD < t.light_last
         assert t.clock_resume - t.clock_stop == pytest.approx(wake.STOPPED)
         assert t.standby[1] == t.clock_resume
         # sleep falls just after a rising edge, and the first decision is the 19th edge's
@@ -71,12 +74,12 @@ def test_figures_of_an_ideal_top():
     found = wake.figures(synthetic(wake.BOAFLASH), VDD, wake.BOAFLASH)
     assert found["wake_cycles"] == wake.READY_EDGE
     assert found["wake_errors"] == 0
-    assert found["wake_decisions"] == 8
+    assert found["wake_decisions"] == 9
     assert found["vbt_at_ready_mv"] == 0
     assert found["residual_wake_signed_mv"] == pytest.approx(0.5)
     assert found["residual_wake_mv"] == pytest.approx(0.75)
     found = wake.figures(synthetic(wake.LOG5), VDD, wake.LOG5)
-    assert (found["wake_cycles"], found["wake_errors"], found["wake_decisions"]) == (wake.READY_EDGE, 0, 5)
+    assert (found["wake_cycles"], found["wake_errors"], found["wake_decisions"]) == (wake.READY_EDGE, 0, 6)
     assert "residual_wake_mv" not in found
 
 
@@ -84,7 +87,7 @@ def test_an_early_ready_and_a_wrong_code_are_counted():
     t = wake.timing(wake.BOAFLASH)
     found = wake.figures(synthetic(wake.BOAFLASH, ready_edge=4), VDD, wake.BOAFLASH)
     assert found["wake_cycles"] == 4
-    assert found["wake_decisions"] > 8
+    assert found["wake_decisions"] > 9
     found = wake.figures(synthetic(wake.BOAFLASH, wrong=t.post[1] + wake.PERIOD / 2), VDD, wake.BOAFLASH)
     assert found["wake_errors"] == 1
 
