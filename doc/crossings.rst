@@ -79,14 +79,16 @@ preamp's fast, low-threshold PMOS pair with slow NMOS loads.
 
 The crossings are the corners of crossings/crossings.toml, which includes the sign-off
 configuration and adds them, together with nominal forms of the rows that are held with mismatch
-in sign-off (``residual_offset_nominal``, ``untrimmed_offset_nominal`` and ``tia_offset_nominal``).
+in sign-off (``residual_offset_nominal``, ``untrimmed_offset_nominal``, ``tia_offset_nominal`` and
+``tia_offset_steps_nominal``).
 It lies outside signoff/, so CI does not run it. Every run is nominal (no mismatch), and the core
 is its reduced extraction, as in sign-off. ``make crossings`` runs them:
 
 .. code-block:: sh
 
-   signoff sim crossings/crossings.toml tia_loop tia_step tia_dc tia_noise bias_start preamp_op \
-       trim_sign --corner ff_hot_1v7,ss_hot,ff_cold,ss_cold_rc_low,ff_hot_rc_high,sf,fs,fs_hot \
+   signoff sim crossings/crossings.toml tia_loop tia_step tia_dc tia_offset tia_noise bias_start \
+       preamp_op trim_sign \
+       --corner ff_hot_1v7,ss_hot,ff_cold,ss_cold_rc_low,ff_hot_rc_high,sf,fs,fs_hot \
        --samples 0 -j 3 --out build/signoff/crossings/blocks
    signoff sim crossings/crossings.toml offset --corner ss_hot,sf,fs,fs_hot --samples 0 -j 3 \
        --out build/signoff/crossings/offset
@@ -98,49 +100,61 @@ run, so it runs only at the four crossings most likely to move a threshold: ss_h
 fs_hot. Note that ``tia_swing`` is defined at 1.7 V, so tia_dc runs at 1.7 V at every crossing, and
 once more at the crossing's own supply for ``tia_offset_nominal``.
 
-Results with the drawn front end
---------------------------------
+Results with the redrawn front end
+----------------------------------
 
-``make crossings JOBS=6`` was run again once the TIA and the bias were drawn as the front end, with
-the TIA's larger input pair and mirror, Cf of 1.3 pF and Cc of 0.8 pF. Every run simulates the
-reduced extractions of the front end and the core, nominal, with the commands given above; the eight
-crossings' short benches took about 12 minutes of wall time on six cores. The table below is the
-target's own (``boaflash.values corners``), from a second run of ``make crossings JOBS=6`` on the
-same circuits (those that 94e661e holds, 26 minutes of wall time beside nothing else), because the
-first run's table was not kept. The figures that the text below quotes from the first run (59.1 deg,
-178 mV and 6.1 us) read the same in the second. "configured" in the last column means the reduced
-extractions named above. The target exits with an error because tia_phase_margin_reserve misses at
-ss_hot.
+``make crossings JOBS=6`` was run on the front end as redrawn for sleep, with the TIA's output
+device at the mirror diode's current density (W 40), the input pair at 600 um2 a side, the mirror at
+L 6 and the nulling resistor at 20 kOhm, on the commit that added the sleep mode. Every run
+simulates the reduced extractions of the front end and the core, nominal, with the commands given
+above; the whole target took 17 minutes of wall time and 88 CPU-minutes on six cores, beside
+nothing else. The table is the target's own (``boaflash.values corners``); "configured" in the last
+column means the reduced extractions named above. The target exited with 0.
 
 .. code-block:: text
 
-   ==========================  ======  ===============  ===============  ===============  ===============  ===============  ===============  ===============  ===============  ==========
-   row                         unit    ff_hot_1v7       ss_hot           ff_cold          ss_cold_rc_low   ff_hot_rc_high   sf               fs               fs_hot           netlist
-   ==========================  ======  ===============  ===============  ===============  ===============  ===============  ===============  ===============  ===============  ==========
-   tia_phase_margin            deg     61.42            59.14            64.69            62.34            71.88            68.79            66.91            64.85            configured
-   tia_settling                mV      0                0.264            0                0                0.098            0.001            0.001            0.001            configured
-   tia_swing                   V       1.678 (vdd=1.7)  1.683 (vdd=1.7)  1.678 (vdd=1.7)  1.676 (vdd=1.7)  1.684 (vdd=1.7)  1.682 (vdd=1.7)  1.68 (vdd=1.7)   1.679 (vdd=1.7)  configured
-   tia_noise                   mV rms  0.1478           0.1583           0.115            0.1151           0.1575           0.1341           0.1366           0.1577           configured
-   trim_sign_low               codes   9                9                11               11               9                9                9                9                configured
-   trim_sign_high              codes   9                9                11               11               9                9                9                9                configured
-   preamp_saturation           mV      260.8            238.1            366.2            345.8            259.9            386              244              178.7            configured
-   preamp_saturation_slow_hot  mV      260.8 (temp=70)  238.1 (temp=70)  259.9 (temp=70)  238.1 (temp=70)  259.9 (temp=70)  320.2 (temp=70)  178.2 (temp=70)  178.7 (temp=70)  configured
-   bias_settle                 us      5.325            5.684            5.519            6.057            5.213            5.849            5.467            5.327            configured
-   tia_phase_margin_reserve    deg     61.42            59.14            64.69            62.34            71.88            68.79            66.91            64.85            configured
-   tia_swing_reserve           V       1.678            1.683            1.876            1.676            1.882            1.781            1.779            1.679            configured
-   tia_offset_nominal          nA      -2.975           -2.409           -1.831           -1.931           -2.299           -1.916           -2.132           -3.097           configured
-   residual_offset_nominal     mV                       0.6002                                                              0.6002           0.5998           0.5998           configured
-   untrimmed_offset_nominal    mV                       0.9996                                                              0.9996           1                1                configured
-   ==========================  ======  ===============  ===============  ===============  ===============  ===============  ===============  ===============  ===============  ==========
+   ==========================  ===========  ===============  ===============  ===============  ===============  ===============  ===============  ===============  ===============  ==========
+   row                         unit         ff_hot_1v7       ss_hot           ff_cold          ss_cold_rc_low   ff_hot_rc_high   sf               fs               fs_hot           netlist
+   ==========================  ===========  ===============  ===============  ===============  ===============  ===============  ===============  ===============  ===============  ==========
+   tia_phase_margin            deg          64.26            61.53            68.36            65.62            78.89            74.09            71.98            69.32            configured
+   tia_settling                mV           0                0.253            0                0                0.095            0.001            0.001            0.001            configured
+   tia_swing                   V            1.678 (vdd=1.7)  1.683 (vdd=1.7)  1.678 (vdd=1.7)  1.676 (vdd=1.7)  1.684 (vdd=1.7)  1.682 (vdd=1.7)  1.68 (vdd=1.7)   1.679 (vdd=1.7)  configured
+   tia_noise                   mV rms       0.1397           0.1488           0.1087           0.1088           0.1479           0.1263           0.1289           0.1492           configured
+   trim_sign_low               codes        9                9                10               11               9                9                9                9                configured
+   trim_sign_high              codes        9                9                10               11               9                9                9                9                configured
+   preamp_saturation           mV           260.8            238.1            366.2            345.8            259.9            386              244              178.7            configured
+   preamp_saturation_slow_hot  mV           260.8 (temp=70)  238.1 (temp=70)  259.9 (temp=70)  238.1 (temp=70)  259.9 (temp=70)  320.2 (temp=70)  178.2 (temp=70)  178.7 (temp=70)  configured
+   bias_settle                 us           6.309            7.979            6.032            6.879            7.443            6.783            7.254            7.361            configured
+   tia_phase_margin_reserve    deg          64.26            61.53            68.36            65.62            78.89            74.09            71.98            69.32            configured
+   tia_noise_density           nV/sqrt(Hz)  60.75            66.96            52.91            52.69            67.32            58.97            59.24            64.22            configured
+   tia_noise_10mhz             mV rms       0.5449           0.442            0.4574           0.4637           0.4376           0.438            0.4423           0.4897           configured
+   tia_settle_before_edge      ns           947.8            1118             862.1            851.7            1106             1015             973              1012             configured
+   tia_swing_reserve           V            1.678            1.683            1.876            1.676            1.882            1.781            1.779            1.679            configured
+   tia_offset_nominal          nA           -0.3559          -0.607           -0.04855         -0.1301          -0.5044          -0.2765          -0.3337          -0.834           configured
+   tia_offset_steps_nominal    steps        -0.006587        -0.01468         -0.0008668       -0.002272        -0.01247         -0.005802        -0.007002        -0.01791         configured
+   residual_offset_nominal     mV                            0.6002                                                              0.3002           0.5998           0.5998           configured
+   untrimmed_offset_nominal    mV                            0.9996                                                              0.9996           1                1                configured
+   ==========================  ===========  ===============  ===============  ===============  ===============  ===============  ===============  ===============  ===============  ==========
 
-Every row of the specification and every own row holds at every crossing but one: the front
-end's own phase-margin reserve, ``tia_phase_margin_reserve`` (at least 60 deg), reads 59.1 deg at
-ss_hot at 10 uA, where the loop gain at 1 kHz is down to 42 dB (77 dB at the other crossings)
-because the output sits at 1.66 V on a 1.7 V supply and the output load leaves saturation, as the
-section below describes for the previous TIA. The locked 50-degree row holds there with 9 degrees
-to spare, and the three CI corners read 62.2 deg or more. It stands in signoff/pending until the
-output stage is mended. The lowest preamp headroom is 178 mV at fs and fs_hot (at least 150), and
-vbt settles within 6.1 us at every crossing.
+Every row of the specification and every own row holds at every crossing. The front end's own
+phase-margin reserve, ``tia_phase_margin_reserve`` (at least 60 deg), reads 61.5 deg at ss_hot,
+where it read 59.1 deg on the first drawn front end: the loop gain at 10 uA there is still about
+42 dB, with the output at 1.66 V on 1.7 V, and the margin comes from the output stage's smaller
+gate and the zero near 10 MHz. ``tia_settle_before_edge``, the time from an LED lit from the dark
+until the output stays within a quarter step, reads 1.118 us at ss_hot and 1.106 us at
+ff_hot_rc_high, past the 1.1 us that tt and ss_cold had suggested, so the datasheet's rule is
+1.2 us. The TIA's nominal offset is at most 0.018 step (fs_hot), the lowest preamp headroom
+178 mV at fs and fs_hot (at least 150), and vbt settles within 8.0 us at every crossing (ss_hot),
+later than before because of the sleep switch in the master's path and the wake kick at power-up.
+
+Results with the first drawn front end
+--------------------------------------
+
+The first drawn front end (the TIA's output device at W 160, the pair at 400 um2 a side, the mirror
+at L 4, the nulling resistor at 10 kOhm, no sleep switches) read ``tia_phase_margin`` 59.1 to
+71.9 deg, ``tia_offset_nominal`` -1.8 to -3.1 nA, ``bias_settle`` 5.2 to 6.1 us and ``tia_noise``
+0.115 to 0.158 mV rms over the eight crossings (``make crossings JOBS=6`` on 94e661e, whose table
+is in that commit's copy of this record); its ``tia_settle_before_edge`` was not tabled.
 
 Results before the front end was drawn
 --------------------------------------

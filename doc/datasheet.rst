@@ -17,7 +17,8 @@ Pins
 ----
 
 The analog part (cells/boaflash.sp) and the logic (rtl/boaflash_logic.sv) sit side by side. The
-trims, cal and the comparator outputs run between them and are not pins of the whole.
+trims, cal and the comparator outputs run between them and are not pins of the whole; sleep goes to
+both. The real-number model (model/boaflash_model.sv) has the same pins.
 
 .. list-table::
    :header-rows: 1
@@ -41,13 +42,22 @@ trims, cal and the comparator outputs run between them and are not pins of the w
    * - rst_n
      - in
      - asynchronous assert, synchronous release; every release starts a calibration
+   * - sleep
+     - in
+     - high stops every analog current and holds the trims; asynchronous assert, released through
+       a synchroniser and a 16-cycle wake count; the clock may stop while it is high, and should
+       stop high
    * - code[3:0]
      - out
-     - number of comparators high, one cycle after the sample; 0 until cal_done, which rises with
-       the first code
+     - number of comparators high, one cycle after the sample; 0 until ready, which rises with
+       the first valid code
+   * - ready
+     - out
+     - the code is valid: low in sleep, through calibration and for the wake count after sleep
+       falls; rises with the first code from a decision taken after the count
    * - cal_done
      - out
-     - high once calibration has ended, until the next reset
+     - high once calibration has ended, until the next reset; stays high through sleep
    * - tia_out
      - out
      - TIA output, the ladder input (for test)
@@ -59,21 +69,120 @@ Operation
 ---------
 
 Reset must stay asserted for at least 20 us after the supply and the master current are valid, the
-design's minimum wait; the trim bias line settles within 6.1 us (bias_settle, ss_cold, extracted
-front end, in the CI run recorded in the README). After release, calibration takes 10 clock cycles:
-two to settle with every comparator's inputs on the reference, one cycle a trim bit from the most
-significant down, and one to return the inputs to the ladder. ``cal_done`` rises on the 11th edge
-after release, the edge that brings the first code of a normal sample, and ``code`` then follows the
-comparators one cycle after each sample. Whenever ``cal_done`` is high, ``code`` is a real sample's.
-A reset at any time, mid-run included, starts a new calibration.
+design's minimum wait; the trim bias line settles within 8.0 us at ss_cold (bias_settle,
+extracted front end, in the CI run recorded in the README) and within 8.0 us at every crossing of the
+specification's ranges (ss_hot, ``make crossings``, doc/crossings.rst). After release, calibration
+takes 10 clock cycles: two to settle with every comparator's inputs on the reference, one cycle a
+trim bit from the most significant down, and one to return the inputs to the ladder. ``cal_done``
+and ``ready`` rise on the 11th edge after release, the edge that brings the first code of a normal
+sample, and ``code`` then follows the comparators one cycle after each sample. Whenever ``ready`` is
+high, ``code`` is a real sample's. A reset at any time, mid-run included, starts a new calibration.
 
 The comparators decide on the falling edge of clk, so the photocurrent must be settled before it.
 From a dark LED (the TIA's output on the bottom rail) the output comes within a quarter of a local
-step of its final value 1.01 us after the photocurrent steps to transition 1's level at tt and
-ss_cold (0.91 us at ff_hot), and within 0.47 us at transition 15's (tia_step, extracted front end
-with the extracted core as its load, in the CI run recorded in the README). An LED pulse must
-therefore be lit at least 1.1 us before the deciding edge; within the range, from one level to the
+step of its final value 1.01 us after the photocurrent steps to transition 1's level at tt
+(tia_step, extracted front end with the extracted core as its load, in the CI run recorded in the
+README), and 1.12 us after it at the worst crossing, ss_hot (``make crossings``). An LED pulse must
+therefore be lit at least 1.2 us before the deciding edge; within the range, from one level to the
 next, the TIA settles far faster.
+
+Sleep
+-----
+
+.. image:: sleep_timing.png
+
+Between LED pulses, ``sleep`` high stops every analog current: the bias's master path opens and its
+gate line goes to vss, the iref pin is clamped to vdd (an outside PMOS master source loses its
+headroom and stops), vbp, vbpc and vbt go to vdd, vbn to vss, and the TIA's load line to vdd. The
+logic holds the trims and ``cal_done``; the code falls to 0 and ``ready`` goes low at once, without
+a clock edge. Stop the clock high while asleep: stopped low, the core's latches sit in evaluate with
+their preamps off and draw hundreds of microamperes (below). When sleep falls, a kick of about 5 us
+inside the bias pulls vbt down from vdd and its diode settles it from below; the logic counts two
+synchroniser edges and 16 wake cycles, and ``ready`` rises on the 19th rising edge after sleep
+falls, with the code of the decision on the falling edge before it. Light the LED at least 1.2 us
+before that decision, as from any dark. A search cut short by sleep, or a reset released in sleep,
+starts afresh after the count.
+
+The plot is the wake bench at tt (extracted front end and core with the logic in d_cosim, in the CI
+run recorded in the README): sleep with the clock running for 10 cycles and then stopped high for
+30 us, the clock restarting, sleep falling 0.1 period after a rising edge, the LED lit 1.2 us before
+the first valid decision.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 16 12 12 12 14
+
+   * - figure
+     - limit
+     - tt
+     - ss_cold
+     - ff_hot
+     - row
+   * - analog standby, clock stopped high (uA)
+     - at most 0.5
+     - 0.031
+     - 0.0030
+     - 3.25
+     - standby
+   * - analog current asleep, clock running (uA)
+     - none
+     - 3.31
+     - 0.885
+     - 35.0
+     - printed beside it
+   * - wake, sleep falling to the first valid code (cycles)
+     - at most 20
+     - 19
+     - 19
+     - 19
+     - wake_cycles
+   * - wrong decisions with ready high
+     - 0
+     - 0
+     - 0
+     - 0
+     - wake_errors
+   * - vbt at the first valid decision, from its final value (mV)
+     - at most 0.5
+     - 0.025
+     - 0.022
+     - 0.037
+     - vbt_at_ready
+   * - comparator 1's residual offset after the wake (mV)
+     - at most 2
+     - 0.774
+     - 0.737
+     - 0.721
+     - residual_offset_wake
+   * - active power, awake and clocked (mW)
+     - none
+     - 0.328
+     - 0.298
+     - 0.364
+     - printed
+   * - energy of a wake, sleep falling to ready (nJ)
+     - none
+     - 7.92
+     - 7.40
+     - 8.64
+     - printed
+
+The standby current is the analog supply's, master current path included, averaged over the last
+10 us with the clock stopped, from a transient. It misses its 0.5 uA at ff_hot: the front end draws
+under a nanoampere asleep, and the rest is the off-state leakage of the core's latches, trim
+steering and clock driver at 1.9 V and 70 C, which a sleep switch in the core's supply will remove
+when the core is redrawn (signoff/pending). The logic beside it leaks 4.10 uA from its
+routed netlist at ff_100C_1v95, the kit's hottest fast Liberty and an upper bound at 70 C, and
+0.0026 uA at the flow's fast corner ff_n40C_1v95 (``make flow``, in the CI run recorded in the
+README). With the clock stopped low, the core alone drew 0.27 to 0.42 mA at ff_hot (design notes).
+
+.. image:: average_power.png
+
+Average analog power against LED pulse rate at each corner, from the wake bench's figures: at each
+pulse one wake's energy and two clock periods at the active power, and the standby current between
+pulses. At 100 pulses a second it is 0.91 uW at tt, 0.80 uW at ss_cold and 7.1 uW at ff_hot, where
+the core's leakage dominates, against 0.328 mW awake; at 1000 pulses a second 8.6, 8.0 and 15.4 uW.
+The logic's own power is not in these figures.
 
 Transfer
 --------
@@ -93,19 +202,19 @@ bench's block simulations in the CI run recorded in the README.
      - TIA time constant (ns)
    * - tt (1.8 V, 27 C)
      - 143.9
-     - 0.669
+     - 0.668
      - 10.01
-     - 214
+     - 215
    * - ss_cold (1.7 V, 0 C)
      - 159.9
-     - 0.602
+     - 0.600
      - 9.00
-     - 256
+     - 258
    * - ff_hot (1.9 V, 70 C)
      - 127.0
-     - 0.759
+     - 0.757
      - 11.34
-     - 183
+     - 181
 
 .. image:: transfer.png
 
@@ -124,7 +233,8 @@ Results
 Every row of signoff/boaflash.toml, signoff/frontend.toml and signoff/core.toml, all from the CI
 run recorded in the README (front end and core extracted; the model with its parameters from
 block simulations of the same netlists; the logic through its benches and the stock OpenROAD
-flow). Worst over the corners, and over the mismatch samples where the row has them.
+flow). Worst over the corners, and over the mismatch samples where the row has them. Every row is
+met but the analog standby current at ff_hot, which stands in signoff/pending (section "Sleep").
 
 .. list-table::
    :header-rows: 1
@@ -142,27 +252,27 @@ flow). Worst over the corners, and over the mismatch samples where the row has t
      - front end and core extracted
    * - transition_error (mismatch)
      - at most 0.5 step
-     - 0.179
-     - tt sample 2
+     - 0.180
+     - ff_hot sample 1
      - front end and core extracted
    * - transition_error_stretch
      - at most 0.25 step
-     - 0.179
-     - tt sample 2
+     - 0.180
+     - ff_hot sample 1
      - front end and core extracted
    * - transition_error_core
      - at most 0.5 step
-     - 0.174
-     - ff_hot
+     - 0.176
+     - tt
      - core extracted alone
    * - residual_offset (mismatch)
      - at most 2 mV
-     - 0.7
-     - ff_hot sample 1
+     - 0.9
+     - ff_hot sample 2
      - front end and core extracted
    * - untrimmed_offset (mismatch, reported)
      - none
-     - 5.0 to 7.0 mV
+     - 5.0 to 6.0 mV
      - every corner
      - front end and core extracted
    * - calibration_cycles
@@ -177,17 +287,17 @@ flow). Worst over the corners, and over the mismatch samples where the row has t
      - front end and core extracted
    * - tia_phase_margin, tia_phase_margin_frontend
      - at least 50 deg
-     - 62.2
+     - 64.5
      - ff_hot
      - front end extracted, core extracted as load
    * - tia_phase_margin_reserve
      - at least 60 deg
-     - 62.2
-     - ff_hot
+     - 64.5
+     - ff_hot (61.5 at the ss_hot crossing)
      - front end extracted, core extracted as load
    * - tia_settling
      - at most 3 mV
-     - 0.066
+     - 0.063
      - ss_cold
      - front end extracted, core extracted as load
    * - tia_swing (at 1.7 V)
@@ -202,19 +312,34 @@ flow). Worst over the corners, and over the mismatch samples where the row has t
      - front end extracted
    * - tia_offset (mismatch, reported)
      - none
-     - -5.7 to +1.4 nA
+     - -0.7 to +5.0 nA
      - every corner
      - front end extracted
-   * - tia_offset_steps (mismatch)
-     - at most 0.25 step
-     - 0.105
-     - ff_hot sample 1
-     - front end extracted
+   * - tia_offset_steps (mismatch, mean and 3 sigma of 20 draws)
+     - -0.25 to +0.25 step
+     - -0.160 to +0.173
+     - ff_hot, mean and 3 sigma of 20
+     - front end extracted, core extracted as load
    * - tia_noise (stretch)
      - at most 0.5 mV rms
-     - 0.147
+     - 0.139
      - ff_hot
      - front end extracted, estimated from .noise
+   * - tia_noise_density (at 19.95 kHz)
+     - at least 40 nV/sqrt(Hz)
+     - 58.5
+     - ss_cold
+     - front end extracted, core extracted as load
+   * - tia_noise_10mhz (100 Hz to 10 MHz, reported)
+     - none
+     - 0.543 mV rms
+     - ff_hot
+     - front end extracted, core extracted as load
+   * - tia_settle_before_edge (reported)
+     - none
+     - 1089 ns
+     - ss_cold (1118 at the ss_hot crossing)
+     - front end extracted, core extracted as load
    * - model_agreement
      - at most 0.25 step
      - 0.04
@@ -257,7 +382,7 @@ flow). Worst over the corners, and over the mismatch samples where the row has t
      - model
    * - led_tia_decision
      - at most 0.25 step
-     - 0.084
+     - 0.092
      - ss_cold
      - model against the extracted front end
    * - logic_bench
@@ -272,12 +397,12 @@ flow). Worst over the corners, and over the mismatch samples where the row has t
      - RTL, Icarus
    * - flow_setup
      - at least 0 ns
-     - 46.33
+     - 46.58
      - slow (ss, 100 C, 1.60 V)
      - routed, 5 % derate
    * - flow_hold
      - at least 0 ns
-     - 0.191
+     - 0.197
      - fast (ff, -40 C, 1.95 V)
      - routed, 5 % derate
    * - flow_violations
@@ -312,20 +437,49 @@ flow). Worst over the corners, and over the mismatch samples where the row has t
      - front end and core extracted
    * - bias_settle
      - at most 20 us
-     - 6.1
+     - 8.0
      - ss_cold
      - front end extracted, core extracted as load
    * - trim_bias_at_release
      - at most 0.1 mV
-     - 0.0085
+     - 0.0086
      - ff_hot
      - front end and core extracted
    * - trim_bias_at_release_core
      - at most 0.1 mV
-     - 8.3e-5
+     - 7.7e-5
      - ff_hot
      - core extracted, bias schematic
-
+   * - standby (clock stopped high)
+     - at most 0.5 uA
+     - 3.25, missed (pending)
+     - ff_hot
+     - front end and core extracted, with the logic
+   * - wake_cycles
+     - at most 20
+     - 19
+     - every corner
+     - front end and core extracted, with the logic
+   * - wake_errors
+     - 0 decisions
+     - 0
+     - every corner
+     - front end and core extracted, with the logic
+   * - vbt_at_ready
+     - at most 0.5 mV
+     - 0.037
+     - ff_hot
+     - front end and core extracted, with the logic
+   * - residual_offset_wake
+     - at most 2 mV
+     - 0.774
+     - tt
+     - front end and core extracted, with the logic
+   * - logic leakage (flow figure, reported)
+     - none
+     - 4.10 uA
+     - ff_100C_1v95 Liberty
+     - routed logic
 Model
 -----
 
@@ -347,11 +501,12 @@ TIA offset
 The TIA's offset is not trimmed. It moves every transition by the same photocurrent, so it is
 given as photocurrent and in local steps at transition 1, where a step is narrowest (6.86 mV at the
 ladder input, 47.6 nA of photocurrent at 144 kOhm). The offset is the intercept of the output
-through two operating points at 0.67 and 1.34 uA, divided by the slope between them. Over 20
-mismatch samples a corner (tia_dc on the extracted front end, doc/mismatch.rst) it lies between
--10.5 and +3.6 nA, at most 0.18, 0.18 and 0.19 local step at tt, ss_cold and ff_hot. The
-transition error of the Results table is taken at the ladder input and does not include it, so in
-photocurrent transition 1 can sit up to about 0.19 + 0.18 step off the law.
+through two operating points at 0.67 and 1.34 uA, divided by the slope between them (tia_offset).
+Over 20 mismatch draws a corner on the extracted front end, the mean less and plus three sigma lie
+within -0.160 to +0.173 step (tia_offset_steps, at most 0.25 step either way, in the CI
+run recorded in the README); the nominal offset is at most 0.018 step at every crossing
+(``make crossings``). The transition error of the Results table is taken at the ladder input and
+does not include it.
 
 Power
 -----
@@ -359,8 +514,8 @@ Power
 0.332 mW at tt, 1.8 V, 27 C and 1 MS/s over the detector's photocurrent ramp, the 10 uA master
 current included (front end and core extracted, the detector at tt in the CI run recorded in the
 README). The logic is simulated in d_cosim and draws nothing in ngspice. The stock flow's own power
-report of the routed logic, with its default switching activity, gives 11.2 to 11.3 uW at its slow
-and fast corners.
+report of the routed logic, with its default switching activity, gives 13.4 and 14.3 uW at its slow
+and fast corners (712 cells, the same run). In sleep see the section "Sleep".
 
 TIA
 ---
@@ -370,8 +525,40 @@ TIA
 The TIA output after a 0.67 to 10 uA photocurrent step with a 20 ns edge (tia_step), and its loop
 gain with the photodiode, ladder and core as load at 0.67 and 10 uA (tia_loop, Middlebrook's
 double injection between amp_out and tia_out), at each corner, front end and core extracted, from
-the CI run recorded in the README. Loop crossover is 2.4 to 3.2 MHz with 62.2 to 76.8 deg of phase
-margin.
+the CI run recorded in the README. Loop crossover is 2.2 to 3.3 MHz with 64.5 to
+83.5 deg of phase margin at the three corners; the worst crossing of the specification's ranges
+is ss_hot, 61.5 deg at 10 uA (``make crossings``, doc/crossings.rst).
+
+The TIA's output noise with the photodiode at 5 uA, from ngspice's .noise on the extracted front end
+with the extracted core as its load (CI run recorded in the README):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 15 15 15
+
+   * - figure
+     - tt
+     - ss_cold
+     - ff_hot
+     - row
+   * - output noise, 100 Hz to 1 MHz, the specification's band (mV rms)
+     - 0.128
+     - 0.118
+     - 0.139
+     - tia_noise, at most 0.5
+   * - output noise, 100 Hz to 10 MHz, past the loop's crossover (mV rms)
+     - 0.440
+     - 0.372
+     - 0.543
+     - tia_noise_10mhz, reported
+   * - output density at 19.95 kHz, where Rf's noise dominates (nV/sqrt(Hz))
+     - 59.1
+     - 58.5
+     - 60.6
+     - tia_noise_density, at least 40
+
+The comparators see the wider band, which runs past the loop's crossover; its figure is 3.2 to 3.9
+times the specification's, 0.54 mV rms at most, about 0.08 local step at transition 1.
 
 LED loop
 --------
@@ -403,13 +590,16 @@ pitch, the ladder's bars in the lanes between them, and the ladder's own ground 
 
 .. image:: frontend_layout.png
 
-The front end, 209.5 um by 129.3 um: Rf and Cf with the summing node at the left edge, the op-amp's
-common-centroid input pair and mirror in the middle, Cc and the output stage below, the bias and
-the vbt diode on the right, where the bias lines, amp_out and tia_out leave toward the core.
+The front end, 245.4 um by 133.3 um: Rf and Cf with the summing node at the left edge, the op-amp's
+common-centroid input pair and mirror in the middle, Cc and the output stage below, the bias with
+its sleep switches, the wake kick and its timer capacitor, and the vbt diode on the right. The bias
+lines leave on the right edge at the heights of the core's straps (vbt 12.50, vbn 77.84, vbpc
+100.44 and vbp 101.19 um from the bottom), with amp_out, tia_out and the supplies; iin and iref
+leave on the left edge and sleep on the bottom edge.
 
 .. image:: flow_layout.png
 
-The logic after the stock OpenROAD flow on sky130hd: 675 cells, 5,652 um2 of cells on a 10,572 um2
+The logic after the stock OpenROAD flow on sky130hd: 712 cells, 6,015 um2 of cells on an 11,658 um2
 die (``make flow``, in the CI run recorded in the README).
 
 The log5 variant
@@ -479,19 +669,19 @@ feel most; the tap check puts that under 0.0012 step.
      - TIA time constant (ns)
    * - tt (1.8 V, 27 C)
      - 143.9
-     - 0.669
+     - 0.668
      - 10.01
      - 215
    * - ss_cold (1.7 V, 0 C)
      - 159.9
-     - 0.602
+     - 0.601
      - 9.00
-     - 255
+     - 258
    * - ff_hot (1.9 V, 70 C)
      - 127.0
-     - 0.759
+     - 0.757
      - 11.34
-     - 184
+     - 182
 
 .. image:: transfer_log5.png
 
@@ -518,7 +708,7 @@ so each reads 0.12 step, 0.13 at transition 31; no sample's code is off the law.
      - front end extracted, log5 core schematic
    * - transition_error_log (samples about 1, 8, 16, 24, 31, both ways)
      - at most 0.5 step
-     - 0.294
+     - 0.292
      - ss_cold
      - front end extracted, log5 core schematic
    * - calibration_cycles_log
@@ -543,7 +733,7 @@ so each reads 0.12 step, 0.13 at transition 31; no sample's code is off the law.
      - log5 core schematic
    * - bias_settle_log
      - at most 20 us
-     - 13.7
+     - 11.4
      - ss_cold
      - front end extracted, log5 core schematic
    * - trim_bias_at_release_log
@@ -568,9 +758,29 @@ so each reads 0.12 step, 0.13 at transition 31; no sample's code is off the law.
      - RTL with the model (Verilator), RTL in Icarus
    * - flow_setup_log, flow_hold_log, flow_violations_log
      - at least 0, 0, 0
-     - 46.10 ns, 0.187 ns, 0
+     - 46.38 ns, 0.196 ns, 0
      - slow and fast Liberty
-     - routed 31-comparator logic, 1,289 cells
+     - routed 31-comparator logic, 1,322 cells
+   * - standby_log (clock stopped high)
+     - at most 0.5 uA
+     - 4.52, missed (pending)
+     - ff_hot
+     - front end extracted, log5 core schematic, with the logic
+   * - wake_cycles_log
+     - at most 20
+     - 19
+     - every corner
+     - front end extracted, log5 core schematic, with the logic
+   * - wake_errors_log
+     - 0 decisions
+     - 0
+     - every corner
+     - front end extracted, log5 core schematic, with the logic
+   * - vbt_at_ready_log
+     - at most 0.5 mV
+     - 0.0017
+     - ss_cold
+     - front end extracted, log5 core schematic, with the logic
 
 transition_error_log is an upper bound at the walk's 0.15-step spacing: at ss_cold the samples
 on the law land a fraction of a millivolt under it and take the lower code, so three brackets read
@@ -578,14 +788,20 @@ on the law land a fraction of a millivolt under it and take the lower code, so t
 transition to within 0.003 step of the law.
 
 Power is 0.458 mW at tt, 1.8 V, 27 C and 1 MS/s over the log5 bench's walk, master current included
-(0.418 mW at ss_cold, 0.512 mW at ff_hot): 0.126 mW over the 4-bit variant for 16 more slices.
+(0.418 mW at ss_cold, 0.509 mW at ff_hot): 0.126 mW over the 4-bit variant for 16 more slices.
 
 The TIA offset is the front end's, as in the 4-bit variant, but a local step at transition 1 is
 9.07 mV at the ladder input (63.0 nA at 144 kOhm) against 6.86 mV, so the same offset counts 0.76
-times as many steps: the 4-bit CI run's worst of three draws a corner, 0.105 step, is 0.079 log5
-step, and the worst of 20 draws a corner, 0.194 step, is 0.147 log5 step (tia_dc, extracted front
-end, doc/mismatch.rst). On the log5 bench's three draws a corner (``make mismatch-log``) the TIA's
-output offset through 1 and 8 uA lay between -0.75 and +0.21 mV, at most 0.083 step at transition 1.
+times as many steps: the 4-bit CI run's mean less and plus three sigma over 20 draws a corner,
+-0.160 to +0.173 step, is -0.121 to +0.131 log5 step (tia_offset, extracted front end). The log5
+bench's three draws a corner (``make mismatch-log``, on the first drawn front end) put the TIA's
+output offset through 1 and 8 uA between -0.75 and +0.21 mV, at most 0.083 step at transition 1.
+
+In sleep the log5 variant reads 0.077 uA of analog standby at tt, 0.0050 uA at ss_cold and
+4.52 uA at ff_hot, where the 31 slices' leakage misses the 0.5 uA row as the 4-bit core's does;
+ready rises on the 19th edge after sleep falls at every corner, with vbt within 0.0017 mV of its
+value and no wrong decision after it (wake_log, extracted front end and log5 core schematic, CI run
+recorded in the README). Its logic leaks 7.65 uA at ff_100C_1v95 (``make flow-log``, same run).
 
 The LED loop in the log law aims at code 24 of 31 and moves the DAC's setting (an index of 0 to 92
 steps of r, the same 72 dB as the 4-bit DAC) by (24 - code) once a pulse, with the same pulses,

@@ -305,7 +305,14 @@ XSPICE devices cut the truncation tolerance
    code_error_max, cal_cycles, power_mw, vbt_step_mv and recovery_errors read the same at tt and
    ss_cold; transition_error_steps at tt moved from 0.1696 to 0.1801 step and the offset bench's
    residual at tt from 0.5002 to 0.5998 mV, one 0.1 mV step of its staircase, from calibration
-   ties on the nominal runs (``signoff sim`` of the work tree, extracted).
+   ties on the nominal runs (``signoff sim`` of the work tree, extracted). The first CI run with
+   xtrtol in every such deck (of 1b408fe) then read model_agreement 0.25 step at tt, at its limit,
+   and log5_model stopped at ff_hot: at trtol 7 the transistors' search put comparator 1 on code 16
+   where the model's put it on 15 (a tie within about 0.2 mV), and at ff_hot the log5 offset run's
+   trimmed threshold fell outside its 0.6 mV staircase. Without xtrtol the model bench at tt reads
+   0.04 step with code 15 on both, and log5_model at ff_hot runs through with 0.04 step (``signoff
+   sim`` of the work tree). The model bench's two decks with the logic (model_offset and model_ramp)
+   keep trtol at 1, at about 5 more CPU-minutes a corner, because they are the model's reference.
 
 Model bench
 -----------
@@ -489,15 +496,36 @@ Standby at ff_hot is the core's leakage
    With the clock stopped high, standby_ua reads 0.031 uA at tt and 3.25 uA at ff_hot on the
    4-bit variant (wake bench, extracted) and 4.52 uA at ff_hot on log5, against 0.5 uA. The front
    end draws under a nanoampere asleep (schematic transient at ff_hot); the rest is the off-state
-   leakage of the core's minimum-length latch, buffer and clock-driver devices at 1.9 V and 70 C,
-   2.4 uA on the core's schematic. Two attempts are recorded here (the clock stopped low, then
-   high); meeting the row needs a sleep switch in the core's supply or longer-channel latch and
-   clock devices, and the row stands in signoff/pending until the core is redrawn.
+   leakage of the core's minimum-length latch, buffer and clock-driver devices at 1.9 V and 70 C.
+   An operating point of one slice and the clock driver on their schematics at ff_hot, with the
+   bias lines as sleep leaves them and each part on its own supply, puts 90 nA in the latch, 54 nA
+   in the trim DAC's steering, 18 nA in the input switches and 0.40 uA in the clock driver, about
+   3.1 uA over 17 slices: no one device dominates. Two attempts are recorded here (the clock
+   stopped low, then high). In the same operating point, with each of those supplies fed through
+   an off high-threshold PMOS (pfet_01v8_hvt, W 2 and L 0.5, W 20 for the clock driver), the
+   slice and the driver draw a few picoamperes, so the fix is a sleep switch in the core's supply
+   for its latches, steering, input switches and clock driver. That is a study of the schematics
+   only: the switch's drop under the latch's and the driver's peak currents is not simulated, and
+   the core's layout has no split supply yet, so the row stands in signoff/pending until the core
+   is redrawn.
 
 Sleep cleared the last code before it was read
    The wake bench first raised sleep before the rising edge that registers the last decision
    before sleep, so the code went to 0 before the post script read it. Sleep now rises 0.95 period
    after that decision, past the edge.
+
+A level jump within one period on the log5 variant
+   The wake bench first took the top transition's samples one period after the last sample at
+   transition 1, so the LED stepped from 94 mV to 1.41 V at the ladder input within a period. At
+   ss_cold on log5 the TIA crossed transition 30 only 0.3 us before the deciding edge, and
+   comparator 30, coming from 1.2 V below its threshold, decided low: wake_errors_log read 1
+   (CI run of 1b408fe; the same on the schematics with the TIA before and after its output stage
+   was mended, so the TIA change did not cause it). A jump of that size within one pulse is no LED
+   pulse: the top's samples are now a pulse of their own, the LED dark for 1.7 us after the sample
+   before them and lit 1.2 us before the first top decision, as the datasheet's rule asks; the two
+   decisions in the gap are not judged. The post script's range of decisions had also left out the
+   last sample, which it now judges. wake_log then reads no wrong decision at the three corners
+   (``signoff sim`` of the work tree).
 
 A sample past the TIA's swing before the wake
    At ss_cold the wake bench's first sample order came down from a quarter step above transition
@@ -533,3 +561,11 @@ Fencepost slip in the log5 ladder
    function_log 2 codes at ss_cold, and ladder_taps_log 0.97 step, at every corner. Rerunning the
    log5 bench at three corners would add 18 CPU-minutes to CI, so the CI fault is aimed at the short
    ladder_tap_error_log row, and the log5 bench's catch stays a record (doc/log5.rst).
+
+Wake count cut to one cycle
+   The sleep mode's planted fault loads the wake count with 1 rather than WAKE, so ready rises on
+   the fourth rising edge after sleep falls, while vbt is still some 0.2 V off. The wake bench
+   catches it at every corner: vbt_at_ready 185 to 216 mV against 0.5 (CI run of d678c49, extracted
+   front end and core). wake_cycles catches it too (4 against 20, with vbt_at_ready 197 mV, on the
+   schematics at tt with the first drawn front end, ``signoff sim`` of a patched copy); the fault
+   entry names vbt_at_ready, the row that says why an early flag is wrong.

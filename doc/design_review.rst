@@ -346,7 +346,8 @@ macro.
        corner, from a bench of two operating points, tia_offset, in place of tia_dc's 1 ms ramp.
        The nominal offset at tt falls from -1.98 to -0.29 nA on the schematics; mean less and
        plus three sigma at tt read -0.284 step with the old TIA and -0.190 to 0.209 with the new
-       (20 draws, schematics, ``signoff sim`` of the work tree).
+       (20 draws, schematics, ``signoff sim`` of the work tree), and on the extracted front end
+       -0.160 to +0.173 step over the three corners (CI run recorded in the README).
      - row ``tia_offset_steps`` (samples = 20, statistic = "3sigma", -0.25 to 0.25) at every
        corner in CI; ``tia_offset_steps_nominal`` at the crossings (doc/crossings.rst)
    * - R18
@@ -370,9 +371,11 @@ macro.
      - medium
      - tia_noise prints the output density at 19.95 kHz, where Rf's own noise dominates, with an
        own row of at least 40 nV/sqrt(Hz), and the output noise integrated to 10 MHz beside the
-       specification's 1 MHz figure. At tt the density reads 59.1 nV/sqrt(Hz), the 1 MHz band
-       0.128 mV and the 10 MHz band 0.440 mV (extracted front end, ``signoff sim`` of the work
-       tree).
+       specification's 1 MHz figure. The density reads 58.5 to 60.6 nV/sqrt(Hz) at the three
+       corners, the 1 MHz band 0.118 to 0.139 mV and the 10 MHz band 0.372 to 0.543 mV (extracted
+       front end, CI run recorded in the README). With Rf replaced by a noiseless ideal 144 kOhm
+       in a copy, the schematics at tt read 33.3 nV/sqrt(Hz) against 59.1, and tia_noise still
+       0.120 mV against 0.128, so only the density row fails (``signoff sim --schematic``).
      - rows ``tia_noise_density`` and ``tia_noise_10mhz`` in CI; the datasheet labels both bands
 
 Review of the plan for sleep and the macro
@@ -429,8 +432,11 @@ S5 come with the macro.
        pulled to vss and only the pin is clamped to vdd; the switch carries only gate current awake,
        so its drop moves no mirror. The logic's leakage is printed from the routed netlist at
        ff_100C_1v95 and stated beside standby_ua.
-     - row ``standby`` (``standby_log``) with the clock stopped, at every corner; the flow's
-       ``leakage_ff_100c_1v95_ua`` figure
+     - row ``standby`` (``standby_log``) with the clock stopped, at every corner: the front end
+       draws under a nanoampere asleep, and the row misses at ff_hot (3.25 and 4.52 uA) for the
+       core's own leakage, which stands in signoff/pending; the flow's
+       ``leakage_ff_100c_1v95_ua`` figure, 4.10 uA (7.65 uA for 31 comparators) against 0.0026 at
+       ff_n40C_1v95 (CI run recorded in the README)
    * - S4 (front end)
      - The front end's bias pins ran in another order and at other heights than the core's straps,
        and iref faced the core, so the macro could not join the cells with straight straps.

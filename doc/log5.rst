@@ -6,7 +6,9 @@ transitions 1, 8, 16, 24 and 31 on the whole variant, the ladder's taps, the mod
 the LED loop in the log law, and the 31-comparator logic. The runs below are too long for CI and
 are recorded here, misses too. Every run simulates the front end's reduced extraction and the log5
 core's schematic with estimated wire loads (cells/core_log.sp), with the 31-comparator logic in
-d_cosim, because the log5 core is not drawn yet. All of them were made on this machine with other
+d_cosim, because the log5 core is not drawn yet. They were made on the first drawn front end,
+before it was redrawn for sleep with a new TIA output stage, and have not been rerun since; CI's
+log5 rows are on the redrawn front end. All of them were made on this machine with other
 runs beside them, so their CPU times run high by up to half (an unloaded log5 run at ss_cold took
 357 CPU-seconds, the same run beside seven others 556).
 

@@ -192,7 +192,16 @@ a systematic offset of 0.25 to 0.4 mV at the output that the pair's size does no
 previous input pair (W 60, L 0.5, mirror W 40, L 0.5, schematic) gave -16.5 to +22.2 nA, 0.36 to
 0.41 step; that figure also carried a -2.9 nA lag of the ramp that tia_dc then used (design notes).
 The largest offset_steps of each corner is read from the runs' logs; the row itself (CI, three
-samples a corner) judges the same figure.
+samples a corner) then judged the same figure.
+
+The front end redrawn for sleep removes the systematic part: the TIA's output device runs at the
+mirror diode's current density, so the mirror's drains match, and the input pair (600 um2 a side)
+and the mirror (L 6) are larger. CI now holds ``tia_offset_steps`` on the mean less and plus three
+sigma over 20 seeded draws a corner, from the short two-point bench tia_offset on the extracted
+front end with the extracted core as its load. In the CI run recorded in the README it reads
+-0.160 to +0.172 step at tt, -0.158 to +0.172 at ss_cold and -0.159 to +0.173 at ff_hot, against
+-0.25 to +0.25. The same 20 draws at tt in a ``signoff sim`` of the work tree gave a sigma of
+2.6 nA (0.055 step) about a mean near +0.3 nA, and offsets from -5.8 to +4.3 nA.
 
 CPU time
 --------
