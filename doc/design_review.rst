@@ -351,7 +351,7 @@ macro.
      - row ``tia_offset_steps`` (samples = 20, statistic = "3sigma", -0.25 to 0.25) at every
        corner in CI; ``tia_offset_steps_nominal`` at the crossings (doc/crossings.rst)
    * - R18
-     - The crossings' record printed a literal {table}; the README both said and denied that the
+     - The crossings' record printed its table's placeholder in place of the table; the README both said and denied that the
        crossings were rerun, and that nothing was pending; the datasheet quoted the phase margin
        without ss_hot's 59.1 deg; the 1.1 us settling rule rested on tt and ss_cold, and
        settle_before_edge_ns had no row and no crossing.
