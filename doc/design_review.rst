@@ -351,10 +351,10 @@ macro.
      - row ``tia_offset_steps`` (samples = 20, statistic = "3sigma", -0.25 to 0.25) at every
        corner in CI; ``tia_offset_steps_nominal`` at the crossings (doc/crossings.rst)
    * - R18
-     - The crossings' record printed its table's placeholder in place of the table; the README both said and denied that the
-       crossings were rerun, and that nothing was pending; the datasheet quoted the phase margin
-       without ss_hot's 59.1 deg; the 1.1 us settling rule rested on tt and ss_cold, and
-       settle_before_edge_ns had no row and no crossing.
+     - The crossings' record printed its table's placeholder in place of the table; the README
+       both said and denied that the crossings were rerun, and that nothing was pending; the
+       datasheet quoted the phase margin without ss_hot's 59.1 deg; the 1.1 us settling rule
+       rested on tt and ss_cold, and settle_before_edge_ns had no row and no crossing.
      - high
      - The record is filled from ``make crossings`` on the redrawn front end, with
        ``tia_settle_before_edge`` as a row; the README's lines are mended; the datasheet quotes the
