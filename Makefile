@@ -5,16 +5,19 @@ COSIM_SO := build/cosim/boaflash_cosim.so
 COSIM_LOG_SO := build/cosim/boaflash_cosim_log.so
 CHECK    := build/logic/check/check_tb
 RESET    := build/logic/reset.vvp
+POWER_UP := build/logic/power_up.vvp
 NETLIST  := build/logic/boaflash_logic.json
 CHECK_LOG   := build/logic/log5/check/check_tb
 RESET_LOG   := build/logic/log5/reset.vvp
+POWER_UP_LOG := build/logic/log5/power_up.vvp
 NETLIST_LOG := build/logic/log5/boaflash_logic.json
 CORE_CELLS := cells/core.sp cells/ladder.sp cells/slice.sp cells/preamp.sp cells/trimdac.sp cells/latch.sp
 FRONTEND_CELLS := cells/frontend.sp cells/tia.sp cells/bias.sp
 
 .PHONY: all cosim includes logic-check logic-reset logic-reset-log logic-synth pytest test detector clean layout
 
-all: cosim includes $(CHECK) $(RESET) $(NETLIST) $(CHECK_LOG) $(RESET_LOG) $(NETLIST_LOG) layout
+all: cosim includes $(CHECK) $(RESET) $(POWER_UP) $(NETLIST) $(CHECK_LOG) $(RESET_LOG) $(POWER_UP_LOG) \
+	$(NETLIST_LOG) layout
 
 # Bench includes, committed and compared with these copies by signoff's rebuilt check
 includes: build/benches/detector_staircase.inc build/benches/offset_staircase.inc \
@@ -145,18 +148,25 @@ $(LOGIC_TB): tests/logic/logic_tb.sv $(MODEL) $(RTL)
 	verilator --binary --timing -j 1 --top-module logic_tb --Mdir $(@D) -o logic_tb $^ \
 		> $(@D)/build.log 2>&1 || { cat $(@D)/build.log; exit 1; }
 
-# The logic command bench: the bench around the model, then the reset test. Both run and
-# print their figures even when one fails, and either failing to run fails the target. The
-# reset test's code check has no row of its own, so a code that misses it fails the target.
-logic: $(LOGIC_TB) $(RESET)
-	@$(LOGIC_TB) +verilator+quiet > build/logic/bench.log; bench=$$?; cat build/logic/bench.log; \
-	vvp -n $(RESET) > build/logic/reset.log; reset=$$?; cat build/logic/reset.log; \
-	test $$bench -eq 0 && grep -q '^failures = [0-9]' build/logic/bench.log \
-		&& test $$reset -eq 0 && grep -q '^reset_unknowns = [0-9]' build/logic/reset.log \
-		&& grep -q '^reset_code_failures = 0$$' build/logic/reset.log
+# The logic command bench: the bench around the model, the reset test, then the power-up test. Each
+# runs and prints its figures even when another fails, and any failing to run fails the target.
+# The reset test's code check has no row of its own, so a code that misses it fails the target.
+# $(call logic_bench,bench,reset test,power-up test,log folder)
+define logic_bench
+	@$(1) +verilator+quiet > $(4)/bench.log; bench=$$?; cat $(4)/bench.log; \
+	vvp -n $(2) > $(4)/reset.log; reset=$$?; cat $(4)/reset.log; \
+	vvp -n $(3) > $(4)/power_up.log; power_up=$$?; cat $(4)/power_up.log; \
+	test $$bench -eq 0 && grep -q '^failures = [0-9]' $(4)/bench.log \
+		&& test $$reset -eq 0 && grep -q '^reset_unknowns = [0-9]' $(4)/reset.log \
+		&& grep -q '^reset_code_failures = 0$$' $(4)/reset.log \
+		&& test $$power_up -eq 0 && grep -q '^power_up_cal_edges_clocked = [0-9]' $(4)/power_up.log
+endef
+
+logic: $(LOGIC_TB) $(RESET) $(POWER_UP)
+	$(call logic_bench,$(LOGIC_TB),$(RESET),$(POWER_UP),build/logic)
 
 # The same for the log5 variant: the bench for 31 comparators on the log law, then the
-# 31-comparator reset test.
+# 31-comparator reset and power-up tests.
 LOGIC_TB_LOG := build/logic/log5/bench/logic_tb
 
 .PHONY: logic-log
@@ -166,12 +176,8 @@ $(LOGIC_TB_LOG): tests/logic/logic_tb.sv $(MODEL) $(RTL)
 	verilator --binary --timing -j 1 -GCOMPARATORS=31 --top-module logic_tb --Mdir $(@D) -o logic_tb $^ \
 		> $(@D)/build.log 2>&1 || { cat $(@D)/build.log; exit 1; }
 
-logic-log: $(LOGIC_TB_LOG) $(RESET_LOG)
-	@$(LOGIC_TB_LOG) +verilator+quiet > build/logic/log5/bench.log; bench=$$?; cat build/logic/log5/bench.log; \
-	vvp -n $(RESET_LOG) > build/logic/log5/reset.log; reset=$$?; cat build/logic/log5/reset.log; \
-	test $$bench -eq 0 && grep -q '^failures = [0-9]' build/logic/log5/bench.log \
-		&& test $$reset -eq 0 && grep -q '^reset_unknowns = [0-9]' build/logic/log5/reset.log \
-		&& grep -q '^reset_code_failures = 0$$' build/logic/log5/reset.log
+logic-log: $(LOGIC_TB_LOG) $(RESET_LOG) $(POWER_UP_LOG)
+	$(call logic_bench,$(LOGIC_TB_LOG),$(RESET_LOG),$(POWER_UP_LOG),build/logic/log5)
 
 # Self-checking bench of the controller and encoder, for 15 comparators and for 31 (log5)
 $(CHECK): tests/logic/check_tb.sv $(RTL)
@@ -193,15 +199,26 @@ logic-check: $(CHECK) $(CHECK_LOG)
 	test $$status -eq 0 && grep -q '^failures = 0$$' build/logic/check.log \
 		&& test $$status_log -eq 0 && grep -q '^failures = 0$$' build/logic/log5/check.log
 
+# $(call icarus,top,options): the bench and the RTL in Icarus
+define icarus
+	mkdir -p $(@D)
+	iverilog -g2012 -Wall -Wno-timescale -s $(1) $(2) -o $@ $^
+endef
+
 # Reset test, for 15 comparators and for 31 (log5). The log5 target has no row to judge its
 # figures yet, so it fails on any unknown output or wrong code itself.
 $(RESET): tests/logic/reset_tb.sv $(RTL)
-	mkdir -p $(@D)
-	iverilog -g2012 -Wall -Wno-timescale -s reset_tb -o $@ $^
+	$(call icarus,reset_tb)
 
 $(RESET_LOG): tests/logic/reset_tb.sv $(RTL)
-	mkdir -p $(@D)
-	iverilog -g2012 -Wall -Wno-timescale -s reset_tb -Preset_tb.COMPARATORS=31 -o $@ $^
+	$(call icarus,reset_tb,-Preset_tb.COMPARATORS=31)
+
+# Power-up test, for 15 comparators and for 31 (log5)
+$(POWER_UP): tests/logic/power_up_tb.sv $(RTL)
+	$(call icarus,power_up_tb)
+
+$(POWER_UP_LOG): tests/logic/power_up_tb.sv $(RTL)
+	$(call icarus,power_up_tb,-Ppower_up_tb.COMPARATORS=31)
 
 logic-reset: $(RESET)
 	@vvp -n $(RESET) > build/logic/reset.log; status=$$?; cat build/logic/reset.log; \
@@ -212,8 +229,9 @@ logic-reset-log: $(RESET_LOG)
 		test $$status -eq 0 && grep -q '^reset_unknowns = 0$$' build/logic/log5/reset_test.log \
 		&& grep -q '^reset_code_failures = 0$$' build/logic/log5/reset_test.log
 
-# Synthesis, no latch allowed: $(call synth,read_slang options,folder)
-synth = read_slang $(1) $(RTL); synth -top boaflash_logic; \
+# Synthesis, no latch allowed: $(call synth,chparam options,folder). Yosys's own reader, because
+# read_slang takes no flop with both an asynchronous set and clear (the sleep synchroniser's).
+synth = read_verilog -sv $(RTL); $(if $(1),chparam $(1) boaflash_logic;) synth -top boaflash_logic; \
 	select -assert-none t:$$_DLATCH* t:$$_SR_* t:$$dlatch t:$$adlatch t:$$sr; \
 	tee -q -o $(2)/synth_stat.txt stat; write_json $(2)/boaflash_logic.json
 
@@ -225,7 +243,7 @@ $(NETLIST): $(RTL)
 
 $(NETLIST_LOG): $(RTL)
 	mkdir -p $(@D)
-	yosys -q -l $(@D)/synth.log -p '$(call synth,-G COMPARATORS=31,$(@D))'
+	yosys -q -l $(@D)/synth.log -p '$(call synth,-set COMPARATORS 31,$(@D))'
 
 clean:
 	rm -rf build

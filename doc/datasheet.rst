@@ -41,7 +41,8 @@ both. The real-number model (model/boaflash_model.sv) has the same pins.
      - 1 MHz clock; comparators decide on the falling edge, the logic registers on the rising edge
    * - rst_n
      - in
-     - asynchronous assert, synchronous release; every release starts a calibration
+     - asynchronous assert, synchronous release; clears the wake count; every release starts a
+       calibration
    * - sleep
      - in
      - high stops every analog current and holds the trims; asynchronous assert, released through
@@ -75,8 +76,13 @@ specification's ranges (ss_hot, ``make crossings``, doc/crossings.rst). After re
 takes 10 clock cycles: two to settle with every comparator's inputs on the reference, one cycle a
 trim bit from the most significant down, and one to return the inputs to the ladder. ``cal_done``
 and ``ready`` rise on the 11th edge after release, the edge that brings the first code of a normal
-sample, and ``code`` then follows the comparators one cycle after each sample. Whenever ``ready`` is
-high, ``code`` is a real sample's. A reset at any time, mid-run included, starts a new calibration.
+sample, and ``code`` then follows the comparators one cycle after each sample. Reset clears every
+flop of the logic, the wake count and the sleep synchroniser among them (the synchroniser while
+sleep is low), so the 11th edge holds from any power-up state (the power-up test, rows
+``calibration_cycles_power_up`` and ``calibration_edge_power_up``). Whenever ``ready`` is high,
+``code`` is a real sample's. A reset at any time, mid-run included, starts a new calibration. Since
+sleep stops the master current and reset ends a wake count, a reset held across sleep's fall, or
+asserted during the wake count, must stay asserted 20 us after sleep falls.
 
 The comparators decide on the falling edge of clk, so the photocurrent must be settled before it.
 From a dark LED (the TIA's output on the bottom rail) the output comes within a quarter of a local

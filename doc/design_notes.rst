@@ -418,6 +418,29 @@ First code with cal_done
    ramp and recovery post scripts had read cal_done at the first sample, which is now one edge
    early, and read it at the first decision instead.
 
+Calibration held back by a power-up state
+   The wake count and the sleep synchroniser took no reset, so that a reset could not cut a count
+   short. At power-up either could hold any state: a count at 31 held calibration back for 31
+   cycles, and a synchroniser that came up set reloaded the count with 16. The power-up test,
+   which forces each of the 128 states of the two before reset asserts, read cal_done on edge 42
+   at worst with the clock starting at reset release (125 states past the 11th edge) and on
+   edge 22 with the clock running through the 20 us wait (9 states), for 15 and 31 comparators
+   (Icarus, the RTL before the change). The other benches read 11 edges: Verilator starts every
+   flop at 0, and in Icarus the unknown count took the decrement's else branch and became 0 on the
+   first edge. Reset now clears the count, and clears the synchroniser while sleep is low, and the
+   test reads the 11th edge from every state with either clock. A reset now ends a wake count in
+   progress, so the reset wait runs from sleep's fall when a reset meets a wake.
+
+   The synchroniser is set by sleep and cleared by reset, and yosys-slang takes no flop with both
+   an asynchronous set and clear ("multiple asynchronous loads unsupported"), so the flow and the
+   latch check read the RTL with Yosys's own reader, which maps it to two
+   sky130_fd_sc_hd__dfbbp_1. The clear is ``rst_n || sleep`` so that set and clear never overlap
+   and a sleep that falls in reset clears the synchroniser in simulation as in that cell; with
+   ``negedge rst_n`` alone a simulation keeps it set until the next clock edge. The routed logic
+   then read 46.57 ns of setup slack, 0.200 ns of hold slack, no route violation and 688 cells
+   (712 before), and 46.45 ns, 0.194 ns, none and 1,346 cells (1,322) for 31 comparators
+   (``make flow`` and ``make flow-log`` in the work tree).
+
 The log5 variant
 ----------------
 

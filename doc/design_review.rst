@@ -446,3 +446,9 @@ S5 come with the macro.
        left edge. The pin purpose, the straps into the core and the LEF come with the macro.
      - the front end's DRC and LVS in signoff/frontend.toml; the label positions in
        build/layout/frontend.gds against build/layout/core.gds
+   * - S6
+     - The wake count and sleep synchroniser took no reset: a power-up state held cal_done to edge
+       42 (found by the power-up test).
+     - high
+     - Reset clears both; sleep still sets the synchroniser.
+     - rows calibration_cycles_power_up, _clocked, calibration_edge_power_up (and _log)

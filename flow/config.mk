@@ -10,7 +10,8 @@ export VERILOG_FILES      = $(PROJECT_DIR)/rtl/boaflash_logic.sv \
                             $(PROJECT_DIR)/rtl/boaflash_ctrl.sv \
                             $(PROJECT_DIR)/rtl/boaflash_enc.sv
 export SDC_FILE           = $(FLOW_DIR)/constraint.sdc
-export SYNTH_HDL_FRONTEND = slang
+# Yosys's own reader: read_slang takes no flop with both an asynchronous set and clear, which
+# the sleep synchroniser is
 
 # Comparator count, 15 or 31 (flow/run.py --comparators)
 COMPARATORS ?= 15

@@ -30,9 +30,11 @@ set_output_delay -clock clk -clock_fall -min 0.0 [get_ports {trim* cal}]
 set_output_delay -clock clk -max 500.0 [get_ports {code* cal_done ready}]
 set_output_delay -clock clk -min 0.0 [get_ports {code* cal_done ready}]
 
-# rst_n is asynchronous and only clears the reset synchroniser, whose release is timed from
-# clk. The bound below replaces its recovery check, and the synchroniser makes the removal
-# check moot. The input delay is there so that check_setup finds every input constrained.
+# rst_n is asynchronous. It clears the reset synchroniser, whose release is timed from clk, and
+# the wake count and the sleep synchroniser, whose first edge after release loads the cleared
+# value again, or in sleep the wake count that the next edges load too. The bound below replaces
+# the recovery check, and the synchronisers make the removal check moot. The input delay is
+# there so that check_setup finds every input constrained.
 set_input_delay -clock clk 0.0 [get_ports rst_n]
 set_max_delay 50.0 -ignore_clock_latency -from [get_ports rst_n]
 set_false_path -hold -from [get_ports rst_n]

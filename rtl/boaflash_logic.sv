@@ -28,6 +28,7 @@ module boaflash_logic #(
 
   logic [1:0]            rst_sync;
   logic                  rst_sync_n;
+  logic                  sync_clear_n;
   logic [1:0]            sleep_sync;
   logic [COUNT_BITS-1:0] wake_count;
   logic                  awake;
@@ -44,23 +45,29 @@ module boaflash_logic #(
 
   assign rst_sync_n = rst_sync[1];
 
-  // Sleep asserts at once and releases on the second rising edge after it falls
-  always_ff @(posedge clk or posedge sleep)
+  // Sleep asserts at once and releases on the second rising edge after it falls. Reset clears it
+  // while sleep is low, so that no power-up state reloads the wake count. The clear is gated by
+  // sleep, so set and clear never overlap, and a sleep that falls in reset clears it at once in
+  // simulation as in the set-and-clear flop that it maps to.
+  assign sync_clear_n = rst_n || sleep;
+
+  always_ff @(posedge clk or posedge sleep or negedge sync_clear_n)
     if (sleep)
       sleep_sync <= '1;
+    else if (!sync_clear_n)
+      sleep_sync <= '0;
     else
       sleep_sync <= {sleep_sync[0], 1'b0};
 
-  // Wake count, loaded until the release and then down to 0. It takes no reset, so that a reset
-  // without sleep starts calibrating two cycles after release as before, and a reset cannot cut a
-  // count short; from any state at power-up it reaches 0 by itself.
-  always_ff @(posedge clk)
-    if (sleep_sync[1])
+  // Wake count, loaded while the synchroniser is set and then down to 0. Reset clears it, and with
+  // it a count in progress.
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n)
+      wake_count <= '0;
+    else if (sleep_sync[1])
       wake_count <= COUNT_BITS'(WAKE);
     else if (wake_count != '0)
       wake_count <= wake_count - 1'b1;
-    else
-      wake_count <= '0;
 
   assign awake = !sleep_sync[1] && wake_count == '0;
 

@@ -65,7 +65,7 @@ The datasheet, with every row's figure and the main curves, is doc/datasheet.rst
 | model | model/boaflash_model.sv | Real-number model of the TIA, ladder and comparators with the top's ports and sleep, for 15 or 31 comparators (parameter COMPARATORS), parameters read from a file that the model bench writes from block simulations and that names its comparator count; its wake is the logic's count, and its standby current is not modelled |
 | model testbenches | model/model_tb.sv, model/linearity_tb.sv, model/led_loop_tb.sv | The model's transitions by bisection under the real logic; its codes at 64 samples a code; the LED loop on synthetic pulse trains. Each is built for 15 comparators on the 1/I law and, in build/model/log5, for 31 on the log law |
 | model, model_law and log5_model benches | boaflash/model_bench.py (entry), model_stimulus.py, model_blocks.py, model_run.py, model_agreement.py, benches/model_*.sp | Stimulus and includes; block simulations on transistors and the parameter file; the model's runs and law figures; the agreement. model_law runs the model's law, trim range and LED loop, model the extracted front end and core on a photocurrent staircase about the model's transitions; log5_model does both for log5, its staircase about transitions 1, 8, 16, 24 and 31 at the trims that the logic found |
-| logic benches | tests/logic/logic_tb.sv, tests/logic/check_tb.sv, tests/logic/reset_tb.sv | Self-checking benches of the logic around the model (logic_tb, Verilator, a signoff row) and on its own (check_tb, `make logic-check` in CI; reset_tb, Icarus), for 15 or 31 comparators, with sleep raised with the clock running, stopped low and stopped high, short sleep pulses, sleep during calibration and reset released in sleep, code and ready checked on every edge |
+| logic benches | tests/logic/logic_tb.sv, tests/logic/check_tb.sv, tests/logic/reset_tb.sv, tests/logic/power_up_tb.sv | Self-checking benches of the logic around the model (logic_tb, Verilator, a signoff row) and on its own (check_tb, `make logic-check` in CI; reset_tb, Icarus), for 15 or 31 comparators, with sleep raised with the clock running, stopped low and stopped high, short sleep pulses, sleep during calibration and reset released in sleep, code and ready checked on every edge; the power-up test (power_up_tb, Icarus) powers the logic up in each state of its wake count and sleep synchroniser, with the clock starting at reset release and running through reset, and counts the edges to cal_done |
 | wake benches | benches/wake.sp, benches/wake_log.sp, boaflash/wake.py | The whole top with its logic in d_cosim: calibration, samples, sleep with the clock running and then stopped high, a wake with the LED lit from the dark, samples about transitions 1 and 15 (31), and on the 4-bit variant a residual staircase about transition 1 |
 | flow | flow/ | config.mk, constraint.sdc and run.py for the stock OpenROAD flow on sky130hd, timed at its slow and fast corners, for 15 comparators or 31 (`--comparators 31`) |
 
@@ -76,6 +76,10 @@ as its load, in the CI run below, and within 8.0 us at every crossing of `make c
 latest at ss_hot) and within 11.4 us on the log5 core's 31 slices (log5 bench at ss_cold,
 extracted front end with the log5 core schematic, same run). Calibration then takes 10 clock
 cycles, and cal_done and ready rise on the 11th edge after release together with the first code.
+Reset clears every flop of the logic, the wake count and the sleep synchroniser among them (the
+synchroniser while sleep is low), so that edge holds from any power-up state (the power-up test).
+Since sleep stops the master current and reset ends a wake count, a reset held across sleep's
+fall, or asserted during the wake count, must stay asserted 20 us after sleep falls.
 The comparators decide on the falling edge of clk, and an LED pulse lit from the dark must be on at
 least 1.2 us before it (tia_step, extracted front end: 1.01 us at tt in the CI run below,
 1.12 us at the ss_hot crossing).
@@ -344,7 +348,7 @@ against its budget of 10 minutes and 30 CPU-minutes; the miss stands in signoff/
 The project needs `signoff`, the sign-off command installed on this machine, and runs its whole
 check in CI. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that
 failed stands in signoff/pending. It also needs ngspice with d_cosim and vlnggen, Verilator, Icarus
-Verilog, Yosys with read_slang, Magic and Netgen (which signoff runs for DRC, LVS and extraction),
+Verilog, Yosys, Magic and Netgen (which signoff runs for DRC, LVS and extraction),
 KLayout, the SKY130 PDK under $PDK_ROOT, the OpenROAD flow scripts under $FLOW_HOME, and Python 3
 with numpy, pytest and the klayout module (matplotlib for the datasheet's plots).
 
@@ -370,7 +374,7 @@ Each command installs what it uses first.
 | `make model-sweeps` | outside CI: full linearity on the model over 20 mismatch draws a corner, for the 4-bit detector and log5 (SWEEPS_VARIANTS; doc/model_sweeps.rst) |
 | `make flow` | the logic through the stock OpenROAD flow, with its slacks and route violations |
 | `make flow-log` | the same for the 31-comparator logic, in build/flow_log |
-| `make logic` | the logic bench around the model and the reset test |
+| `make logic` | the logic bench around the model, the reset test and the power-up test |
 | `make logic-log` | the same for 31 comparators on the log law |
 | `make plots` | the datasheet's plots from a `make test` run and `make led-loop` |
 | `make plots-log` | the log5 plots from `make detector-log` |
