@@ -177,10 +177,10 @@ The standby current is the analog supply's, master current path included, averag
 10 us with the clock stopped, from a transient. It misses its 0.5 uA at ff_hot: the front end draws
 under a nanoampere asleep, and the rest is the off-state leakage of the core's latches, trim
 steering and clock driver at 1.9 V and 70 C, which a sleep switch in the core's supply will remove
-when the core is redrawn (signoff/pending). The logic beside it leaks 4.10 uA from its
+when the core is redrawn (signoff/pending). The logic beside it leaks 3.98 uA from its
 routed netlist at ff_100C_1v95, the kit's hottest fast Liberty and an upper bound at 70 C, and
-0.0026 uA at the flow's fast corner ff_n40C_1v95 (``make flow``, in the CI run recorded in the
-README). With the clock stopped low, the core alone drew 0.27 to 0.42 mA at ff_hot (design notes).
+0.0024 uA at the flow's fast corner ff_n40C_1v95 (``make flow``, in the CI run of 4528180 recorded
+in the README). With the clock stopped low, the core alone drew 0.27 to 0.42 mA at ff_hot (design notes).
 
 .. image:: average_power.png
 
@@ -237,9 +237,10 @@ Results
 -------
 
 Every row of signoff/boaflash.toml, signoff/frontend.toml and signoff/core.toml, all from the CI
-run recorded in the README (front end and core extracted; the model with its parameters from
-block simulations of the same netlists; the logic through its benches and the stock OpenROAD
-flow). Worst over the corners, and over the mismatch samples where the row has them. Every row is
+run of d678c49 recorded in the README (front end and core extracted; the model with its parameters
+from block simulations of the same netlists), but the logic's rows (its benches, the power-up test
+and the stock OpenROAD flow), which are from the CI run of 4528180 recorded there; that run gave
+the other rows' figures again. Worst over the corners, and over the mismatch samples where the row has them. Every row is
 met but the analog standby current at ff_hot, which stands in signoff/pending (section "Sleep").
 
 .. list-table::
@@ -401,14 +402,25 @@ met but the analog standby current at ff_hot, which stands in signoff/pending (s
      - 0
      - no corner
      - RTL, Icarus
+   * - calibration_cycles_power_up, calibration_cycles_power_up_clocked
+     - at most 32 cycles
+     - 11, 11
+     - every power-up state of the wake count and sleep synchroniser; clock from release, clock
+       through reset
+     - RTL, Icarus
+   * - calibration_edge_power_up
+     - 0 power-ups
+     - 0
+     - cal_done off the 11th edge, or ready apart from it
+     - RTL, Icarus
    * - flow_setup
      - at least 0 ns
-     - 46.58
+     - 46.57
      - slow (ss, 100 C, 1.60 V)
      - routed, 5 % derate
    * - flow_hold
      - at least 0 ns
-     - 0.197
+     - 0.200
      - fast (ff, -40 C, 1.95 V)
      - routed, 5 % derate
    * - flow_violations
@@ -483,9 +495,10 @@ met but the analog standby current at ff_hot, which stands in signoff/pending (s
      - front end and core extracted, with the logic
    * - logic leakage (flow figure, reported)
      - none
-     - 4.10 uA
+     - 3.98 uA
      - ff_100C_1v95 Liberty
      - routed logic
+
 Model
 -----
 
@@ -520,8 +533,8 @@ Power
 0.332 mW at tt, 1.8 V, 27 C and 1 MS/s over the detector's photocurrent ramp, the 10 uA master
 current included (front end and core extracted, the detector at tt in the CI run recorded in the
 README). The logic is simulated in d_cosim and draws nothing in ngspice. The stock flow's own power
-report of the routed logic, with its default switching activity, gives 13.4 and 14.3 uW at its slow
-and fast corners (712 cells, the same run). In sleep see the section "Sleep".
+report of the routed logic, with its default switching activity, gives 12.9 and 13.8 uW at its slow
+and fast corners (688 cells, the CI run of 4528180). In sleep see the section "Sleep".
 
 TIA
 ---
@@ -605,8 +618,8 @@ leave on the left edge and sleep on the bottom edge.
 
 .. image:: flow_layout.png
 
-The logic after the stock OpenROAD flow on sky130hd: 712 cells, 6,015 um2 of cells on an 11,658 um2
-die (``make flow``, in the CI run recorded in the README).
+The logic after the stock OpenROAD flow on sky130hd: 688 cells, 5,831 um2 of cells on an 11,561 um2
+die (``make flow``, in the CI run of 4528180 recorded in the README).
 
 The log5 variant
 ----------------
@@ -698,7 +711,7 @@ detector outside CI (``make detector-log``: the whole variant on transistors, th
 samples a code, every corner, doc/log5.rst). Every transition lies inside its quarter-code bracket,
 so each reads 0.12 step, 0.13 at transition 31; no sample's code is off the law.
 
-.. list-table:: log5 results (CI run recorded in the README, signoff/log5.toml)
+.. list-table:: log5 results (CI run of d678c49 recorded in the README, the logic's rows from the CI run of 4528180; signoff/log5.toml)
    :header-rows: 1
    :widths: 30 14 12 14 30
 
@@ -757,16 +770,21 @@ so each reads 0.12 step, 0.13 at transition 31; no sample's code is off the law.
      - 0.032
      - tt
      - model
-   * - logic_bench_log, logic_reset_log
+   * - logic_bench_log, logic_reset_log, calibration_edge_power_up_log
      - 0
-     - 0, 0
+     - 0, 0, 0
      - no corner
      - RTL with the model (Verilator), RTL in Icarus
+   * - calibration_cycles_power_up_log, calibration_cycles_power_up_clocked_log
+     - at most 32 cycles
+     - 11, 11
+     - every power-up state; clock from release, clock through reset
+     - RTL in Icarus
    * - flow_setup_log, flow_hold_log, flow_violations_log
      - at least 0, 0, 0
-     - 46.38 ns, 0.196 ns, 0
+     - 46.45 ns, 0.194 ns, 0
      - slow and fast Liberty
-     - routed 31-comparator logic, 1,322 cells
+     - routed 31-comparator logic, 1,346 cells
    * - standby_log (clock stopped high)
      - at most 0.5 uA
      - 4.52, missed (pending)
@@ -807,7 +825,8 @@ In sleep the log5 variant reads 0.077 uA of analog standby at tt, 0.0050 uA at s
 4.52 uA at ff_hot, where the 31 slices' leakage misses the 0.5 uA row as the 4-bit core's does;
 ready rises on the 19th edge after sleep falls at every corner, with vbt within 0.0017 mV of its
 value and no wrong decision after it (wake_log, extracted front end and log5 core schematic, CI run
-recorded in the README). Its logic leaks 7.65 uA at ff_100C_1v95 (``make flow-log``, same run).
+recorded in the README). Its logic leaks 7.74 uA at ff_100C_1v95 (``make flow-log``, CI run of
+4528180).
 
 The LED loop in the log law aims at code 24 of 31 and moves the DAC's setting (an index of 0 to 92
 steps of r, the same 72 dB as the 4-bit DAC) by (24 - code) once a pulse, with the same pulses,

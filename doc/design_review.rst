@@ -435,8 +435,8 @@ S5 come with the macro.
      - row ``standby`` (``standby_log``) with the clock stopped, at every corner: the front end
        draws under a nanoampere asleep, and the row misses at ff_hot (3.25 and 4.52 uA) for the
        core's own leakage, which stands in signoff/pending; the flow's
-       ``leakage_ff_100c_1v95_ua`` figure, 4.10 uA (7.65 uA for 31 comparators) against 0.0026 at
-       ff_n40C_1v95 (CI run recorded in the README)
+       ``leakage_ff_100c_1v95_ua`` figure, 3.98 uA (7.74 uA for 31 comparators) against 0.0024 at
+       ff_n40C_1v95 (CI run of 4528180 recorded in the README)
    * - S4 (front end)
      - The front end's bias pins ran in another order and at other heights than the core's straps,
        and iref faced the core, so the macro could not join the cells with straight straps.

@@ -141,21 +141,24 @@ core is the only cell of that configuration.
 
 ## Results
 
-Every figure in the tables below was made by one CI run, `bash .ci/run` on a clean clone of
-d678c49 with an empty HOME, which runs `signoff run` on signoff/core.toml, signoff/frontend.toml,
-signoff/boaflash.toml and signoff/log5.toml. core and frontend ended SIGNOFF PASS; boaflash and log5
-ended SIGNOFF OPEN, because one row of each fails and stands in signoff/pending: the analog standby
-current at ff_hot (`standby`, `standby_log`), which is the core's off-state leakage (the datasheet's
-section "Sleep"). signoff/pending, which CI prints first, holds six rows: those two, the core's
-clock driver that holds the latches in evaluate when the clock stops low (standby-clock-low), the
-log5 core, which is not drawn yet, the log5 configuration's CI time, over its budget (below), and
-the macro, whose locked row has no configuration because the top is not drawn as one block. The
-netlist column says what was simulated. Rows marked "mismatch" give the worst over the run's seeded
-mismatch samples at each corner (two for the detector, three for offset and tia_dc), and
-tia_offset_steps the mean less and plus three sigma of 20; the other rows are nominal. The locked
-rows are in signoff/boaflash.limits.toml, signoff/core.limits.toml, signoff/frontend.limits.toml
-and signoff/log5.limits.toml, and the project's own rows in signoff/boaflash.toml,
-signoff/core.toml and signoff/log5.toml.
+Every figure in the tables below was made by one CI run, `bash .ci/run` on a clean clone of d678c49
+with an empty HOME, which runs `signoff run` on signoff/core.toml, signoff/frontend.toml,
+signoff/boaflash.toml and signoff/log5.toml, but for the logic's rows: those of the logic benches,
+the power-up test and the flow come from the CI run of 4528180, which added the reset of the wake
+count and the sleep synchroniser. That run gave every other figure of these tables again (its
+values.csv and printed figures compared with them row by row) and the same verdicts. core and
+frontend ended SIGNOFF PASS; boaflash and log5 ended SIGNOFF OPEN, because one row of each fails and
+stands in signoff/pending: the analog standby current at ff_hot (`standby`, `standby_log`), which is
+the core's off-state leakage (the datasheet's section "Sleep"). signoff/pending, which CI prints
+first, holds six rows: those two, the core's clock driver that holds the latches in evaluate when
+the clock stops low (standby-clock-low), the log5 core, which is not drawn yet, the log5
+configuration's CI time, over its budget (below), and the macro, whose locked row has no
+configuration because the top is not drawn as one block. The netlist column says what was simulated.
+Rows marked "mismatch" give the worst over the run's seeded mismatch samples at each corner (two for
+the detector, three for offset and tia_dc), and tia_offset_steps the mean less and plus three sigma
+of 20; the other rows are nominal. The locked rows are in signoff/boaflash.limits.toml,
+signoff/core.limits.toml, signoff/frontend.limits.toml and signoff/log5.limits.toml, and the
+project's own rows in signoff/boaflash.toml, signoff/core.toml and signoff/log5.toml.
 
 ### The 4-bit variant
 
@@ -194,6 +197,8 @@ wake bench runs the whole top with the logic in d_cosim.
 | ladder_tap_error (steps) | at most 0.01 | 1.0e-05 | 1.0e-05 | 1.0e-05 | core extracted | ladder_taps |
 | logic_reset (unknown outputs) | 0 | 0 |  |  | RTL in Icarus | logic |
 | logic_bench (failures) | 0 | 0 |  |  | RTL with the model, Verilator | logic |
+| calibration_cycles_power_up, calibration_cycles_power_up_clocked (edges from release to cal_done, worst power-up state; clock from release, clock through reset) | at most 32 | 11, 11 |  |  | RTL in Icarus | logic |
+| calibration_edge_power_up (power-ups with cal_done off the 11th edge or ready apart) | 0 | 0 |  |  | RTL in Icarus | logic |
 | model_agreement (steps) | at most 0.25 | 0.04 | 0.04 | 0.04 | model against the extracted front end and core, in photocurrent | model |
 | model_transition_error (steps) | at most 0.5 | 0.07 | 0.07 | 0.07 | model | model_law |
 | trim_range (mV each way) | at least 12 | 16.09 | 14.74 | 18.01 | model, from the extracted front end and core | model_law |
@@ -203,7 +208,7 @@ wake bench runs the whole top with the logic in d_cosim.
 | led_train_miss (codes) | at most 1 | 0 | 0 | 1 | model | model_law |
 | led_motion_step (pulses) | at most 2 | 1 | 1 | 1 | model | model_law |
 | led_tia_decision (steps) | at most 0.25 | 0.0278 | 0.0922 | 0.0078 | model against the extracted front end | model_law |
-| flow_setup, flow_hold (ns, worst of slow and fast) | at least 0 | 46.58, 0.197 |  |  | routed logic, 5 % derate | flow |
+| flow_setup, flow_hold (ns, worst of slow and fast) | at least 0 | 46.57, 0.200 |  |  | routed logic, 5 % derate | flow |
 | flow_violations | 0 | 0 | | | routed logic | flow |
 | standby (uA, clock stopped high) | at most 0.5 | 0.03108 | 0.002978 | 3.253 (pending) | front end and core extracted, logic in d_cosim | wake |
 | standby_running_ua (uA, clock running, printed) | none | 3.310 | 0.8849 | 35.03 | front end and core extracted, logic in d_cosim | wake |
@@ -211,7 +216,7 @@ wake bench runs the whole top with the logic in d_cosim.
 | wake_errors (wrong decisions with ready high) | 0 | 0 | 0 | 0 | front end and core extracted, logic in d_cosim | wake |
 | vbt_at_ready (mV) | at most 0.5 | 0.025 | 0.0217 | 0.0365 | front end and core extracted, logic in d_cosim | wake |
 | residual_offset_wake (mV) | at most 2 | 0.7737 | 0.7369 | 0.7206 | front end and core extracted, logic in d_cosim | wake |
-| leakage_ff_100c_1v95_ua (uA, logic, printed) | none | 4.095 |  |  | routed logic, ff_100C_1v95 Liberty (0.0026 at ff_n40C_1v95) | flow |
+| leakage_ff_100c_1v95_ua (uA, logic, printed) | none | 3.984 |  |  | routed logic, ff_100C_1v95 Liberty (0.0024 at ff_n40C_1v95) | flow |
 
 The same run passed the core's and the front end's DRC (KLayout and Magic), LVS and extraction,
 the front end with its sleep switches, and caught every planted fault on the extracted netlists:
@@ -220,7 +225,8 @@ output load drawn and typed 36 um wide (tia_swing 1.08 to 1.41 V against 1.55), 
 drawn and typed at twice its length (trim_range 9.0 to 10.4 mV against 12, on the short model_law
 bench), the search keeping a bit on the wrong comparator level (logic_bench, 788 failures)
 and the wake count cut to one cycle (vbt_at_ready 185 to 216 mV against 0.5 at every corner, on the
-wake bench).
+wake bench); the run of 4528180 caught these again with the same figures, and the wake count and
+sleep synchroniser without their reset (calibration_cycles_power_up, 42 edges against 32).
 
 The logic bench's sleep cases (`make logic-check`, in CI, and logic_tb under the logic row) all
 pass for 15 and 31 comparators: sleep raised with the clock running, stopped low and stopped high,
@@ -265,13 +271,15 @@ bound at the walk's 0.15-step spacing (doc/log5.rst). Every row is nominal.
 | led_tia_decision_log (steps) | at most 0.25 | 0.0199 | 0.0958 | 0.0072 | model against the extracted front end | log5_model |
 | logic_reset_log (unknown outputs) | 0 | 0 |  |  | 31-comparator RTL in Icarus | logic_log |
 | logic_bench_log (failures) | 0 | 0 |  |  | 31-comparator RTL with the model, Verilator | logic_log |
-| flow_setup_log, flow_hold_log (ns, worst of slow and fast) | at least 0 | 46.38, 0.196 | | | routed 31-comparator logic (1,322 cells), 5 % derate | flow_log |
+| calibration_cycles_power_up_log, calibration_cycles_power_up_clocked_log (edges, as for the 4-bit variant) | at most 32 | 11, 11 |  |  | 31-comparator RTL in Icarus | logic_log |
+| calibration_edge_power_up_log (power-ups) | 0 | 0 |  |  | 31-comparator RTL in Icarus | logic_log |
+| flow_setup_log, flow_hold_log (ns, worst of slow and fast) | at least 0 | 46.45, 0.194 | | | routed 31-comparator logic (1,346 cells), 5 % derate | flow_log |
 | flow_violations_log | 0 | 0 | | | routed 31-comparator logic | flow_log |
 | standby_log (uA, clock stopped high) | at most 0.5 | 0.0772 | 0.00496 | 4.524 (pending) | front end extracted, log5 core schematic, logic in d_cosim | wake_log |
 | wake_cycles_log | at most 20 | 19 | 19 | 19 | front end extracted, log5 core schematic, logic in d_cosim | wake_log |
 | wake_errors_log | 0 | 0 | 0 | 0 | front end extracted, log5 core schematic, logic in d_cosim | wake_log |
 | vbt_at_ready_log (mV) | at most 0.5 | 0.0016 | 0.0017 | 0.0011 | front end extracted, log5 core schematic, logic in d_cosim | wake_log |
-| leakage_ff_100c_1v95_ua (uA, 31-comparator logic, printed) | none | 7.649 | | | routed logic, ff_100C_1v95 Liberty (0.0050 at ff_n40C_1v95) | flow_log |
+| leakage_ff_100c_1v95_ua (uA, 31-comparator logic, printed) | none | 7.743 | | | routed logic, ff_100C_1v95 Liberty (0.0050 at ff_n40C_1v95) | flow_log |
 
 The same run caught the variant's planted fault, the ladder's bars computed with r = 15^(1/31):
 ladder_tap_error_log 0.969 to 0.970 step at every corner against 0.05. bias_settle_log reads 11.4 us
@@ -342,6 +350,13 @@ which has 8 cores. The CPU time is 8 % over the 250 CPU-minutes aimed at, for th
 accuracy above, where the run of 94e661e took 349 without the wake benches and the 20-draw TIA
 offset. The log5 configuration took 8.1 minutes of wall time and about 41 CPU-minutes of ngspice,
 against its budget of 10 minutes and 30 CPU-minutes; the miss stands in signoff/pending.
+
+The CI run of 4528180 took 64.1 minutes of wall time and 323 CPU-minutes (19,073 s user and 334 s
+system), with spec groups of 471 s (core), 78 s (front end), 1,633 s (4-bit detector, faults
+660 s) and 529 s (log5, fault 28 s). Its decks are those of d678c49, and the ngspice runs
+themselves took longer: the detector's nine 57.0 CPU-minutes against 43.2, the offset bench's 37.2
+against 28.1 and core_ramp's 21.0 against 13.2, while the wake bench's took 6.8 in both. The new
+fault's copy took 44 s beside the other faults. The CPU is 29 % over the 250 CPU-minutes aimed at.
 
 ## Tools
 
