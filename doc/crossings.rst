@@ -138,14 +138,18 @@ column means the reduced extractions named above. The target exited with 0.
 
 Every row of the specification and every own row holds at every crossing. The front end's own
 phase-margin reserve, ``tia_phase_margin_reserve`` (at least 60 deg), reads 61.5 deg at ss_hot,
-where it read 59.1 deg on the first drawn front end: the loop gain at 10 uA there is still about
-42 dB, with the output at 1.66 V on 1.7 V, and the margin comes from the output stage's smaller
-gate and the zero near 10 MHz. ``tia_settle_before_edge``, the time from an LED lit from the dark
-until the output stays within a quarter step, reads 1.118 us at ss_hot and 1.106 us at
-ff_hot_rc_high, past the 1.1 us that tt and ss_cold had suggested, so the datasheet's rule is
-1.2 us. The TIA's nominal offset is at most 0.018 step (fs_hot), the lowest preamp headroom
-178 mV at fs and fs_hot (at least 150), and vbt settles within 8.0 us at every crossing (ss_hot),
-later than before because of the sleep switch in the master's path and the wake kick at power-up.
+where it read 59.1 deg on the first drawn front end: the loop gain at 10 uA there is still about 42
+dB, with the output at 1.66 V on 1.7 V, and the margin comes from the output stage's smaller gate
+and the zero near 10 MHz. ``tia_settle_before_edge``, the time from an LED lit after 2 us of dark
+(to 0.67 uA and to 10 uA) until the output stays within a quarter step, reads 1.118 us at ss_hot and
+1.106 us at ff_hot_rc_high. At ss_hot, whose resistors are high, 0.67 uA lands above transition 1,
+so that stimulus does not bound a pulse at transition 1 there: from a long dark to the corner's own
+transition-1 photocurrent, 1.2 us leaves the output more than a quarter step high (a transient of
+the extracted front end and core outside ``make crossings``). The datasheet's 1.2 us rule is
+therefore stated for tt, ss_cold and ff_hot, and names ss_hot as failing it. The TIA's nominal
+offset is at most 0.018 step (fs_hot), the lowest preamp headroom 178 mV at fs and fs_hot (at least
+150), and vbt settles within 8.0 us at every crossing (ss_hot), later than before because of the
+sleep switch in the master's path and the wake kick at power-up.
 
 Results with the first drawn front end
 --------------------------------------

@@ -70,8 +70,8 @@ Operation
 ---------
 
 Reset must stay asserted for at least 20 us after the supply and the master current are valid, the
-design's minimum wait; the trim bias line settles within 8.0 us at ss_cold (bias_settle,
-extracted front end, in the CI run recorded in the README) and within 8.0 us at every crossing of the
+design's minimum wait; the trim bias line settles within 8.0 us at ss_cold (bias_settle, extracted
+front end, in the CI run recorded in the README) and within 8.0 us at every crossing of the
 specification's ranges (ss_hot, ``make crossings``, doc/crossings.rst). After release, calibration
 takes 10 clock cycles: two to settle with every comparator's inputs on the reference, one cycle a
 trim bit from the most significant down, and one to return the inputs to the ladder. ``cal_done``
@@ -79,18 +79,25 @@ and ``ready`` rise on the 11th edge after release, the edge that brings the firs
 sample, and ``code`` then follows the comparators one cycle after each sample. Reset clears every
 flop of the logic, the wake count and the sleep synchroniser among them (the synchroniser while
 sleep is low), so the 11th edge holds from any power-up state (the power-up test, rows
-``calibration_cycles_power_up`` and ``calibration_edge_power_up``). Whenever ``ready`` is high,
-``code`` is a real sample's. A reset at any time, mid-run included, starts a new calibration. Since
-sleep stops the master current and reset ends a wake count, a reset held across sleep's fall, or
-asserted during the wake count, must stay asserted 20 us after sleep falls.
+``calibration_cycles_power_up`` and ``calibration_edge_power_up``). The clock need not run while
+reset is held: calibration ends on that edge whether the clock runs through the reset wait or starts
+at release. Whenever ``ready`` is high, ``code`` is a real sample's. A reset at any time, mid-run
+included, starts a new calibration. Since sleep stops the master current and reset ends a wake
+count, a reset held across sleep's fall, or asserted during the wake count, must stay asserted 20 us
+after sleep falls.
 
 The comparators decide on the falling edge of clk, so the photocurrent must be settled before it.
-From a dark LED (the TIA's output on the bottom rail) the output comes within a quarter of a local
-step of its final value 1.01 us after the photocurrent steps to transition 1's level at tt
-(tia_step, extracted front end with the extracted core as its load, in the CI run recorded in the
-README), and 1.12 us after it at the worst crossing, ss_hot (``make crossings``). An LED pulse must
-therefore be lit at least 1.2 us before the deciding edge; within the range, from one level to the
-next, the TIA settles far faster.
+After 2 us of dark (the TIA's output on the bottom rail) the output comes within a quarter of a
+local step of its final value 1.01 us after the photocurrent steps to 0.67 uA, transition 1's level
+at the nominal 144 kOhm, at tt (tia_step, extracted front end with the extracted core as its load,
+in the CI run recorded in the README). An LED pulse must be lit at least 1.2 us before the deciding
+edge at tt, ss_cold and ff_hot; the wake bench lights its first pulse after a wake 1.2 us before the
+decision and reads no wrong code at those corners (same run). At the ss_hot crossing, from a long
+dark and at the first decisions after a wake, 1.2 us fails: the output is still more than a quarter
+step high (a transient of the extracted front end and core at that crossing, stepped to the corner's
+own transition-1 photocurrent, run outside the project's benches). tia_step reads 1.12 us there with
+its own stimulus, which at ss_hot's high resistors lands above transition 1. Within the range, from
+one level to the next, the TIA settles far faster.
 
 Sleep
 -----
@@ -106,8 +113,9 @@ their preamps off and draw hundreds of microamperes (below). When sleep falls, a
 inside the bias pulls vbt down from vdd and its diode settles it from below; the logic counts two
 synchroniser edges and 16 wake cycles, and ``ready`` rises on the 19th rising edge after sleep
 falls, with the code of the decision on the falling edge before it. Light the LED at least 1.2 us
-before that decision, as from any dark. A search cut short by sleep, or a reset released in sleep,
-starts afresh after the count.
+before that decision at tt, ss_cold and ff_hot, as from any dark; at the ss_hot crossing 1.2 us
+fails for the first decisions after a wake (section "Operation"). A search cut short by sleep, or a
+reset released in sleep, starts afresh after the count.
 
 The plot is the wake bench at tt (extracted front end and core with the logic in d_cosim, in the CI
 run recorded in the README): sleep with the clock running for 10 cycles and then stopped high for
@@ -342,10 +350,10 @@ met but the analog standby current at ff_hot, which stands in signoff/pending (s
      - 0.543 mV rms
      - ff_hot
      - front end extracted, core extracted as load
-   * - tia_settle_before_edge (reported)
+   * - tia_settle_before_edge (reported; after 2 us of dark, to 0.67 uA and to 10 uA)
      - none
      - 1089 ns
-     - ss_cold (1118 at the ss_hot crossing)
+     - ss_cold (1118 at the ss_hot crossing, same stimulus)
      - front end extracted, core extracted as load
    * - model_agreement
      - at most 0.25 step

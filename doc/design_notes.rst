@@ -101,9 +101,10 @@ TIA phase margin at ss_hot
 
 Settling before the edge at ss_hot
    The rule that an LED lit from the dark must be on 1.1 us before the deciding edge rested on tt
-   and ss_cold. At the crossings the TIA took 1.118 us at ss_hot and 1.106 us at ff_hot_rc_high
-   to come within a quarter step at transition 1's level (tia_step, extracted, ``make
-   crossings``), so the rule is now 1.2 us, and the wake bench lights its LED 1.2 us before the
+   and ss_cold. At the crossings the TIA took 1.118 us at ss_hot and 1.106 us at ff_hot_rc_high to
+   come within a quarter step at transition 1's level (tia_step, extracted, ``make crossings``), so
+   the rule is now 1.2 us at tt, ss_cold and ff_hot (the datasheet's section "Operation", which
+   names ss_hot as failing it from a long dark), and the wake bench lights its LED 1.2 us before the
    first valid decision.
 
 Layout

@@ -377,6 +377,12 @@ macro.
        in a copy, the schematics at tt read 33.3 nV/sqrt(Hz) against 59.1, and tia_noise still
        0.120 mV against 0.128, so only the density row fails (``signoff sim --schematic``).
      - rows ``tia_noise_density`` and ``tia_noise_10mhz`` in CI; the datasheet labels both bands
+   * - R21
+     - tia_step's stimulus lands above transition 1 at ss_hot; from a long dark, 1.2 us leaves the
+       output over a quarter step high there.
+     - medium
+     - Rule stated for tt, ss_cold, ff_hot only.
+     - datasheet, Operation and Sleep
 
 Review of the plan for sleep and the macro
 ------------------------------------------

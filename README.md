@@ -78,11 +78,17 @@ extracted front end with the log5 core schematic, same run). Calibration then ta
 cycles, and cal_done and ready rise on the 11th edge after release together with the first code.
 Reset clears every flop of the logic, the wake count and the sleep synchroniser among them (the
 synchroniser while sleep is low), so that edge holds from any power-up state (the power-up test).
-Since sleep stops the master current and reset ends a wake count, a reset held across sleep's
-fall, or asserted during the wake count, must stay asserted 20 us after sleep falls.
-The comparators decide on the falling edge of clk, and an LED pulse lit from the dark must be on at
-least 1.2 us before it (tia_step, extracted front end: 1.01 us at tt in the CI run below,
-1.12 us at the ss_hot crossing).
+The clock need not run while reset is held: calibration ends on that edge whether the clock runs
+through the reset wait or starts at release. Since sleep stops the master current and reset ends a
+wake count, a reset held across sleep's fall, or asserted during the wake count, must stay asserted
+20 us after sleep falls.
+
+The comparators decide on the falling edge of clk. An LED pulse must be lit at least 1.2 us before
+the deciding edge at tt, ss_cold and ff_hot (tia_step, after 2 us of dark, to 0.67 uA: 1.01 us at
+tt, extracted front end, in the CI run below; the wake bench, whose first decisions after a wake
+are lit 1.2 us before, reads no wrong code at the three corners). At the ss_hot crossing, from a
+long dark and at the first decisions after a wake, 1.2 us fails: the output is still more than a
+quarter step high.
 
 Between LED pulses, sleep high stops the analog currents: the bias opens its master's diode loop,
 clamps the iref pin to vdd and drives its gate lines to their off rails, and the TIA's load line
@@ -186,7 +192,7 @@ wake bench runs the whole top with the logic in d_cosim.
 | tia_noise (mV rms, stretch) | at most 0.5 | 0.1276 | 0.118 | 0.1386 | front end extracted | tia_noise |
 | tia_noise_density (nV/sqrt(Hz) at 19.95 kHz) | at least 40 | 59.1 | 58.45 | 60.64 | front end extracted, core extracted as load | tia_noise |
 | tia_noise_10mhz (mV rms, 100 Hz to 10 MHz, reported) | none | 0.4401 | 0.3716 | 0.5428 | front end extracted, core extracted as load | tia_noise |
-| tia_settle_before_edge (ns, reported) | none | 1009 | 1089 | 951.5 | front end extracted, core extracted as load | tia_step |
+| tia_settle_before_edge (ns, reported; after 2 us of dark, to 0.67 uA and to 10 uA) | none | 1009 | 1089 | 951.5 | front end extracted, core extracted as load | tia_step |
 | trim_sign_low, trim_sign_high (codes) | 7 to 13 | 9 | 11 | 9 | front end and core extracted | trim_sign |
 | preamp_saturation (mV) | at least 150 | 314.9 | 345.8 | 259.9 | front end and core extracted | preamp_op |
 | preamp_saturation_slow_hot (mV, ss at 1.7 V and 70 C) | at least 150 |  | 238.1 |  | front end and core extracted | preamp_op |
@@ -234,14 +240,17 @@ pulses of 0.2 and 1.3 cycles, sleep at four points of calibration and reset rele
 with ready rising 18.010 to 18.999 cycles after sleep falls (edge 19) in every case and code and
 ready checked on every edge.
 
-Outside CI, `make crossings` was rerun on the redrawn front end and the drawn core (doc/crossings.rst,
-its table from that run): every row holds at the eight crossings, among them the own
-tia_phase_margin_reserve at 61.5 deg at ss_hot, where the first drawn front end read 59.1. The
-slowest settling from the dark is 1.12 us at ss_hot, which sets the 1.2 us rule. The offset bench's
-20 draws a corner (doc/mismatch.rst), the ladder's ground drop (doc/ground_return.rst), the 4-bit
-model's sweeps (doc/model_sweeps.rst) and the log5 records (doc/log5.rst) were made before the
-front end was redrawn for sleep and have not been rerun; the TIA's 20 draws a corner are now the
-CI row tia_offset_steps.
+Outside CI, `make crossings` was rerun on the redrawn front end and the drawn core
+(doc/crossings.rst, its table from that run): every row holds at the eight crossings, among them the
+own tia_phase_margin_reserve at 61.5 deg at ss_hot, where the first drawn front end read 59.1.
+tia_step's settling, after 2 us of dark to 0.67 uA and to 10 uA, reads 1.12 us at ss_hot. That
+current lands above transition 1 at ss_hot, whose resistors are high, and from a long dark to that
+corner's own transition-1 photocurrent 1.2 us fails, so the 1.2 us rule is stated for tt, ss_cold
+and ff_hot (the datasheet's section "Operation"). The offset bench's 20 draws a corner
+(doc/mismatch.rst), the ladder's ground drop (doc/ground_return.rst), the 4-bit model's sweeps
+(doc/model_sweeps.rst) and the log5 records (doc/log5.rst) were made before the front end was
+redrawn for sleep and have not been rerun; the TIA's 20 draws a corner are now the CI row
+tia_offset_steps.
 
 ### The log5 variant
 
