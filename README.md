@@ -366,6 +366,10 @@ system), with spec groups of 471 s (core), 78 s (front end), 1,633 s (4-bit dete
 themselves took longer: the detector's nine 57.0 CPU-minutes against 43.2, the offset bench's 37.2
 against 28.1 and core_ramp's 21.0 against 13.2, while the wake bench's took 6.8 in both. The new
 fault's copy took 44 s beside the other faults. The CPU is 29 % over the 250 CPU-minutes aimed at.
+The last CI run, of b816975, which changes only documents and a row's description after it, took
+66.8 minutes of wall time and 344 CPU-minutes (20,316 s user and 302 s system) with the same
+verdicts: core and frontend SIGNOFF PASS, boaflash and log5 SIGNOFF OPEN on their standby rows
+alone.
 
 ## Tools
 
